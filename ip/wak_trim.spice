@@ -1,0 +1,49 @@
+* wak_trim: the trim array of one active diode, like units beside M1 and M2 of wak_opamp.
+* REF  pair gate line (M1's drain)      SNS  M2's source (the switch drain)
+* X    M2's drain                        VDD, VSS supplies
+* T2 T1 T0  trim word, static CMOS levels: s = -4*T2 + 2*T1 + T0; all low = s = 0 = every
+*           trim switch off = the hard-wired 9/4 of wak_opamp.
+*
+* Offset law Vos(s) = UT ln(W1(s)/W2(s)):
+*   s = -4 9/6 10.5 mV, -3 10/6, -2 11/6, -1 12/6, 0 9/4 21.0 mV, +1 10/4, +2 11/4, +3 12/4
+*   28.4 mV (at 27 C); steps 1.9 to 2.7 mV, monotonic.
+* Groups: T0 adds 1 unit and T1 adds 2 units beside M1 (source VSS, gate and drain REF);
+* T2 adds 2 units beside M2 (gate REF, source SNS, drain X).
+*
+* The switches are in the units' gates, where no DC current flows: an on unit has its gate on
+* REF through a pass switch (no drop anywhere in a matched unit's channel path, so no added
+* offset); an off unit has its gate tied to its own source (Vgs = 0, no leakage at any SNS).
+* The M2-side group's off tie goes to SNS, not VSS: with SNS at -0.6 V a gate at VSS would
+* turn the unit on. Drains and sources of the units are wired permanently, like M1 and M2.
+* Pass switches are NMOS: REF sits near 0.5 V, below what a PMOS with its well at VDD passes.
+* Pass and tie switches: W = 0.5, L = 4 (long, narrow: least leakage from REF when off).
+* Drivers: two inverters per bit from VDD (TkB = not Tk, TkP = Tk), so a pin sees one gate.
+.subckt wak_trim REF SNS X VDD VSS T2 T1 T0
+* --- bit drivers: inverters W 0.5 / 1 um, L 0.5 um (static levels; only leakage flows)
+XI0N T0B T0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5
+XI0P T0B T0 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XJ0N T0P T0B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5
+XJ0P T0P T0B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XI1N T1B T1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5
+XI1P T1B T1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XJ1N T1P T1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5
+XJ1P T1P T1B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XI2N T2B T2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5
+XI2P T2B T2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XJ2N T2P T2B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.375 as=0.375 pd=2.5 ps=2.5
+XJ2P T2P T2B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.75 as=0.75 pd=3.5 ps=3.5
+* --- T0: 1 unit beside M1 (gate line GA)
+XS0 GA T0P REF VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.375 as=0.375 pd=2.5 ps=2.5
+XZ0 GA T0B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.375 as=0.375 pd=2.5 ps=2.5
+XU0a REF GA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+* --- T1: 2 units beside M1 (gate line GB)
+XS1 GB T1P REF VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.375 as=0.375 pd=2.5 ps=2.5
+XZ1 GB T1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.375 as=0.375 pd=2.5 ps=2.5
+XU1a REF GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XU1b REF GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+* --- T2: 2 units beside M2 (gate line GC; off tie to SNS)
+XS2 GC T2P REF VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.375 as=0.375 pd=2.5 ps=2.5
+XZ2 GC T2B SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.375 as=0.375 pd=2.5 ps=2.5
+XU2a X GC SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XU2b X GC SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+.ends wak_trim

@@ -1,0 +1,200 @@
+"""Tests of the production trim's measurement code (trim/trim.py): known answers, both orders,
+a tie, and missing or garbled input, which must fail."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "trim"))
+sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
+
+import trim  # noqa: E402
+import make_trim_log  # noqa: E402
+
+CASE = os.path.join(ROOT, "tests", "cases", "trim_nominal.log")
+
+
+def nominal_text():
+    with open(CASE) as f:
+        return f.read()
+
+
+# --- the trim word ------------------------------------------------------------------------
+
+def test_code_bits_twos_complement():
+    assert trim.code_bits(0) == (0, 0, 0)
+    assert trim.code_bits(1) == (0, 0, 1)
+    assert trim.code_bits(2) == (0, 1, 0)
+    assert trim.code_bits(3) == (0, 1, 1)
+    assert trim.code_bits(-1) == (1, 1, 1)
+    assert trim.code_bits(-4) == (1, 0, 0)
+    for s in trim.CODES:
+        t2, t1, t0 = trim.code_bits(s)
+        assert -4 * t2 + 2 * t1 + t0 == s
+
+
+def test_code_bits_out_of_range_fails():
+    with pytest.raises(ValueError):
+        trim.code_bits(4)
+    with pytest.raises(ValueError):
+        trim.code_bits(-5)
+
+
+def _pwl_value(pwl, t, vsup):
+    body = pwl[pwl.index("(") + 1:pwl.rindex(")")].split()
+    ts = [float(x) for x in body[0::2]]
+    vs = [vsup if x == "{vsup}" else float(x) for x in body[1::2]]
+    return float(np.interp(t, ts, vs))
+
+
+def test_pin_sequence_applies_each_code_in_its_step():
+    """Decoding the three pin waveforms in the middle of every step gives that step's code."""
+    pwls = {bit: trim.trim_pin_pwl(bit) for bit in (2, 1, 0)}
+    for diode in ("acn", "acp"):
+        for s in trim.CODES:
+            t = trim.step_start(diode, s) + 0.5 * trim.T_STEP
+            bits = [_pwl_value(pwls[b], t, 2.8) > 1.4 for b in (2, 1, 0)]
+            assert -4 * bits[0] + 2 * bits[1] + bits[2] == s, (diode, s)
+
+
+def test_current_pulls_out_of_acn_first_then_acp():
+    pwl = trim.current_pwl()
+    t_acn = trim.step_start("acn", 0) + 0.5 * trim.T_STEP
+    t_acp = trim.step_start("acp", 0) + 0.5 * trim.T_STEP
+    # ngspice: a positive ITST ACN ACP current flows out of ACN, through the source, into ACP.
+    assert _pwl_value(pwl, t_acn, 0) == pytest.approx(10e-6)
+    assert _pwl_value(pwl, t_acp, 0) == pytest.approx(-10e-6)
+
+
+def test_deck_reads_each_diode_in_its_own_step():
+    deck = trim.build_deck("/h.spice", "/n.spice", "/r", 70.0, 3.3)
+    assert ".include /h.spice" in deck and ".include /n.spice" in deck
+    assert "option temp=35.0" in deck and "option temp=70.0" in deck
+    assert "alterparam vsup=3.3" in deck
+    t_end = trim.step_start("acp", 3) + trim.T_STEP
+    assert f"meas tran e_use_acp_7 find v(acp) at={t_end:.6e}" in deck
+    assert t_end == pytest.approx(trim.t_stop())
+
+
+# --- reading the log ----------------------------------------------------------------------
+
+def test_parse_nominal_case():
+    r = trim.parse_readings(nominal_text())
+    assert len(r) == 2 + 2 * 2 * 8
+    assert r[("test", "vdd", 0)][0] == pytest.approx(2.8)
+    assert r[("use", "vdd", 0)][0] == pytest.approx(3.3)
+
+
+def test_offset_sign_is_minus_drain_voltage():
+    """The drain regulates at -Vos: a drain at -21 mV is an offset of +21 mV, not -21."""
+    r = {("test", "acn", s): (-0.021, -0.021) for s in trim.CODES}
+    assert trim.offsets_mv(r, "test", "acn") == pytest.approx(np.full(8, 21.0))
+
+
+def test_missing_reading_fails():
+    text = "\n".join(l for l in nominal_text().splitlines() if "use acp 2 " not in l)
+    with pytest.raises(ValueError, match="missing"):
+        trim.parse_readings(text)
+
+
+def test_unfinished_run_fails():
+    text = nominal_text().replace("TRIMDONE", "")
+    with pytest.raises(ValueError, match="did not finish"):
+        trim.parse_readings(text)
+
+
+def test_empty_log_fails():
+    with pytest.raises(ValueError):
+        trim.parse_readings("")
+
+
+@pytest.mark.parametrize("bad", ["TRIMREAD test acn 0 -2.1e-02", "TRIMREAD test acn 0 abc -2e-2",
+                                 "TRIMREAD test acn 0 nan nan", "TRIMREAD test acn x 1 1"])
+def test_garbled_reading_fails(bad):
+    text = nominal_text().replace("TRIMREAD test acn 0 ", "IGNORED ", 1) + bad + "\n"
+    with pytest.raises(ValueError):
+        trim.parse_readings(text)
+
+
+def test_repeated_reading_fails():
+    line = next(l for l in nominal_text().splitlines() if l.startswith("TRIMREAD use acn 1 "))
+    with pytest.raises(ValueError, match="twice"):
+        trim.parse_readings(nominal_text() + line + "\n")
+
+
+def test_unsettled_reading_fails():
+    r = {("test", "acn", s): (-0.020, -0.020) for s in trim.CODES}
+    r[("test", "acn", 2)] = (-0.0200, -0.0195)
+    with pytest.raises(ValueError, match="not settled"):
+        trim.offsets_mv(r, "test", "acn")
+
+
+# --- picking the code ---------------------------------------------------------------------
+
+def test_pick_nominal_part_takes_s0():
+    law = [make_trim_log.law_mv(s, 35.0) for s in trim.CODES]
+    assert trim.pick_code(law) == 0
+
+
+def test_pick_low_part_takes_top_code():
+    """A part 9 mV low (3 sigma) needs the top code, and it reaches 20 mV from there."""
+    law = np.array([make_trim_log.law_mv(s, 35.0) for s in trim.CODES]) - 9.0
+    assert trim.pick_code(law) == 3
+    assert law[-1] == pytest.approx(20.17, abs=0.05)
+
+
+def test_pick_catches_a_factor_of_two():
+    """Offsets read at half their size pick a different, higher code."""
+    law = np.array([make_trim_log.law_mv(s, 35.0) for s in trim.CODES])
+    assert trim.pick_code(law / 2) == 3
+    assert trim.pick_code(law * 2) == -4
+
+
+def test_pick_unequal_values_both_orders():
+    a = [5, 8, 11, 14, 19.0, 22.5, 26, 30]
+    b = [5, 8, 11, 14, 17.5, 21.0, 26, 30]
+    assert trim.pick_code(a) == 0
+    assert trim.pick_code(b) == 1
+
+
+def test_pick_tie_goes_toward_s0_then_up():
+    assert trim.pick_code([5, 8, 11, 18, 25, 22, 26, 30]) == 1    # -1 and +1 tie: the higher
+    assert trim.pick_code([5, 8, 11, 14, 18, 22, 26, 30]) == 0    # 0 and +1 tie: s = 0
+    assert trim.pick_code([5, 8, 18, 22, 30, 31, 32, 33]) == -1   # -2 and -1 tie: nearer 0
+
+
+def test_pick_garbled_offsets_fail():
+    with pytest.raises(ValueError):
+        trim.pick_code([20, 21])
+    with pytest.raises(ValueError):
+        trim.pick_code([5, 8, 11, 14, float("nan"), 22, 26, 30])
+
+
+# --- the printed figures ------------------------------------------------------------------
+
+def test_figures_of_nominal_case():
+    """ACP is 3 mV low and takes s = +1; ACN is 4 mV high and takes s = -2 (at 35 C); the
+    offsets reported are those codes' at 70 C; the untrimmed one is ACN's s = 0 at 70 C."""
+    figs = trim.figures(trim.parse_readings(nominal_text()))
+    names = [n for n, _ in figs]
+    assert names == ["offset_mv", "offset_mv", "code", "code", "offset_untrimmed_mv"]
+    vals = [v for _, v in figs]
+    assert vals[2] == 1 and vals[3] == -2
+    assert vals[0] == pytest.approx(make_trim_log.law_mv(1, 70.0) - 3.0, abs=1e-3)
+    assert vals[1] == pytest.approx(make_trim_log.law_mv(-2, 70.0) + 4.0, abs=1e-3)
+    assert vals[4] == pytest.approx(make_trim_log.law_mv(0, 70.0) + 4.0, abs=1e-3)
+
+
+def test_steps_and_crossing_of_law():
+    law = np.array([make_trim_log.law_mv(s, 27.0) for s in trim.CODES])
+    steps = trim.step_sizes_mv(law)
+    assert np.all(steps > 0) and steps.max() < 3.2
+    assert trim.code_for_offset(law) == pytest.approx(-0.31, abs=0.05)
+    assert np.isnan(trim.code_for_offset(law[::-1]))
+
+
+def test_run_without_environment_fails():
+    with pytest.raises(SystemExit):
+        trim.run(env={})

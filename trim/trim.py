@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+"""wakrect production trim: set each active diode's built-in offset to the code nearest 20 mV.
+
+The test configuration (one ngspice run = one part, so one mismatch draw for every reading):
+  * VOUT and VDD forced by the tester at 2.8 V, 35 C (the middle of the 0..70 C range, because
+    the offset's ratio term is proportional to absolute temperature and the mismatch is not);
+  * 10 uA pulled out of the tested terminal and returned into the idle one, which the
+    conducting PMOS of the high side holds at VOUT;
+  * the loop regulates the tested terminal at V(D) = -Vos, so the offset reads as -V(D);
+  * each diode is read at all 8 codes s = -4..+3 (3-bit two's complement on T2 T1 T0).
+The code nearest 20 mV is chosen from these test readings. The same 16 readings are then
+taken again at the corner's temperature and supply (the part in use), and the offset that the
+chosen code gives there is reported.
+
+Prints (every line `name = number`, nothing else on stdout):
+  offset_mv            twice: the ACP diode, then the ACN diode, chosen code, corner conditions
+  code                 twice: the chosen codes, same order
+  offset_untrimmed_mv  once: the ACN diode at s = 0, corner conditions
+
+Run by signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP,
+SIGNOFF_VDD set); exits non-zero with a message on stderr when the simulation fails or its
+output is missing, garbled or not settled.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy import interpolate
+
+TARGET_MV = 20.0          # the production target: the middle of the 12..28 mV row
+TEST_TEMP_C = 35.0        # trim temperature (middle of 0..70 C)
+TEST_VDD_V = 2.8          # trim supply (the typical output)
+TEST_CURRENT_A = 10e-6    # forced conduction current
+CODES = tuple(range(-4, 4))
+DIODES = ("acp", "acn")   # the order of the printed figures
+CONDITIONS = ("test", "use")
+
+# Timeline of one transient (seconds): supply ramp and start-up, then one step a code for the
+# ACN diode and one a code for the ACP diode. Each reading is taken at the end of its step and
+# once more at three quarters of it; the two must agree within SETTLE_MV.
+T_RAMP = 100e-6
+T_START = 3e-3
+T_STEP = 1.5e-3
+T_EDGE = 2e-6
+SETTLE_MV = 0.2
+NGSPICE_TIMEOUT_S = 600
+
+READ_RE = re.compile(r"^TRIMREAD\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def code_bits(s):
+    """Trim pin levels (T2, T1, T0) of code s: 3-bit two's complement, s = -4*T2 + 2*T1 + T0."""
+    if s not in CODES:
+        raise ValueError(f"code {s} is outside -4..+3")
+    u = s & 0b111
+    return (u >> 2) & 1, (u >> 1) & 1, u & 1
+
+
+def step_start(diode, s):
+    """Start time of the step that reads diode at code s (ACN first, then ACP)."""
+    k = CODES.index(s) + (0 if diode == "acn" else len(CODES))
+    return T_START + k * T_STEP
+
+
+def t_stop():
+    return T_START + 2 * len(CODES) * T_STEP
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def trim_pin_pwl(bit):
+    """PWL of one trim pin level source, in units of {vsup}: the code changes at each step."""
+    pts = [(0.0, "0")]
+    level = 0
+    for diode in ("acn", "acp"):
+        for s in CODES:
+            b = code_bits(s)[2 - bit]
+            t0 = step_start(diode, s)
+            if b != level:
+                pts.append((t0, str(level) if level == 0 else "{vsup}"))
+                pts.append((t0 + T_EDGE, "{vsup}" if b else "0"))
+                level = b
+    return _pwl(pts)
+
+
+def current_pwl():
+    """Forced current from ACN to ACP: +I while ACN is tested, -I while ACP is."""
+    t_rev = step_start("acp", CODES[0])
+    i = TEST_CURRENT_A
+    return _pwl([(0.0, 0), (T_RAMP, f"{i:.6e}"), (t_rev, f"{i:.6e}"),
+                 (t_rev + 10 * T_EDGE, f"{-i:.6e}")])
+
+
+def build_deck(header, netlist, root, use_temp, use_vdd):
+    """The ngspice deck of one part: the test readings, then the readings in use."""
+    lines = [
+        "* wakrect production trim, test configuration (written by trim/trim.py)",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(root, 'ip', 'wak_active_diode.spice')}",
+        f".include {os.path.join(root, 'ip', 'wakrect.spice')}",
+        f".param vsup={TEST_VDD_V}",
+        "Xdut ACP ACN VOUT VDD 0 TP2 TP1 TP0 TN2 TN1 TN0 wakrect",
+        "* Tester: VOUT and VDD forced by two channels (1 ohm contact each), the forced current",
+        "* from ACN to ACP (output resistance 100 MOhm), 100 pF of probe and cable a terminal.",
+        f"VOUTF vof 0 pwl(0 0 {T_RAMP:.6e} {{vsup}})",
+        "ROUTF vof VOUT 1",
+        f"VDDF vdf 0 pwl(0 0 {T_RAMP:.6e} {{vsup}})",
+        "RDDF vdf VDD 1",
+        f"ITST ACN ACP {current_pwl()}",
+        "RITST ACN ACP 100meg",
+        "CPRP ACP 0 100p",
+        "CPRN ACN 0 100p",
+        "* Trim pins: both words follow one sequence, each pin through 10 kOhm.",
+    ]
+    for bit in (2, 1, 0):
+        lines.append(f"VT{bit} t{bit}f 0 {trim_pin_pwl(bit)}")
+        lines.append(f"RTP{bit} t{bit}f TP{bit} 10k")
+        lines.append(f"RTN{bit} t{bit}f TN{bit} 10k")
+    lines += [".control", "set num_threads=1", "save v(acp) v(acn) v(vdd)"]
+    for cond, temp, vdd in (("test", TEST_TEMP_C, TEST_VDD_V), ("use", use_temp, use_vdd)):
+        lines += [f"option temp={temp}", f"alterparam vsup={vdd}", "reset",
+                  f"tran 5u {t_stop():.6e} 0 10u"]
+        lines.append(f"meas tran vsup_{cond} find v(vdd) at={T_START - T_STEP / 2:.6e}")
+        lines.append(f'echo "TRIMREAD {cond} vdd 0 $&vsup_{cond} $&vsup_{cond}"')
+        for diode in ("acn", "acp"):
+            for s in CODES:
+                t_end = step_start(diode, s) + T_STEP
+                t_mid = step_start(diode, s) + 0.75 * T_STEP
+                tag = f"{cond}_{diode}_{s + 4}"
+                lines.append(f"meas tran e_{tag} find v({diode}) at={t_end:.6e}")
+                lines.append(f"meas tran m_{tag} find v({diode}) at={t_mid:.6e}")
+                lines.append(f'echo "TRIMREAD {cond} {diode} {s} $&e_{tag} $&m_{tag}"')
+    lines += ["echo TRIMDONE", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_readings(text):
+    """Readings from the run's log: {(cond, diode, code): (volts at end, volts at 3/4)}.
+
+    Also {(cond, 'vdd', 0): ...} for the supply actually applied. Raises ValueError when a
+    reading is missing, repeated or not a finite number, or when the run did not finish."""
+    out = {}
+    done = False
+    for line in text.splitlines():
+        line = line.strip()
+        if line == "TRIMDONE":
+            done = True
+            continue
+        if not line.startswith("TRIMREAD"):
+            continue
+        m = READ_RE.match(line)
+        if not m:
+            raise ValueError(f"garbled reading line: {line!r}")
+        cond, diode, code, v_end, v_mid = m.groups()
+        try:
+            key = (cond, diode, int(code))
+            vals = (float(v_end), float(v_mid))
+        except ValueError as exc:
+            raise ValueError(f"garbled reading line: {line!r}") from exc
+        if not all(math.isfinite(v) for v in vals):
+            raise ValueError(f"reading is not a finite number: {line!r}")
+        if key in out:
+            raise ValueError(f"reading given twice: {line!r}")
+        out[key] = vals
+    if not done:
+        raise ValueError("the simulation did not finish (no TRIMDONE line)")
+    want = [(c, "vdd", 0) for c in CONDITIONS]
+    want += [(c, d, s) for c in CONDITIONS for d in DIODES for s in CODES]
+    missing = [k for k in want if k not in out]
+    if missing:
+        raise ValueError(f"{len(missing)} readings missing, first {missing[0]}")
+    return out
+
+
+def offsets_mv(readings, cond, diode, settle_mv=SETTLE_MV):
+    """The offsets of one diode at all 8 codes (mV, positive = turns off before zero current).
+
+    The loop regulates the drain at -Vos, so Vos = -V(D). Raises ValueError when a reading has
+    not settled (its end and three-quarter values differ by more than settle_mv)."""
+    vals = []
+    for s in CODES:
+        v_end, v_mid = readings[(cond, diode, s)]
+        if abs(v_end - v_mid) * 1e3 > settle_mv:
+            raise ValueError(f"{cond} {diode} code {s}: not settled "
+                             f"({v_mid * 1e3:.3f} mV then {v_end * 1e3:.3f} mV)")
+        vals.append(-1e3 * v_end)
+    return np.array(vals)
+
+
+def pick_code(offsets, target_mv=TARGET_MV):
+    """The code whose offset is nearest target_mv. offsets: 8 values for s = -4..+3.
+
+    A tie goes to the code nearer s = 0 (fewer trim switches on), then to the higher code."""
+    offs = np.asarray(offsets, dtype=float)
+    if offs.shape != (len(CODES),) or not np.all(np.isfinite(offs)):
+        raise ValueError(f"need {len(CODES)} finite offsets, got {offsets!r}")
+    dist = np.abs(offs - target_mv)
+    best = dist.min()
+    ties = [s for s, d in zip(CODES, dist) if np.isclose(d, best, rtol=0, atol=1e-9)]
+    return min(ties, key=lambda s: (abs(s), -s))
+
+
+def step_sizes_mv(offsets):
+    """Offset steps between adjacent codes, for the trim law's check (mV)."""
+    return np.diff(np.asarray(offsets, dtype=float))
+
+
+def code_for_offset(offsets, target_mv=TARGET_MV):
+    """The (fractional) code at which the code-offset line crosses target_mv: a measure of
+    where the part sits in the trim range (reported on stderr, not a figure)."""
+    offs = np.asarray(offsets, dtype=float)
+    if np.any(np.diff(offs) <= 0):
+        return float("nan")
+    f = interpolate.interp1d(offs, np.array(CODES, dtype=float), bounds_error=False)
+    return float(f(target_mv))
+
+
+def figures(readings):
+    """The printed figures from a run's readings: [(name, value), ...]."""
+    out_off, out_code = [], []
+    for diode in DIODES:
+        test = offsets_mv(readings, "test", diode)
+        use = offsets_mv(readings, "use", diode)
+        s = pick_code(test)
+        out_off.append(("offset_mv", float(use[CODES.index(s)])))
+        out_code.append(("code", float(s)))
+    untrimmed = offsets_mv(readings, "use", "acn")[CODES.index(0)]
+    return out_off + out_code + [("offset_untrimmed_mv", float(untrimmed))]
+
+
+def run(env=os.environ, root=None):
+    root = root or os.getcwd()
+    try:
+        header, netlist, work = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
+        use_temp, use_vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as exc:
+        raise SystemExit(f"trim.py: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, "
+                         f"SIGNOFF_TEMP and SIGNOFF_VDD ({exc!r})")
+    for p in (header, netlist):
+        if not os.path.isfile(p):
+            raise SystemExit(f"trim.py: missing file {p}")
+    deck = os.path.join(work, "trim.spice")
+    log = os.path.join(work, "trim_ngspice.log")
+    with open(deck, "w") as f:
+        f.write(build_deck(header, netlist, root, use_temp, use_vdd))
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True,
+                              timeout=NGSPICE_TIMEOUT_S)
+    except FileNotFoundError:
+        raise SystemExit("trim.py: ngspice is not installed")
+    except subprocess.TimeoutExpired:
+        raise SystemExit(f"trim.py: ngspice did not finish in {NGSPICE_TIMEOUT_S} s")
+    text = proc.stdout + proc.stderr
+    with open(log, "w") as f:
+        f.write(text)
+    if proc.returncode != 0:
+        raise SystemExit(f"trim.py: ngspice exited {proc.returncode}; see {log}")
+    try:
+        readings = parse_readings(text)
+        for cond, vdd in (("test", TEST_VDD_V), ("use", use_vdd)):
+            applied = readings[(cond, "vdd", 0)][0]
+            if abs(applied - vdd) > 0.01:
+                raise ValueError(f"{cond}: VDD is {applied} V, not {vdd} V")
+        figs = figures(readings)
+    except ValueError as exc:
+        raise SystemExit(f"trim.py: {exc}; see {log}")
+    for diode in DIODES:
+        test = offsets_mv(readings, "test", diode)
+        # No '=' on these lines: every 'name = number' line of a bench's output is a figure.
+        print(f"trim.py: {diode} test offsets in mV, codes -4 to +3: "
+              + " ".join(f"{v:.2f}" for v in test)
+              + f"; 20 mV falls at code {code_for_offset(test):.2f}", file=sys.stderr)
+    for name, value in figs:
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    run()

@@ -3,15 +3,18 @@
 #   make test                    what CI runs: the pytest tests, then `signoff run` on every
 #                                configuration in signoff/, then the pending list
 #   make sim BENCH=loop CORNER=ss_cold   one bench at one corner, while designing
-# Python must have numpy, scipy and pytest (.ci/run makes a venv with requirements.txt).
+#   make venv                    the Python packages of requirements.txt into build/venv
+# The trim bench and the tests need numpy, scipy and pytest: build/venv (made by `make venv` or
+# .ci/run) comes first on PATH when it exists.
 
 CONFIG  := signoff/wakrect.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= harvest
 CORNER  ?= tt
 PYTHON  ?= python3
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all harvest sim test pytest signoff pending clean
+.PHONY: all harvest sim test pytest signoff pending clean venv
 
 all: harvest
 
@@ -35,6 +38,9 @@ test:
 	@rc=0; $(MAKE) --no-print-directory pytest || rc=1; \
 	$(MAKE) --no-print-directory signoff || rc=1; \
 	$(MAKE) --no-print-directory pending; exit $$rc
+
+venv:
+	python3 -m venv build/venv && build/venv/bin/pip install -q -r requirements.txt
 
 clean:
 	rm -rf build

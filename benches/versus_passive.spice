@@ -15,8 +15,10 @@
 *
 * Figures: power_ratio = pload_active_uw / pload_passive_uw; pload_active_uw and
 * pload_passive_uw, each the energy into its C_L || R_L network over the measured time (the
-* stored energy's change counts); drift_active_mv and drift_passive_mv, each copy's VOUT change
-* over the measured cycles.
+* stored energy's change counts); drift_mv, printed twice (wakrect, then the passive bridge),
+* each copy's VOUT change over the measured cycles, as in harvest. No power_ratio is printed
+* when either copy drifted by more than 2 mV: a copy still settling would release or take up
+* stored energy and move the ratio (DR3).
 .param vpp=6 rload=95k
 .param fsig=200 cp=25n cl=1u vdn=0.02 vdp=0.02 iq=600n
 .param nsettle=20 nmeas=5
@@ -55,8 +57,10 @@ VNETB outb ldb 0
 CLB ldb 0 {cl}
 RLB ldb 0 {rload}
 
-* parameter probe for the control block
+* parameter probes for the control block
 VPTM ptm 0 {tmeas}
+VPVA pv0a 0 {v0a}
+VPVB pv0b 0 {v0b}
 * temperature probe (the passive preset follows it)
 BTEMP ptemp 0 V=temper
 RTEMP ptemp 0 1meg
@@ -72,7 +76,7 @@ let tb = v(ptemp)
 set tbv = $&tb
 alterparam tbench = $tbv
 reset
-save v(lda) v(ldb) i(vneta) i(vnetb) v(ptm)
+save v(lda) v(ldb) i(vneta) i(vnetb) v(ptm) v(pv0a) v(pv0b)
 run
 let tm = v(ptm)[0]
 let t = time
@@ -92,9 +96,22 @@ let vsb = mean(vb[2,n-1]*wfirst)*(n-2)
 let pload_active_uw = ea/twin*1e6
 let pload_passive_uw = eb/twin*1e6
 let power_ratio = ea/eb
-let drift_active_mv = (va[n-1]-vsa)*1000
-let drift_passive_mv = (vb[n-1]-vsb)*1000
-echo "bench temperature $tbv C"
-print power_ratio pload_active_uw pload_passive_uw drift_active_mv drift_passive_mv
+let drift_a = (va[n-1]-vsa)*1000
+let drift_b = (vb[n-1]-vsb)*1000
+let pa = v(pv0a)[0]
+let pb = v(pv0b)[0]
+echo "bench temperature $tbv C; presets of VOUT (charge balance): wakrect $&pa V, passive bridge $&pb V"
+print pload_active_uw pload_passive_uw
+echo "wakrect:"
+let drift_mv = drift_a
+print drift_mv
+echo "passive bridge:"
+let drift_mv = drift_b
+print drift_mv
+if abs(drift_a) le 2 and abs(drift_b) le 2
+  print power_ratio
+else
+  echo "no power ratio: a copy drifted by more than 2 mV over the measured cycles"
+end
 .endc
 .end

@@ -71,11 +71,17 @@ def test_current_pulls_out_of_acn_first_then_acp():
 def test_deck_reads_each_diode_in_its_own_step():
     deck = trim.build_deck("/h.spice", "/n.spice", "/r", 70.0, 3.3)
     assert ".include /h.spice" in deck and ".include /n.spice" in deck
-    assert "option temp=35.0" in deck and "option temp=70.0" in deck
+    assert "option temp=35" in deck and "option temp=70.0" in deck
     assert "alterparam vsup=3.3" in deck
+    # the temperature is set after each reset, which would restore the deck's own
+    lines = deck.splitlines()
+    for temp in ("option temp=35", "option temp=70.0"):
+        k = next(i for i, line in enumerate(lines) if line.startswith(temp))
+        assert lines[k - 1] == "reset" and lines[k + 1].startswith("tran ")
     t_end = trim.step_start("acp", 3) + trim.T_STEP
     assert f"meas tran e_use_acp_7 find v(acp) at={t_end:.6e}" in deck
-    assert t_end == pytest.approx(trim.t_stop())
+    # the last reading lies inside the transient, not on its last point
+    assert t_end < trim.t_stop()
 
 
 # --- reading the log ----------------------------------------------------------------------

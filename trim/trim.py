@@ -67,7 +67,8 @@ def step_start(diode, s):
 
 
 def t_stop():
-    return T_START + 2 * len(CODES) * T_STEP
+    # 100 us past the last reading: a measure at the very last time point fails in ngspice
+    return T_START + 2 * len(CODES) * T_STEP + 100e-6
 
 
 def _pwl(points):
@@ -125,7 +126,9 @@ def build_deck(header, netlist, root, use_temp, use_vdd):
         lines.append(f"RTN{bit} t{bit}f TN{bit} 10k")
     lines += [".control", "set num_threads=1", "save v(acp) v(acn) v(vdd)"]
     for cond, temp, vdd in (("test", TEST_TEMP_C, TEST_VDD_V), ("use", use_temp, use_vdd)):
-        lines += [f"option temp={temp}", f"alterparam vsup={vdd}", "reset",
+        # `reset` restores the options of the deck, so the temperature is set after it
+        # (an `option temp` before the reset left the run at the corner's temperature).
+        lines += [f"alterparam vsup={vdd}", "reset", f"option temp={temp}",
                   f"tran 5u {t_stop():.6e} 0 10u"]
         lines.append(f"meas tran vsup_{cond} find v(vdd) at={T_START - T_STEP / 2:.6e}")
         lines.append(f'echo "TRIMREAD {cond} vdd 0 $&vsup_{cond} $&vsup_{cond}"')

@@ -7,10 +7,12 @@
 * REF  gate line of the pair (M1's drain); the trim units beside M1 and M2 join it
 * X    first-stage output (M2's drain); the trim units beside M2 join it
 *
-* First stage: M1 (9 units, source VSS, diode-connected) and M2 (4 units, gate REF, source SNS,
+* First stage: M1 (12 units, source VSS, diode-connected) and M2 (7 units, gate REF, source SNS,
 * drain X) carry equal currents from the matched loads XP1, XP2. Gates and bodies are shared and
-* the input enters at M2's source, which counts with 1/UT, so the stage balances where
-* V(SNS) = -UT ln(W1/W2): 9/4 gives 21.0 mV at 27 C.
+* the input enters at M2's source, so the stage balances where V(SNS) = -(n/m) UT ln(W1/W2).
+* In this kit's model the slope factor n exceeds the body factor m: the trim bench at tt read
+* 38.5 mV per neper of W1/W2 at 27 C (1.49 UT; 9/4 gave 31.2 mV; design notes), so
+* 12/7 gives 20.8 mV at 27 C.
 * Second stage: common-source NMOS XN3 (X high -> G low). Its gate sits near REF, so M1 and M2
 * and their loads XP1 and XP2 see nearly the same drain voltages at every VDD: no systematic
 * offset from channel-length modulation (a PMOS second stage put X 1.4 V above REF and added
@@ -30,9 +32,11 @@ XPB IB IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=12 as=12 pd=33.5 ps=
 * input (a load's current error counts as dVt/n). Long L for output resistance (gain).
 XP1 REF IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=3 as=3 pd=9.5 ps=9.5
 XP2 X IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=3 as=3 pd=9.5 ps=9.5
-* Input pair: like units W = 4 um, L = 2 um (8 um2; 4 units on M2 give sigma(Vt) 1.45 mV,
-* 9 on M1 give 0.97 mV), deep in subthreshold at 5 nA so the offset follows UT ln(W1/W2).
-* M1: 9 units, source VSS, gate and drain REF.
+* Input pair: like units W = 4 um, L = 2 um (8 um2; 7 units on M2 give sigma(Vt) 1.1 mV,
+* 12 on M1 give 0.84 mV), deep in subthreshold at 5 nA so the offset is a log of the ratio.
+* 12 and 7 units: one added unit moves the offset by 38.5 mV x ln(13/12) = 3.1 mV at most, so
+* the trim steps stay near 3 mV (wak_trim).
+* M1: 12 units, source VSS, gate and drain REF.
 XM1a REF REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 XM1b REF REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 XM1c REF REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
@@ -42,11 +46,17 @@ XM1f REF REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.
 XM1g REF REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 XM1h REF REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 XM1i REF REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
-* M2: 4 units, gate REF, source SNS, drain X.
+XM1j REF REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XM1k REF REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XM1l REF REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+* M2: 7 units, gate REF, source SNS, drain X.
 XM2a X REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 XM2b X REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 XM2c X REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 XM2d X REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XM2e X REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XM2f X REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XM2g X REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 * Second stage pull-down: W/L = 8 puts X about at REF (M2's drain like M1's) at 25 nA.
 XN3 G X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=6 as=6 pd=17.5 ps=17.5
 * Replica sense unit (not part of the matched ratio): like an M2 unit, drain to the diode XPD.

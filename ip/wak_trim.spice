@@ -2,11 +2,13 @@
 * REF  pair gate line (M1's drain)      SNS  M2's source (the switch drain)
 * X    M2's drain                        VDD, VSS supplies
 * T2 T1 T0  trim word, static CMOS levels: s = -4*T2 + 2*T1 + T0; all low = s = 0 = every
-*           trim switch off = the hard-wired 9/4 of wak_opamp.
+*           trim switch off = the hard-wired 12/7 of wak_opamp.
 *
-* Offset law Vos(s) = UT ln(W1(s)/W2(s)):
-*   s = -4 9/6 10.5 mV, -3 10/6, -2 11/6, -1 12/6, 0 9/4 21.0 mV, +1 10/4, +2 11/4, +3 12/4
-*   28.4 mV (at 27 C); steps 1.9 to 2.7 mV, monotonic.
+* Offset law Vos(s) = k ln(W1(s)/W2(s)), k = 38.5 mV at 27 C (measured on the trim bench at tt,
+* 1.49 UT; see wak_opamp), W1/W2 at s = -4..+3: 12/9, 13/9, 14/9, 15/9, 12/7, 13/7, 14/7, 15/7:
+*   11.1, 14.2, 17.0, 19.7, 20.8, 23.8, 26.7, 29.3 mV: monotonic, steps 1.1 to 3.1 mV, every
+*   code inside 10..32 mV; reach about 9.7 mV down and 8.5 mV up from s = 0 (3 sigma of an
+*   untrimmed spread of 3 mV).
 * Groups: T0 adds 1 unit and T1 adds 2 units beside M1 (source VSS, gate and drain REF);
 * T2 adds 2 units beside M2 (gate REF, source SNS, drain X).
 *

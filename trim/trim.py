@@ -41,10 +41,15 @@ CONDITIONS = ("test", "use")
 
 # Timeline of one transient (seconds): supply ramp and start-up, then one step a code for the
 # ACN diode and one a code for the ACP diode. Each reading is taken at the end of its step and
-# once more at three quarters of it; the two must agree within SETTLE_MV.
+# once more at three quarters of it; the two must agree within SETTLE_MV. When the current
+# reverses, the ACP diode's first code gets T_SWAP more: its op-amp comes out of saturation
+# (its drain sat above VOUT while ACN conducted), which took longer than a step in mismatch
+# samples at tt. The ACN diode's first code, after the supply ramp, needed 4.5 ms for the same
+# reason in some samples (T_START).
 T_RAMP = 100e-6
-T_START = 3e-3
+T_START = 4.5e-3
 T_STEP = 1.5e-3
+T_SWAP = 1.5e-3
 T_EDGE = 2e-6
 SETTLE_MV = 0.2
 NGSPICE_TIMEOUT_S = 600
@@ -63,12 +68,20 @@ def code_bits(s):
 def step_start(diode, s):
     """Start time of the step that reads diode at code s (ACN first, then ACP)."""
     k = CODES.index(s) + (0 if diode == "acn" else len(CODES))
-    return T_START + k * T_STEP
+    return T_START + k * T_STEP + (0.0 if diode == "acn" else T_SWAP)
+
+
+def code_start(diode, s):
+    """Time at which the trim pins take code s for diode: its step's start, except the ACP
+    diode's first code, which is set at the current's reversal, T_SWAP earlier."""
+    if diode == "acp" and s == CODES[0]:
+        return step_start(diode, s) - T_SWAP
+    return step_start(diode, s)
 
 
 def t_stop():
     # 100 us past the last reading: a measure at the very last time point fails in ngspice
-    return T_START + 2 * len(CODES) * T_STEP + 100e-6
+    return T_START + 2 * len(CODES) * T_STEP + T_SWAP + 100e-6
 
 
 def _pwl(points):
@@ -82,7 +95,7 @@ def trim_pin_pwl(bit):
     for diode in ("acn", "acp"):
         for s in CODES:
             b = code_bits(s)[2 - bit]
-            t0 = step_start(diode, s)
+            t0 = code_start(diode, s)
             if b != level:
                 pts.append((t0, str(level) if level == 0 else "{vsup}"))
                 pts.append((t0 + T_EDGE, "{vsup}" if b else "0"))
@@ -92,7 +105,7 @@ def trim_pin_pwl(bit):
 
 def current_pwl():
     """Forced current from ACN to ACP: +I while ACN is tested, -I while ACP is."""
-    t_rev = step_start("acp", CODES[0])
+    t_rev = code_start("acp", CODES[0])
     i = TEST_CURRENT_A
     return _pwl([(0.0, 0), (T_RAMP, f"{i:.6e}"), (t_rev, f"{i:.6e}"),
                  (t_rev + 10 * T_EDGE, f"{-i:.6e}")])
@@ -129,7 +142,9 @@ def build_deck(header, netlist, root, use_temp, use_vdd):
         # `reset` restores the options of the deck, so the temperature is set after it
         # (an `option temp` before the reset left the run at the corner's temperature).
         lines += [f"alterparam vsup={vdd}", "reset", f"option temp={temp}",
-                  f"tran 5u {t_stop():.6e} 0 10u"]
+                  # a 5 us step limit: with 10 us the reading at the lowest code wandered by
+                  # 0.2 mV in some mismatch samples (an integration artefact; design notes)
+                  f"tran 2u {t_stop():.6e} 0 5u"]
         lines.append(f"meas tran vsup_{cond} find v(vdd) at={T_START - T_STEP / 2:.6e}")
         lines.append(f'echo "TRIMREAD {cond} vdd 0 $&vsup_{cond} $&vsup_{cond}"')
         for diode in ("acn", "acp"):
@@ -182,19 +197,21 @@ def parse_readings(text):
     return out
 
 
-def offsets_mv(readings, cond, diode, settle_mv=SETTLE_MV):
-    """The offsets of one diode at all 8 codes (mV, positive = turns off before zero current).
+def offset_at(readings, cond, diode, s, settle_mv=SETTLE_MV):
+    """The offset of one diode at code s (mV, positive = turns off before zero current).
 
-    The loop regulates the drain at -Vos, so Vos = -V(D). Raises ValueError when a reading has
+    The loop regulates the drain at -Vos, so Vos = -V(D). Raises ValueError when the reading has
     not settled (its end and three-quarter values differ by more than settle_mv)."""
-    vals = []
-    for s in CODES:
-        v_end, v_mid = readings[(cond, diode, s)]
-        if abs(v_end - v_mid) * 1e3 > settle_mv:
-            raise ValueError(f"{cond} {diode} code {s}: not settled "
-                             f"({v_mid * 1e3:.3f} mV then {v_end * 1e3:.3f} mV)")
-        vals.append(-1e3 * v_end)
-    return np.array(vals)
+    v_end, v_mid = readings[(cond, diode, s)]
+    if abs(v_end - v_mid) * 1e3 > settle_mv:
+        raise ValueError(f"{cond} {diode} code {s}: not settled "
+                         f"({v_mid * 1e3:.3f} mV then {v_end * 1e3:.3f} mV)")
+    return -1e3 * v_end
+
+
+def offsets_mv(readings, cond, diode, settle_mv=SETTLE_MV):
+    """The offsets of one diode at all 8 codes (mV); every reading must have settled."""
+    return np.array([offset_at(readings, cond, diode, s, settle_mv) for s in CODES])
 
 
 def pick_code(offsets, target_mv=TARGET_MV):
@@ -228,13 +245,15 @@ def code_for_offset(offsets, target_mv=TARGET_MV):
 def figures(readings):
     """The printed figures from a run's readings: [(name, value), ...]."""
     out_off, out_code = [], []
+    # The test readings of every code must have settled, since the code is picked from them;
+    # in use only the codes reported are read (the picked code, and s = 0 for the spread): a
+    # code far from 20 mV that a part never takes may ring at the lowest offsets.
     for diode in DIODES:
         test = offsets_mv(readings, "test", diode)
-        use = offsets_mv(readings, "use", diode)
         s = pick_code(test)
-        out_off.append(("offset_mv", float(use[CODES.index(s)])))
+        out_off.append(("offset_mv", float(offset_at(readings, "use", diode, s))))
         out_code.append(("code", float(s)))
-    untrimmed = offsets_mv(readings, "use", "acn")[CODES.index(0)]
+    untrimmed = offset_at(readings, "use", "acn", 0)
     return out_off + out_code + [("offset_untrimmed_mv", float(untrimmed))]
 
 

@@ -22,6 +22,13 @@
 * with no standing current for it. Miller capacitor XCC from X to G makes the op-amp the
 * dominant pole of the switch loop and sets G's fall rate at turn-off (XP2's current / Cc).
 *
+* Turn-off clamp XNC (G to VSS, gate SNS): below about 1.1 V the PMOS loads cannot lift X, so G
+* had no pull-down; it stayed high in both diodes (pumped above VDD by the switch's Cgd), the two
+* switches shorted the transducer and the output stalled at 0.77 V from 0 V (startup bench at
+* tt, design notes). XNC turns G off whenever the switch's drain is more than a threshold above
+* ground, i.e. whenever the diode must block, at any VDD. In regulation it is off: SNS is near
+* -Vos while the switch conducts, and it only speeds the end of a turn-off that the op-amp made.
+*
 * Currents at balance: bias diode 20 nA, two branches of about 6 nA, replica 1.5 nA, output
 * about 25 nA: about 60 nA (budget 250 nA at 2.8 V).
 .subckt wak_opamp SNS G VDD VSS IB REF X
@@ -68,4 +75,6 @@ XP4 G Y VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=12 as=12 pd=33.5 ps=33.
 * Miller capacitor (MIM, 2 fF/um2): sets the op-amp's gain-bandwidth gm(M2)/(2 pi Cc);
 * a 22 x 22 um plate gives about 1 pF.
 XCC G X sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Turn-off clamp (see above): W/L = 4 outruns XP4 once SNS is 0.2 V above its threshold.
+XNC G SNS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.5 as=1.5 pd=5.5 ps=5.5
 .ends wak_opamp

@@ -12,13 +12,21 @@
 * Groups: T0 adds 1 unit and T1 adds 2 units beside M1 (source VSS, gate and drain REF);
 * T2 adds 2 units beside M2 (gate REF, source SNS, drain X).
 *
-* The switches are in the units' gates, where no DC current flows: an on unit has its gate on
-* REF through a pass switch (no drop anywhere in a matched unit's channel path, so no added
-* offset); an off unit has its gate tied to its own source (Vgs = 0, no leakage at any SNS).
-* The M2-side group's off tie goes to SNS, not VSS: with SNS at -0.6 V a gate at VSS would
-* turn the unit on. Drains and sources of the units are wired permanently, like M1 and M2.
-* Pass switches are NMOS: REF sits near 0.5 V, below what a PMOS with its well at VDD passes.
-* Pass and tie switches: W = 0.5, L = 4 (long, narrow: least leakage from REF when off).
+* M1 side: the switches are in the units' gates, where no DC current flows: an on unit has its
+* gate on REF through a pass switch (no drop in a matched unit's channel path, so no added
+* offset); an off unit has its gate tied to VSS, its own source (Vgs = 0).
+* M2 side: the units' gates sit on REF for good, like M2's, and the switch is in the drain, in
+* series with X. An on unit is in subthreshold saturation (Vds about 0.5 V), so the pass
+* switch's few millivolts do not move its current. A gate switch cannot be used here: its
+* off-tie (or its pass switch) has SNS on one side, and when SNS falls to -0.6 V it turns on and
+* pulls REF down to SNS; the op-amp then settles with G low while the body diode conducts (the
+* loop bench at ss_cold found that state, design notes). With the drain switch only gates see
+* REF. An off unit's drain floats down to SNS; its pass switch then has Vgs = -V(SNS), below
+* 20 mV while the switch conducts, and at SNS = -0.6 V it leaks from X, which only pushes G up,
+* the way the loop goes there anyway.
+* Pass switches on the M1 side are NMOS: REF sits near 0.5 V, below what a PMOS with its well
+* at VDD passes. Gate pass and tie switches: W = 0.5, L = 4 (least leakage from REF when off).
+* Drain pass switches: W = 1, L = 1, on with Vgs = VDD - V(X) >= 0.75 V at VDD = 1.3 V.
 * Drivers: two inverters per bit from VDD (TkB = not Tk, TkP = Tk), so a pin sees one gate.
 .subckt wak_trim REF SNS X VDD VSS T2 T1 T0
 * --- bit drivers: inverters W 0.5 / 1 um, L 0.5 um (static levels; only leakage flows)
@@ -43,9 +51,8 @@ XS1 GB T1P REF VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.375 as=0.375 pd=2
 XZ1 GB T1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.375 as=0.375 pd=2.5 ps=2.5
 XU1a REF GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 XU1b REF GB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
-* --- T2: 2 units beside M2 (gate line GC; off tie to SNS)
-XS2 GC T2P REF VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.375 as=0.375 pd=2.5 ps=2.5
-XZ2 GC T2B SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.375 as=0.375 pd=2.5 ps=2.5
-XU2a X GC SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
-XU2b X GC SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+* --- T2: 2 units beside M2 (gates on REF; drain line DC switched to X)
+XS2 X T2P DC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XU2a DC REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XU2b DC REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 .ends wak_trim

@@ -23,14 +23,69 @@ the ratio and to absolute temperature, which the trim bench confirms (35 C reads
 Fix: the pair and trim units are sized on the measured law, 38.5 mV per neper at 27 C (see the
 next note).
 
-## Trim reach: 9/4 with groups of 1, 2 and 2 units
+## Trim reach: groups of 1, 2 and 2 units; the pair re-sized from 9/4 to 12/7
 
 A review of the plan found that a trim array with 4 units beside M2 and a 2.2:1 pair could meet
 every budget and still hardly raise a low part (s = +3 added 2.3 mV). The ratio plan of groups of
 1 and 2 units beside M1 (T0, T1) and 2 units beside M2 (T2) gives steps of nearly even size both
 ways. With the measured law (previous note), M1 = 9 and M2 = 4 put s = 0 at 31 mV and s = +3 at
-42 mV, above the 28 mV limit; see the pair sizing in `ip/wak_opamp.spice` for the counts now used
-and the trim bench's code-by-code offsets.
+42 mV, above the 28 mV limit.
+
+Fix: M1 = 12 and M2 = 7 units, the same groups: the law gives 11.1 to 29.3 mV over s = -4..+3
+at 27 C with s = 0 at 20.8 mV. Trim bench at tt after the change (nominal part, test condition
+35 C, 2.8 V): 11.33, 14.46, 17.36, 20.06, 21.18, 24.32, 27.22, 29.92 mV, every code inside
+10..32 mV; the untrimmed offset at 27 C read 20.69 mV.
+
+The first netlist of the op-amp also carried 14 and 8 unit instances under a comment that said
+9 and 4; the instance count is what the simulator sees, so the counts and comments were brought
+together when the pair was re-sized.
+
+## Trim procedure: readings not settled at the first code of each diode
+
+Seen: in the mismatch runs of the trim bench at tt, some samples stopped with "not settled" at
+the ACN diode's first code (after the supply ramp) and at the ACP diode's first code (after the
+current reverses), and one sample read a wandering value at the lowest code.
+
+Cause: at the first code of each diode the op-amp is coming out of saturation (its drain sat at
+VOUT while the other diode conducted), which took longer than one 1.5 ms step in some samples.
+The wandering reading came from the transient's 10 us maximum step: re-running that sample with
+a 5 us maximum step read a steady value, so it was the integration, not the circuit.
+
+Fix: 4.5 ms before the first ACN code, 1.5 ms more before the first ACP code, a 5 us maximum
+step; the "use" pass checks the settling only of what it reports (the picked code and s = 0).
+Trim bench at tt, 30 samples at 1.8 and 3.3 V: every run gave a value.
+
+## Trim units beside M2 switched in their gates pulled REF down to SNS
+
+Seen: the loop bench at ss_cold read pm_deg = -6.7 deg for the ACP diode at s = -2 (1.8 V), and
+at 3.3 V a family of codes with 15 to 27 deg and 8 to 9 kHz crossings, while the same code on the
+other, identical diode read 62 deg. The odd operating points had the diode's drain on its body
+diode (-0.58 V), REF at -0.45 V and G at 0.16 V.
+
+Cause: the M2-side trim group was switched in its gates: a pass switch from REF and an off-tie
+to SNS. With SNS at -0.6 V one of the two always has a gate 0.6 V above its SNS side: the tie
+when the group is on, the pass switch when it is off. Either joins REF to SNS, the pair loses its
+bias, G falls and the switch stays off while its body diode conducts: a second stable state.
+
+Fix: the M2-side units keep their gates on REF, like M2, and are switched in their drains, in
+series with X; only gates see REF. Loop bench at ss_cold after the change: pm_deg 57.0 to
+84.8 deg (1.8 V) and 63.0 to 86.4 deg (3.3 V), the same on both diodes at every code.
+
+## Start-up stalled at 0.77 V: the op-amp could not turn its switch off at low supply
+
+Seen: the startup bench at tt printed no cycles_to_90: the copy from 0 V levelled at 0.77 V
+against a target of 1.95 V.
+
+Cause: below about 1.1 V the op-amp's PMOS loads cannot lift X, so G has no pull-down. XP4 lifts
+G whenever the drain goes low, and the switch's Cgd pumped it above VDD, so both switches stayed
+on and shorted the transducer to ground. A hold-down from a bias-ready detector (a mirror of the
+op-amp's bias diode) did not help: at 0.77 V the reference pulls IB to ground, so the mirror
+reads "biased".
+
+Fix: a clamp NMOS from G to VSS with its gate on SNS, in the op-amp. Whenever the switch's drain
+is a threshold above ground the diode must block, so the clamp turns G off at any supply; in
+regulation SNS sits near -Vos and the clamp is off. A run of the startup deck at tt with the
+clamp (0 V copy only, 150 ms, outside CI) rose through 0.84 V at 20 ms and 1.77 V at 80 ms.
 
 ## Reference start-up latched with a mirrored pull-down
 

@@ -4,6 +4,8 @@
 #                                configuration in signoff/, then the pending list
 #   make sim BENCH=loop CORNER=ss_cold   one bench at one corner, while designing
 #   make venv                    the Python packages of requirements.txt into build/venv
+#   make records                 the recorded runs outside CI (docs/review.md): harvest with its
+#                                preset moved by +/-100 mV at tt; startup at ss_cold from 4.5 Vpp
 # The trim bench and the tests need numpy, scipy and pytest: build/venv (made by `make venv` or
 # .ci/run) comes first on PATH when it exists.
 
@@ -14,7 +16,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all harvest sim test pytest signoff pending clean venv
+.PHONY: all harvest sim test pytest signoff pending clean venv records
 
 all: harvest
 
@@ -44,3 +46,7 @@ venv:
 
 clean:
 	rm -rf build
+
+records:
+	signoff sim $(CONFIG) harvest --corner tt --at dv0=0.1,-0.1
+	signoff sim $(CONFIG) startup --corner ss_cold --at vpp=4.5

@@ -16,11 +16,15 @@
 * Second stage: common-source NMOS XN3 (X high -> G low). Its gate sits near REF, so M1 and M2
 * and their loads XP1 and XP2 see nearly the same drain voltages at every VDD: no systematic
 * offset from channel-length modulation (a PMOS second stage put X 1.4 V above REF and added
-* 5 mV, docs/design-notes.md). G's pull-up is XP4, a 16:1 mirror of a replica sense unit M2R
-* (like M2, drain to the diode XPD): at balance it carries 16 x 1/4 of a branch, about 25 nA;
+* 5 mV, docs/design-notes.md). G's pull-up is XP4, a 48:1 mirror of a replica sense unit M2R
+* (like M2, drain to the diode XPD): at balance it carries 48 x 1/7 of a branch, about 45 nA;
 * when SNS falls below -Vos it grows exponentially, so G rises from 0 to VDD in microseconds
 * with no standing current for it. Miller capacitor XCC from X to G makes the op-amp the
 * dominant pole of the switch loop and sets G's fall rate at turn-off (XP2's current / Cc).
+* The second stage's gm sets the right-half-plane zero gm3/Cc: with a 16:1 mirror (25 nA) it sat
+* near the loop's phase crossover, and the trim bench's 10 uA readings at ss_cold, 1.8 V rang
+* (gain margin 3.4 dB with 100 pF on the drain; design notes). 48:1 triples gm3 and the
+* feed-forward through XP4, which leads the phase.
 *
 * Turn-off clamp XNC (G to VSS, gate SNS): below about 1.1 V the PMOS loads cannot lift X, so G
 * had no pull-down; it stayed high in both diodes (pumped above VDD by the switch's Cgd), the two
@@ -29,8 +33,8 @@
 * ground, i.e. whenever the diode must block, at any VDD. In regulation it is off: SNS is near
 * -Vos while the switch conducts, and it only speeds the end of a turn-off that the op-amp made.
 *
-* Currents at balance: bias diode 20 nA, two branches of about 6 nA, replica 1.5 nA, output
-* about 25 nA: about 60 nA (budget 250 nA at 2.8 V).
+* Currents at balance: bias diode 20 nA, two branches of about 6 nA, replica about 1 nA, output
+* about 45 nA while the diode conducts: about 80 nA (budget 250 nA at 2.8 V).
 .subckt wak_opamp SNS G VDD VSS IB REF X
 * Bias diode: 20 nA from wak_bias; W/L 4 x a load's, so each load carries about 5 to 7 nA.
 * L = 16, the loads' length, so the ratio holds; subthreshold, Vsg about 0.9 V.
@@ -64,14 +68,13 @@ XM2d X REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 XM2e X REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 XM2f X REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 XM2g X REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
-* Second stage pull-down: W/L = 8 puts X about at REF (M2's drain like M1's) at 25 nA.
-XN3 G X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=6 as=6 pd=17.5 ps=17.5
+* Second stage pull-down: W/L = 24 puts X about at REF (M2's drain like M1's) at XP4's current.
+XN3 G X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=18 as=18 pd=49.5 ps=49.5
 * Replica sense unit (not part of the matched ratio): like an M2 unit, drain to the diode XPD.
 XM2R Y REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
-* Pull-up mirror 1:16: XPD W/L = 0.5, XP4 W/L = 8; L = 1 keeps the mirror fast (Y pole far
-* above the loop's crossover).
+* Pull-up mirror 1:48: XPD W/L = 0.5, XP4 W/L = 24; L = 2 for both so the ratio holds.
 XPD Y Y VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.75 as=0.75 pd=3.5 ps=3.5
-XP4 G Y VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=12 as=12 pd=33.5 ps=33.5
+XP4 G Y VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=36 as=36 pd=97.5 ps=97.5
 * Miller capacitor (MIM, 2 fF/um2): sets the op-amp's gain-bandwidth gm(M2)/(2 pi Cc);
 * a 22 x 22 um plate gives about 1 pF.
 XCC G X sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -185,12 +185,34 @@ def test_figures_of_nominal_case():
     offsets reported are those codes' at 70 C; the untrimmed one is ACN's s = 0 at 70 C."""
     figs = trim.figures(trim.parse_readings(nominal_text()))
     names = [n for n, _ in figs]
-    assert names == ["offset_mv", "offset_mv", "code", "code", "offset_untrimmed_mv"]
+    assert names == ["offset_mv", "offset_mv", "code", "code", "offset_untrimmed_mv",
+                     "reach_up_mv", "reach_up_mv", "reach_down_mv", "reach_down_mv"]
     vals = [v for _, v in figs]
     assert vals[2] == 1 and vals[3] == -2
     assert vals[0] == pytest.approx(make_trim_log.law_mv(1, 70.0) - 3.0, abs=1e-3)
     assert vals[1] == pytest.approx(make_trim_log.law_mv(-2, 70.0) + 4.0, abs=1e-3)
     assert vals[4] == pytest.approx(make_trim_log.law_mv(0, 70.0) + 4.0, abs=1e-3)
+
+
+def test_reach_of_nominal_case():
+    """Reach from s = 0 at 35 C (test readings), the same for both diodes since their shifts
+    cancel. The case's 9:4 pair: up UT ln(12/9) = 7.64 mV (3 units more beside M1), down
+    UT ln(6/4) = 10.76 mV (2 units more beside M2)."""
+    figs = trim.figures(trim.parse_readings(nominal_text()))
+    up = [v for n, v in figs if n == "reach_up_mv"]
+    down = [v for n, v in figs if n == "reach_down_mv"]
+    assert up == pytest.approx([7.64, 7.64], abs=0.01)
+    assert down == pytest.approx([10.76, 10.76], abs=0.01)
+
+
+def test_reach_signs_and_garbled_input():
+    """Unequal reaches in both orders: a swapped sign or end would show."""
+    assert trim.reach_mv([10, 12, 14, 16, 20, 22, 24, 29]) == pytest.approx((9.0, 10.0))
+    assert trim.reach_mv([15, 16, 17, 18, 20, 24, 28, 32]) == pytest.approx((12.0, 5.0))
+    with pytest.raises(ValueError):
+        trim.reach_mv([10, 20, 30])
+    with pytest.raises(ValueError):
+        trim.reach_mv([10, 12, 14, 16, float("nan"), 22, 24, 29])
 
 
 def test_steps_and_crossing_of_law():

@@ -242,9 +242,19 @@ def code_for_offset(offsets, target_mv=TARGET_MV):
     return float(f(target_mv))
 
 
+def reach_mv(offsets):
+    """How far the trim moves the offset each way from s = 0 (mV): (up, down), where up is
+    offset(+3) - offset(0) and down is offset(0) - offset(-4). offsets: 8 values, s = -4..+3."""
+    offs = np.asarray(offsets, dtype=float)
+    if offs.shape != (len(CODES),) or not np.all(np.isfinite(offs)):
+        raise ValueError(f"need {len(CODES)} finite offsets, got {offsets!r}")
+    at = dict(zip(CODES, offs))
+    return float(at[max(CODES)] - at[0]), float(at[0] - at[min(CODES)])
+
+
 def figures(readings):
     """The printed figures from a run's readings: [(name, value), ...]."""
-    out_off, out_code = [], []
+    out_off, out_code, out_up, out_down = [], [], [], []
     # The test readings of every code must have settled, since the code is picked from them;
     # in use only the codes reported are read (the picked code, and s = 0 for the spread): a
     # code far from 20 mV that a part never takes may ring at the lowest offsets.
@@ -253,8 +263,12 @@ def figures(readings):
         s = pick_code(test)
         out_off.append(("offset_mv", float(offset_at(readings, "use", diode, s))))
         out_code.append(("code", float(s)))
+        up, down = reach_mv(test)
+        out_up.append(("reach_up_mv", up))
+        out_down.append(("reach_down_mv", down))
     untrimmed = offset_at(readings, "use", "acn", 0)
-    return out_off + out_code + [("offset_untrimmed_mv", float(untrimmed))]
+    return (out_off + out_code + [("offset_untrimmed_mv", float(untrimmed))]
+            + out_up + out_down)
 
 
 def run(env=os.environ, root=None):

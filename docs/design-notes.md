@@ -133,3 +133,38 @@ at=` fails and leaves an empty value.
 
 Fix: the transient runs 100 us past the last reading. The script refused the empty value, as
 it should; the test of the deck now checks that every reading lies inside the transient.
+
+## Trim readings rang at ss_cold, 1.8 V: the second stage's right-half-plane zero
+
+Seen: the trim bench at ss_cold stopped with "not settled" in 3 of 30 samples at 1.8 V; in the
+"use" readings (0 C, 1.8 V, 10 uA) the codes with T1 on jumped between 0 and -15 mV in a
+relaxation cycle of about 0.5 ms. The loop bench at ss_cold, 1.8 V, with 100 pF on the drain
+(the tester's probe) instead of C_P and 10 uA, read a gain margin of only 3.4 to 10 dB, and
+pm_10ua_deg with C_P went down to 13 deg.
+
+Cause: the phase crossover moved with the Miller capacitor (16 kHz at 1 pF, 8 kHz at 4 pF), so
+the lag came from the compensation itself: the right-half-plane zero gm3/Cc of the second stage,
+whose 25 nA (a 16:1 pull-up mirror) gave gm3 of about 0.6 uS. A larger Cc left the gain margin
+where it was; a weaker pull-up mirror made it worse; a 20 MOhm nulling resistor in series with
+Cc fixed it but would need 18 mm of the kit's high-resistance poly.
+
+Fix: the pull-up mirror 48:1 and the second-stage NMOS three times as wide, so gm3 and the
+feed-forward through XP4 triple (about 45 nA while the diode conducts, nothing while it
+blocks). Loop bench at ss_cold after the change: pm_deg 76.7 to 88.7 deg (1.8 V) and 76.2 to
+89.1 deg (3.3 V), gain margin 24 to 37 dB, pm_10ua_deg 37.6 to 70.9 deg; with 100 pF and 10 uA
+at 1.8 V: 82.7 to 88.9 deg, gain margin 10.4 to 18.5 dB (run outside CI from the loop deck).
+
+## Open: start-up from 0 V at ss, 0 C with a 4.5 Vpp source stalls in the passive phase
+
+Seen: the recorded crossing run (`make records`: the startup deck at ss_cold with vpp = 4.5)
+printed no cycles_to_90: the copy from 0 V levelled at 0.956 V over its last two cycles, while
+the copy preset to the charge balance regulated at 1.459 V.
+
+Cause: from 0 V the low side conducts through the NMOS body diodes (the op-amps cannot drive
+their switches yet), which leaves about 1 V at this amplitude, as the design review foresaw;
+at ss, 0 C the reference and the op-amp need more than that to take over. The preset copy shows
+that they keep regulating at 1.46 V once running.
+
+Not fixed in this cut: it needs the control to start below 1 V at ss, 0 C (or a passive phase
+that leaves more than the body diodes do). It stays on the pending list with its figure; the
+specification's start-up row (6 Vpp) is met at every corner.

@@ -4,7 +4,7 @@
 #                                configuration in signoff/, then the pending list
 #   make sim BENCH=loop CORNER=ss_cold   one bench at one corner, while designing
 #   make venv                    the Python packages of requirements.txt into build/venv
-#   make records                 the recorded runs outside CI (docs/review.md): harvest with its
+#   make records                 the recorded runs outside CI (the review table): harvest with its
 #                                preset moved by +/-100 mV at tt; startup at ss_cold from 4.5 Vpp
 # The trim bench and the tests need numpy, scipy and pytest: build/venv (made by `make venv` or
 # .ci/run) comes first on PATH when it exists.

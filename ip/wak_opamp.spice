@@ -16,7 +16,7 @@
 * Second stage: common-source NMOS XN3 (X high -> G low). Its gate sits near REF, so M1 and M2
 * and their loads XP1 and XP2 see nearly the same drain voltages at every VDD: no systematic
 * offset from channel-length modulation (a PMOS second stage put X 1.4 V above REF and added
-* 5 mV, docs/design-notes.md). G's pull-up is XP4, a 48:1 mirror of a replica sense unit M2R
+* 5 mV, design notes). G's pull-up is XP4, a 48:1 mirror of a replica sense unit M2R
 * (like M2, drain to the diode XPD): at balance it carries 48 x 1/7 of a branch, about 45 nA;
 * when SNS falls below -Vos it grows exponentially, so G rises from 0 to VDD in microseconds
 * with no standing current for it. Miller capacitor XCC from X to G makes the op-amp the

@@ -3,7 +3,7 @@
 * Sources and n-wells (bodies) on VOUT, so each drain-to-well junction is the body diode that
 * conducts first when a terminal rises above VOUT before the other has fallen.
 *
-* Sizes (one DC run at each end of the budget, build notes in docs/design-notes.md):
+* Sizes (one DC run at each end of the budget, outside CI):
 *  - W = 100 um, L = 0.5 um: drop 13.6 mV at 94 uA, VOUT = 1.8 V, ss, 0 C (budget 30 mV;
 *    50 um gave 27 mV, no margin for the wire); off leakage 19 pA at 3.3 V, 70 C, ff
 *    (budget 0.5 nA), so width is cheap here. Gate load on the other terminal is about

@@ -43,7 +43,34 @@ wire loads). The layout of the active diode, the model and the planted faults ar
 
 ## Results
 
-RESULTS_TABLE
+From the CI run of commit 08d65f4 (`.ci/run` on a clean clone, 2026-12-22: `signoff run
+signoff/wakrect.toml` ended SIGNOFF OPEN, CI wall time 6 min 40 s on 8 cores). Every figure is
+from the schematic (junction areas and estimated wire loads), over the corners tt (27 C, 2.8 V),
+ss_cold (ss, 0 C, 1.8 V) and ff_hot (ff, 70 C, 3.3 V); none is from the model or an extracted
+layout, which are not built yet. The table is signoff's `spec/table.md` of that run, copied
+here. The last three rows are the project's own (trim reach and the switch's R_on budget).
+signoff also noted that the versus_passive bench's operating point converged only through
+ngspice's transient fallback.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion efficiency: 200 Hz, 6 Vpp behind 25 nF, into 1 uF and 95 kOhm, five steady cycles (extracted active diode once drawn) | at least 80 | 97.452 | % | ff_hot | 97.452 | 97.922 | met on the schematic |
+| Load power over that of the passive bridge of the same switch devices, diode-connected, on the same bench | at least 1.8 | 2.273 | x | ff_hot | 2.273 | 3.1888 | met on the schematic |
+| Built-in offset of each active diode after the production trim, every fixed-seed mismatch sample, both supply ends | at least 12, at most 28 | 23.837 | mV | ff_hot vdd=3.3 sample 15 | 16.657 | 23.837 | met on the schematic |
+| Mean reverse current through the switches from the output capacitor, input stopped, 70 C, 3.3 V | at most 5 | 1.0986 | nA | ff_hot temp=70 vdd=3.3 | 0.080139 | 1.0986 | met on the schematic |
+| Phase margin of each op-amp and switch loop at every trim code, 50 uA mid-conduction current, both supply ends | at least 45 | 66.002 | deg | ff_hot vdd=3.3 | 66.002 | 89.14 | met on the schematic |
+| Input cycles from a 0 V output to 90% of the final output, 95 kOhm load | at most 40 | 16.128 | cycles | ss_cold | 15.166 | 16.128 | met on the schematic |
+| Quiescent current of all control circuitry (both op-amps, trim arrays, reference) at 2.8 V | at most 1000 | 121.24 | nA | tt vdd=2.8 | 121.24 | 121.24 | met on the schematic |
+| Main function at typical: load power on the specification's bench, which gives about 38 uW | at least 35 | 39.901 | uW | tt | 39.901 | 39.901 | met on the schematic |
+| Main function at every corner: the lowest output in steady state stays inside the 1.8 to 3.3 V the control circuitry works from | at least 1.8 | 1.9225 | V | ff_hot | 1.9225 | 1.9269 | met on the schematic |
+| The beta-multiplier reference starts: its output current 500 us after a 10 us and after a 50 ms supply ramp (a dead reference gives picoamps) | at least 2 | 16.817 | nA | ss_cold vdd=1.8 | 16.817 | 30.61 | met on the schematic |
+| The model's efficiency against the transistors' on the specification's bench, parameters from block runs at the same corner | at most 3 |  | points |  |  |  | not measured |
+| Built-in offset before trim at the nominal code, every sample: the spread before trim, reported | no limit | 16.806 | mV | tt vdd=1.8 sample 1 | 14.209 | 27.052 | measured on the schematic (stretch) |
+| Stretch: conversion efficiency with a 50 kOhm load | at least 80 | 96.882 | % | ff_hot rload=50000 | 96.882 | 97.141 | met on the schematic (stretch) |
+| Stretch: conversion efficiency with a 4.5 V peak-to-peak source | at least 75 | 96.566 | % | ff_hot vpp=4.5 | 96.566 | 97.027 | met on the schematic (stretch) |
+| How far the top code raises each diode's offset above s = 0, every mismatch sample | at least 7 | 7.8704 | mV | ss_cold vdd=1.8 sample 25 | 7.8704 | 9.1964 | met on the schematic |
+| How far the bottom code lowers each diode's offset below s = 0, every mismatch sample | at least 7 | 9.2058 | mV | ss_cold vdd=1.8 sample 28 | 9.2058 | 10.914 | met on the schematic |
+| On-resistance of one NMOS switch, gate at VDD = 1.8 V, 10 mV across it | at most 200 | 136.71 | Ohm | ff_hot vdd=1.8 | 126.12 | 136.71 | met on the schematic |
 
 ## Use
 
@@ -54,7 +81,7 @@ them in `build/venv`), and the sky130A kit under `$PDK_ROOT`.
     make                                  # the main bench (harvest) at the typical corner
     make test                             # what CI runs: pytest, signoff run, the pending list
     make sim BENCH=loop CORNER=ss_cold    # one bench at one corner, while designing
-    make records                          # the recorded runs outside CI (docs/review.md)
+    make records                          # the recorded runs outside CI (the review table)
 
 `make test` is the test command; `.ci/run` installs the Python packages, checks the tools and
 calls it. Only the last line of `signoff run`, SIGNOFF PASS, means signed off. With items on

@@ -137,6 +137,15 @@ def test_unsettled_reading_fails():
         trim.offsets_mv(r, "test", "acn")
 
 
+def test_unsettled_use_reading_fails_even_off_the_picked_code():
+    """A code that rings in use fails the part, though its trim takes another code."""
+    bad = next(l for l in nominal_text().splitlines() if l.startswith("TRIMREAD use acp 3 "))
+    tag, cond, diode, s, v_end, v_mid = bad.split()
+    text = nominal_text().replace(bad, f"{tag} {cond} {diode} {s} {v_end} {float(v_mid) + 1e-3:.6e}")
+    with pytest.raises(ValueError, match="use acp code 3: not settled"):
+        trim.figures(trim.parse_readings(text))
+
+
 # --- picking the code ---------------------------------------------------------------------
 
 def test_pick_nominal_part_takes_s0():

@@ -255,13 +255,13 @@ def reach_mv(offsets):
 def figures(readings):
     """The printed figures from a run's readings: [(name, value), ...]."""
     out_off, out_code, out_up, out_down = [], [], [], []
-    # The test readings of every code must have settled, since the code is picked from them;
-    # in use only the codes reported are read (the picked code, and s = 0 for the spread): a
-    # code far from 20 mV that a part never takes may ring at the lowest offsets.
+    # Every reading of both passes must have settled: a code that rings in use is a fault of
+    # the part even when this part's trim does not take it.
     for diode in DIODES:
         test = offsets_mv(readings, "test", diode)
+        use = offsets_mv(readings, "use", diode)
         s = pick_code(test)
-        out_off.append(("offset_mv", float(offset_at(readings, "use", diode, s))))
+        out_off.append(("offset_mv", float(use[CODES.index(s)])))
         out_code.append(("code", float(s)))
         up, down = reach_mv(test)
         out_up.append(("reach_up_mv", up))

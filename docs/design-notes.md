@@ -52,8 +52,10 @@ The wandering reading came from the transient's 10 us maximum step: re-running t
 a 5 us maximum step read a steady value, so it was the integration, not the circuit.
 
 Fix: 4.5 ms before the first ACN code, 1.5 ms more before the first ACP code, a 5 us maximum
-step; the "use" pass checks the settling only of what it reports (the picked code and s = 0).
-Trim bench at tt, 30 samples at 1.8 and 3.3 V: every run gave a value.
+step. For a while the "use" pass checked the settling only of the codes it reports; that hid
+the ringing of the next note rather than curing it, and once the op-amp was mended the check of
+every reading of both passes came back. Trim bench with that check, 30 samples at 1.8 and 3.3 V
+at tt, ss_cold and ff_hot (sim runs after the op-amp's 48:1 change): all 180 runs gave values.
 
 ## Trim units beside M2 switched in their gates pulled REF down to SNS
 

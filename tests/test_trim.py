@@ -13,12 +13,8 @@ sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 import trim  # noqa: E402
 import make_trim_log  # noqa: E402
 
-CASE = os.path.join(ROOT, "tests", "cases", "trim_nominal.log")
-
-
 def nominal_text():
-    with open(CASE) as f:
-        return f.read()
+    return make_trim_log.text()
 
 
 # --- the trim word ------------------------------------------------------------------------

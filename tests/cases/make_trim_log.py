@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/trim_nominal.log: a made-up ngspice log of one trim run, for the tests.
+"""A made-up ngspice log of one trim run, for the tests: text() returns it; run as a script,
+it prints it.
 
 The readings follow the offset law Vos(s) = UT ln(W1(s)/W2(s)) of a 9:4 pair with trim
 units 1 and 2 beside M1 and 2 beside M2, at 35 C (test) and 70 C (use), with the ACP diode
 3 mV low and the ACN diode 4 mV high, so that the two diodes take different codes.
-Every reading is settled (end and three-quarter values equal). Run from the project root."""
+Every reading is settled (end and three-quarter values equal)."""
 import math
 
 K_OVER_Q = 8.617333e-5
@@ -18,7 +19,7 @@ def law_mv(s, temp_c):
     return 1e3 * K_OVER_Q * (temp_c + 273.15) * math.log(w1 / w2)
 
 
-def main():
+def text():
     lines = ["Circuit: * wakrect production trim, test configuration (made-up log for tests)",
              "Doing analysis at TEMP = 35.000000 and TNOM = 27.000000"]
     for cond, temp, vdd in (("test", 35.0, 2.8), ("use", 70.0, 3.3)):
@@ -28,9 +29,8 @@ def main():
                 v = -(law_mv(s, temp) + shift) * 1e-3
                 lines.append(f"TRIMREAD {cond} {diode} {s} {v:.6e} {v:.6e}")
     lines.append("TRIMDONE")
-    with open("tests/cases/trim_nominal.log", "w") as f:
-        f.write("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    main()
+    print(text(), end="")

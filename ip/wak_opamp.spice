@@ -17,7 +17,8 @@
 * and their loads XP1 and XP2 see nearly the same drain voltages at every VDD: no systematic
 * offset from channel-length modulation (a PMOS second stage put X 1.4 V above REF and added
 * 5 mV, design notes). G's pull-up is XP4, a 48:1 mirror of a replica sense unit M2R
-* (like M2, drain to the diode XPD): at balance it carries 48 x 1/7 of a branch, about 45 nA;
+* (like M2, drain to the diode XPD): at balance it carries 48 x 1/7 of a branch, about 45 nA
+* (estimated from the ratio, not metered);
 * when SNS falls below -Vos it grows exponentially, so G rises from 0 to VDD in microseconds
 * with no standing current for it. Miller capacitor XCC from X to G makes the op-amp the
 * dominant pole of the switch loop and sets G's fall rate at turn-off (XP2's current / Cc).
@@ -34,7 +35,8 @@
 * -Vos while the switch conducts, and it only speeds the end of a turn-off that the op-amp made.
 *
 * Currents at balance: bias diode 20 nA, two branches of about 6 nA, replica about 1 nA, output
-* about 45 nA while the diode conducts: about 80 nA (budget 250 nA at 2.8 V).
+* about 45 nA while the diode conducts: about 80 nA estimated (budget 250 nA at 2.8 V); the
+* quiescent bench meters the whole control, 121 nA at tt with both diodes blocking.
 .subckt wak_opamp SNS G VDD VSS IB REF X
 * Bias diode: 20 nA from wak_bias; W/L 4 x a load's, so each load carries about 5 to 7 nA.
 * L = 16, the loads' length, so the ratio holds; subthreshold, Vsg about 0.9 V.
@@ -78,6 +80,7 @@ XP4 G Y VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=36 as=36 pd=97.5 ps=97.
 * Miller capacitor (MIM, 2 fF/um2): sets the op-amp's gain-bandwidth gm(M2)/(2 pi Cc);
 * a 22 x 22 um plate gives about 1 pF.
 XCC G X sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* Turn-off clamp (see above): W/L = 4 outruns XP4 once SNS is 0.2 V above its threshold.
+* Turn-off clamp (see above): W/L = 4, a strong pull-down beside XP4, whose current has fallen
+* away by then (M2R is off with SNS high); sized by the startup bench, not by a separate run.
 XNC G SNS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.5 as=1.5 pd=5.5 ps=5.5
 .ends wak_opamp

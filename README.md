@@ -6,8 +6,9 @@ is the high side; the low side is two op-amp active diodes, each a ground-input 
 subthreshold op-amp driving a g5v0d10v5 NMOS switch. The op-amp's offset is built in with a
 fixed positive polarity, set by the ratio of its input pair (M1 = 12, M2 = 7 like units), so the
 switch turns off just before the current reverses: no backflow from the storage capacitor and no
-chatter at turn-off. A 3-bit trim array of like units moves the offset from about 11 to 30 mV
-(two's complement word, s = 0 hard-wired with every trim switch off), and `trim/trim.py` is the
+chatter at turn-off. A 3-bit trim array of like units moves the offset from 11.3 to 29.9 mV
+(trim bench, nominal part at tt, 35 C, schematic; sim run in the review table) (two's
+complement word, s = 0 hard-wired with every trim switch off), and `trim/trim.py` is the
 production procedure that picks each diode's code. A nanoamp beta-multiplier reference biases
 both op-amps. Everything is hand-written SPICE on the kit's devices; the macro needs no clock.
 

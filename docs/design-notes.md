@@ -89,6 +89,18 @@ is a threshold above ground the diode must block, so the clamp turns G off at an
 regulation SNS sits near -Vos and the clamp is off. A run of the startup deck at tt with the
 clamp (0 V copy only, 150 ms, outside CI) rose through 0.84 V at 20 ms and 1.77 V at 80 ms.
 
+## A PMOS second stage added a systematic offset
+
+Seen: with a PMOS common-source second stage, X sat about 1.4 V above REF and the offset read
+about 5 mV above the law. These figures are kept in the op-amp's netlist comments from an
+earlier trim bench run at tt; that run's log is not kept.
+
+Cause: M2 and its load XP2 then saw other drain voltages than M1 and XP1, so channel-length
+modulation unbalanced the two branches' currents.
+
+Fix: an NMOS common-source second stage, whose gate (X) sits near REF at every VDD, so both
+branches see nearly the same drain voltages.
+
 ## Reference start-up latched with a mirrored pull-down
 
 Seen: the first bias_start run at tt read 962 nA (10 us ramp, 1.8 V) and 6.2 uA (3.3 V) out of

@@ -93,7 +93,7 @@ clamp (0 V copy only, 150 ms, outside CI) rose through 0.84 V at 20 ms and 1.77 
 
 Seen: with a PMOS common-source second stage, X sat about 1.4 V above REF and the offset read
 about 5 mV above the law. These figures are kept in the op-amp's netlist comments from an
-earlier trim bench run at tt; that run's log is not kept.
+earlier run of this first cut; that run's bench and log are not kept.
 
 Cause: M2 and its load XP2 then saw other drain voltages than M1 and XP1, so channel-length
 modulation unbalanced the two branches' currents.

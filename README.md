@@ -44,8 +44,8 @@ wire loads). The layout of the active diode, the model and the planted faults ar
 
 ## Results
 
-From the CI run of commit 08d65f4 (`.ci/run` on a clean clone, 2026-12-22: `signoff run
-signoff/wakrect.toml` ended SIGNOFF OPEN, CI wall time 6 min 40 s on 8 cores). Every figure is
+From the CI run of commit 1857853 (`.ci/run` on a clean clone, 2026-12-22: `signoff run
+signoff/wakrect.toml` ended SIGNOFF OPEN, CI wall time 5 min 49 s on 8 cores). Every figure is
 from the schematic (junction areas and estimated wire loads), over the corners tt (27 C, 2.8 V),
 ss_cold (ss, 0 C, 1.8 V) and ff_hot (ff, 70 C, 3.3 V); none is from the model or an extracted
 layout, which are not built yet. The table is signoff's `spec/table.md` of that run, copied

@@ -3,7 +3,7 @@
 Each finding of the design review of the plan (DR1..DR8) and of its second review, with the
 test or run that closes it, and its result with the run that made it. Every figure here is from
 the schematic (junction areas, estimated wire loads); none is from the model or an extracted
-layout, which are not built yet. "CI run" is `.ci/run` on a clean clone of commit 08d65f4
+layout, which are not built yet. "CI run" is `.ci/run` on a clean clone of commit 1857853
 (its `signoff run signoff/wakrect.toml`, SIGNOFF OPEN); "sim run" is
 `signoff sim signoff/wakrect.toml BENCH --corner C` on the same circuits, outside CI. The CI run
 read the same worst and least figures for every row that the sim runs below give (its table is
@@ -20,7 +20,7 @@ in the README); the per-code offsets, the recorded runs and the crossing run are
 | DR5 reverse bench equilibrium and settle_na | reverse bench: source-free transients of 6 s from both end-of-conduction states, the last second averaged, settle_na printed, no reverse_na above 0.2 nA | at 70 C, 3.3 V: reverse_na 0.38 nA (tt), 0.080 (ss_cold), 1.10 (ff_hot), settle_na 0.11 .. 0.17 nA (sim runs) | closed |
 | DR6 pm_10ua_deg and chatter_count printed | loop bench prints pm_10ua_deg (reported); harvest prints chatter_count | pm_10ua_deg 30.7 .. 70.9 deg over corners, codes and supply ends; chatter_count 0 at every corner, 6 Vpp, 50 kOhm and 4.5 Vpp (sim runs) | printed; the design target (crossover below the drain pole down to 10 uA) is not shown: margins of 31 deg at 10 uA say the crossover sits near that pole at the high codes |
 | DR7 trim at 35 C | trim bench: the test readings at 35 C and 2.8 V, the code reported at the corner's temperature and both supply ends, 30 samples, in CI | offset_trimmed 16.66 .. 23.84 mV over tt, ss_cold, ff_hot, 1.8 and 3.3 V, 30 samples each (sim runs); worst margin 4.2 mV (23.84 mV at ff_hot against 28); untrimmed sigma 2.06 .. 2.10 mV (budget 3) | closed |
-| DR8 one ngspice run per trim sample; CI wall time | `trim/trim.py` writes one deck a sample (test and use passes in one run, one mismatch draw); `.ci/run` prints its wall time | CI run: 6 min 40 s on 8 cores, 180 trim runs among its items | closed |
+| DR8 one ngspice run per trim sample; CI wall time | `trim/trim.py` writes one deck a sample (test and use passes in one run, one mismatch draw); `.ci/run` prints its wall time | CI run: 5 min 49 s on 8 cores, 180 trim runs among its items | closed |
 
 ## Second review of the plan
 

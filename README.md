@@ -97,4 +97,4 @@ calls it. Only the last line of `signoff run`, SIGNOFF PASS, means signed off. W
 | `trim/trim.py` | the production trim procedure, run by signoff as the trim bench (one ngspice run a sample) |
 | `tests/` | pytest tests of the trim procedure's measurement code; `tests/cases/` holds their made-up inputs |
 | `signoff/` | `wakrect.toml` (cells, benches, the project's own rows), `wakrect.limits.toml` (the locked rows, an unchanged copy), `pending` |
-| `docs/` | `review.md` (the review table), `design-notes.md` (each design failure, its cause and fix) |
+| `doc/` | `review.md` (the review table), `design-notes.md` (each design failure, its cause and fix) |

@@ -1,24 +1,25 @@
-# wakrect: make targets.
-#   make                         the main bench (harvest) at the typical corner, its figures
-#   make test                    what CI runs: the pytest tests, then `signoff run` on every
-#                                configuration in signoff/, then the pending list
-#   make sim BENCH=loop CORNER=ss_cold   one bench at one corner, while designing
-#   make venv                    the Python packages of requirements.txt into build/venv
-#   make records                 the recorded runs outside CI (the review table): harvest with its
-#                                preset moved by +/-100 mV at tt; startup at ss_cold from 4.5 Vpp
-# The trim bench and the tests need numpy, scipy and pytest: build/venv (made by `make venv` or
-# .ci/run) comes first on PATH when it exists.
+# ============================================================================================
+# Makefile: wakrect benches, layout, tests and recorded runs
+# ============================================================================================
 
-CONFIG  := signoff/wakrect.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCH   ?= harvest
-CORNER  ?= tt
-PYTHON  ?= python3
+CONFIG    := signoff/wakrect.toml
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := records/crossings.toml
+BENCH     ?= harvest
+CORNER    ?= tt
+PYTHON    ?= python3
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+
+# The trim bench and the tests need numpy and scipy: build/venv comes first on PATH.
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all harvest sim test pytest signoff pending clean venv records
+.PHONY: all harvest sim test pytest signoff pending clean venv layout layout-png \
+        records crossings yield
 
 all: harvest
+
+# --- while designing ------------------------------------------------------------------------
 
 harvest:
 	signoff sim $(CONFIG) harvest --corner tt
@@ -26,11 +27,27 @@ harvest:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# --- layout ---------------------------------------------------------------------------------
+
+layout: build/layout/wak_active_diode.gds
+
+build/layout/wak_active_diode.gds: layout/wak_active_diode.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/wak_active_diode.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+layout-png: layout
+	$(KLAYOUT_PY) layout/layout_png.py build/layout/wak_active_diode.gds doc/wak_active_diode_layout.png
+
+# --- what CI runs ---------------------------------------------------------------------------
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole, even when one before it failed; the status is kept.
-signoff:
+signoff: layout
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=$$?; done; exit $$rc
 
 pending:
@@ -47,6 +64,22 @@ venv:
 clean:
 	rm -rf build
 
-records:
-	signoff sim $(CONFIG) harvest --corner tt --at dv0=0.1,-0.1
-	signoff sim $(CONFIG) startup --corner ss_cold --at vpp=4.5
+# --- recorded runs outside CI ---------------------------------------------------------------
+
+# Harvest with its preset moved by +/-100 mV; start-up at ss, 0 C from 4.5 Vpp.
+records: layout
+	signoff sim $(CONFIG) harvest --corner tt --at dv0=0.1,-0.1 --out build/records/preset
+	signoff sim $(CONFIG) startup --corner ss_cold --at vpp=4.5 --out build/records/startup
+
+# Each block's shortest bench at the crossings of the ranges (corners in records/crossings.toml).
+crossings: layout
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS) bias_start switch_ron loop harvest startup trim --samples 0 -j 6 \
+	    --corner ff_hot_low,ss_hot_low,ff_cold_high,ss_cold_rclow,ff_hot_rchigh \
+	    --out build/crossings/runs 2>&1 | tee build/crossings/summary.txt
+
+# Trim yield: 300 mismatch samples at every corner and both supply ends.
+yield: layout
+	@mkdir -p build/yield
+	signoff sim $(CONFIG) trim --samples 300 -j 8 --out build/yield/runs 2>&1 \
+	    | tee build/yield/summary.txt

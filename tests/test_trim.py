@@ -191,7 +191,8 @@ def test_figures_of_nominal_case():
     figs = trim.figures(trim.parse_readings(nominal_text()))
     names = [n for n, _ in figs]
     assert names == ["offset_mv", "offset_mv", "code", "code", "offset_untrimmed_mv",
-                     "reach_up_mv", "reach_up_mv", "reach_down_mv", "reach_down_mv"]
+                     "reach_up_mv", "reach_up_mv", "reach_down_mv", "reach_down_mv",
+                     "step_min_mv", "step_min_mv"]
     vals = [v for _, v in figs]
     assert vals[2] == 1 and vals[3] == -2
     assert vals[0] == pytest.approx(make_trim_log.law_mv(1, 70.0) - 3.0, abs=1e-3)
@@ -226,6 +227,27 @@ def test_steps_and_crossing_of_law():
     assert np.all(steps > 0) and steps.max() < 3.2
     assert trim.code_for_offset(law) == pytest.approx(-0.31, abs=0.05)
     assert np.isnan(trim.code_for_offset(law[::-1]))
+
+
+def test_least_step_finds_a_reversed_code_in_both_orders():
+    """The least step is negative where a code reads below the one under it, wherever it is."""
+    a = [5, 8, 11, 14, 13, 22, 26, 30]
+    b = [5, 8, 11, 14, 20, 19.5, 26, 30]
+    assert trim.step_sizes_mv(a).min() == pytest.approx(-1.0)
+    assert trim.step_sizes_mv(b).min() == pytest.approx(-0.5)
+    assert trim.step_sizes_mv([10, 12, 14, 16, 20, 22, 24, 29]).min() == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        trim.step_sizes_mv([10, 20])
+    with pytest.raises(ValueError):
+        trim.step_sizes_mv([5, 8, 11, 14, float("nan"), 22, 26, 30])
+
+
+def test_figures_least_step_of_nominal_case():
+    """The case's 9:4 law at 35 C: the least step is UT ln(12/11) = 2.31 mV, for both diodes
+    (their shifts leave the steps alone); the test readings give it, not the ones in use."""
+    figs = trim.figures(trim.parse_readings(nominal_text()))
+    steps = [v for n, v in figs if n == "step_min_mv"]
+    assert steps == pytest.approx([2.311, 2.311], abs=0.002)
 
 
 def test_run_without_environment_fails():

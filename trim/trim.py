@@ -228,8 +228,12 @@ def pick_code(offsets, target_mv=TARGET_MV):
 
 
 def step_sizes_mv(offsets):
-    """Offset steps between adjacent codes, for the trim law's check (mV)."""
-    return np.diff(np.asarray(offsets, dtype=float))
+    """Offset steps between adjacent codes, s = -4..+3 (mV); a negative step is a code that
+    is not monotonic."""
+    offs = np.asarray(offsets, dtype=float)
+    if offs.shape != (len(CODES),) or not np.all(np.isfinite(offs)):
+        raise ValueError(f"need {len(CODES)} finite offsets, got {offsets!r}")
+    return np.diff(offs)
 
 
 def code_for_offset(offsets, target_mv=TARGET_MV):
@@ -254,7 +258,7 @@ def reach_mv(offsets):
 
 def figures(readings):
     """The printed figures from a run's readings: [(name, value), ...]."""
-    out_off, out_code, out_up, out_down = [], [], [], []
+    out_off, out_code, out_up, out_down, out_step = [], [], [], [], []
     # Every reading of both passes must have settled: a code that rings in use is a fault of
     # the part even when this part's trim does not take it.
     for diode in DIODES:
@@ -266,9 +270,10 @@ def figures(readings):
         up, down = reach_mv(test)
         out_up.append(("reach_up_mv", up))
         out_down.append(("reach_down_mv", down))
+        out_step.append(("step_min_mv", float(step_sizes_mv(test).min())))
     untrimmed = offset_at(readings, "use", "acn", 0)
     return (out_off + out_code + [("offset_untrimmed_mv", float(untrimmed))]
-            + out_up + out_down)
+            + out_up + out_down + out_step)
 
 
 def run(env=os.environ, root=None):

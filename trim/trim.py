@@ -1,26 +1,7 @@
 #!/usr/bin/env python3
-"""wakrect production trim: set each active diode's built-in offset to the code nearest 20 mV.
-
-The test configuration (one ngspice run = one part, so one mismatch draw for every reading):
-  * VOUT and VDD forced by the tester at 2.8 V, 35 C (the middle of the 0..70 C range, because
-    the offset's ratio term is proportional to absolute temperature and the mismatch is not);
-  * 10 uA pulled out of the tested terminal and returned into the idle one, which the
-    conducting PMOS of the high side holds at VOUT;
-  * the loop regulates the tested terminal at V(D) = -Vos, so the offset reads as -V(D);
-  * each diode is read at all 8 codes s = -4..+3 (3-bit two's complement on T2 T1 T0).
-The code nearest 20 mV is chosen from these test readings. The same 16 readings are then
-taken again at the corner's temperature and supply (the part in use), and the offset that the
-chosen code gives there is reported.
-
-Prints (every line `name = number`, nothing else on stdout):
-  offset_mv            twice: the ACP diode, then the ACN diode, chosen code, corner conditions
-  code                 twice: the chosen codes, same order
-  offset_untrimmed_mv  once: the ACN diode at s = 0, corner conditions
-
-Run by signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP,
-SIGNOFF_VDD set); exits non-zero with a message on stderr when the simulation fails or its
-output is missing, garbled or not settled.
-"""
+# ==========================================================================================
+# trim.py: production trim of the active diodes' built-in offset
+# ==========================================================================================
 
 import math
 import os
@@ -31,27 +12,25 @@ import sys
 import numpy as np
 from scipy import interpolate
 
-TARGET_MV = 20.0          # the production target: the middle of the 12..28 mV row
-TEST_TEMP_C = 35.0        # trim temperature (middle of 0..70 C)
-TEST_VDD_V = 2.8          # trim supply (the typical output)
-TEST_CURRENT_A = 10e-6    # forced conduction current
-CODES = tuple(range(-4, 4))
-DIODES = ("acp", "acn")   # the order of the printed figures
-CONDITIONS = ("test", "use")
+# --- test conditions ------------------------------------------------------------------------
+TARGET_MV         = 20.0       # middle of the 12..28 mV row
+TEST_TEMP_C       = 35.0       # middle of 0..70 C: the ratio term is PTAT, the mismatch is not
+TEST_VDD_V        = 2.8
+TEST_CURRENT_A    = 10e-6
+CODES             = tuple(range(-4, 4))
+DIODES            = ("acp", "acn")   # order of the printed figures
+CONDITIONS        = ("test", "use")
 
-# Timeline of one transient (seconds): supply ramp and start-up, then one step a code for the
-# ACN diode and one a code for the ACP diode. Each reading is taken at the end of its step and
-# once more at three quarters of it; the two must agree within SETTLE_MV. When the current
-# reverses, the ACP diode's first code gets T_SWAP more: its op-amp comes out of saturation
-# (its drain sat above VOUT while ACN conducted), which took longer than a step in mismatch
-# samples at tt. The ACN diode's first code, after the supply ramp, needed 4.5 ms for the same
-# reason in some samples (T_START).
-T_RAMP = 100e-6
-T_START = 4.5e-3
-T_STEP = 1.5e-3
-T_SWAP = 1.5e-3
-T_EDGE = 2e-6
-SETTLE_MV = 0.2
+# --- timeline of one transient (s) ------------------------------------------------------------
+# Each reading is taken at the end of its step and at three quarters of it, and the two must
+# agree within SETTLE_MV. The first code of each diode waits longer (T_START, T_SWAP) because
+# its op-amp comes out of saturation there.
+T_RAMP            = 100e-6
+T_START           = 4.5e-3
+T_STEP            = 1.5e-3
+T_SWAP            = 1.5e-3
+T_EDGE            = 2e-6
+SETTLE_MV         = 0.2
 NGSPICE_TIMEOUT_S = 600
 
 READ_RE = re.compile(r"^TRIMREAD\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")

@@ -64,6 +64,9 @@ set row_misc {
 #              name   type  w     l     nf  gate  source  drain
 set switch    {XMN    n     5     0.5   6   G     VSS     D}
 
+#              name   w     l     top   bottom
+set capacitor {XCC    22    22    G     X}
+
 # ---- Routing channels --------------------------------------------------------------------------
 
 # Each row sends its sources and drains to the channel on one side and its gates to the
@@ -80,18 +83,24 @@ set left_trunks          {VSS VDD REF SNS Y DC GA GB IB T0B T0P T1B T1P T2B T2P}
 
 # ---- Drawing rules -----------------------------------------------------------------------------
 
+# Generators, each device in its own guard ring. The NMOS ring is set 0.02 um further out
+# than the generator's 0.38 um so that abutted rings keep neighbouring units' high-voltage
+# n-tip implants 0.7 um apart (hvntm.2).
 set generator(n)   sky130::sky130_fd_pr__nfet_g5v0d10v5
 set generator(p)   sky130::sky130_fd_pr__pfet_g5v0d10v5
 set options(n)     {guard 1 botc 0 diff_tap_space 0.4}
 set options(p)     {guard 1 botc 0}
-set well_margin(n) 0.325
-set well_margin(p) 0.475
-set pad_offset(n)  0.12
-set pad_offset(p)  0.14
-set finger_extra   0.29
 set tie(n)         VSS
 set tie(p)         VDD
 
+# Generated geometry
+set well_margin(n) 0.325    ;# well beyond the ring's centre line
+set well_margin(p) 0.475
+set pad_offset(n)  0.12     ;# gate pad centre beyond the diffusion
+set pad_offset(p)  0.14
+set finger_extra   0.29     ;# finger pitch over L
+
+# Routing geometry
 set track_pitch    0.8
 set track_width    0.4
 set strap_width    0.26
@@ -315,12 +324,14 @@ set y [channel sd_upper $y]
 
 strap_terminals
 
-# Miller capacitor: bottom plate (metal 3) on X, top plate (metal 4) on G
+# Miller capacitor above the switch: bottom plate (metal 3) to the X trunk, top plate
+# (metal 4) to the G trunk
+lassign $capacitor name w l top bottom
 set cap_x [expr {$trunk_x + 2.0}]
 set cap_y [expr {$track(g_array,G) + 3.0}]
 box [grid $cap_x] [grid $cap_y] [grid $cap_x] [grid $cap_y]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCC w 22 l 22
-select cell XCC
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+select cell $name
 lassign [box values] cap_x0 cap_y0 cap_x1 cap_y1
 select clear
 set x_tap_y [expr {$cap_y0 + 2.0}]
@@ -335,8 +346,8 @@ foreach net $left_trunks {
     trunk $net $x
     set x [expr {$x - $trunk_pitch}]
 }
-trunk G $trunk_g $g_tap_y
-trunk X $trunk_x $x_tap_y
+trunk $top    $trunk_g $g_tap_y
+trunk $bottom $trunk_x $x_tap_y
 
 # A net on two channels needs a trunk
 foreach key [array names landing] {

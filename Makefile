@@ -29,14 +29,16 @@ sim:
 
 # --- layout ---------------------------------------------------------------------------------
 
-layout: build/layout/wak_active_diode.gds
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-build/layout/wak_active_diode.gds: layout/wak_active_diode.tcl
+layout: $(LAYOUTS)
+
+# Magic does not fail on a script error, so the rule checks that the GDS was written.
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    $(CURDIR)/layout/wak_active_diode.tcl > magic.log 2>&1 \
-	    || { tail -20 magic.log; exit 1; }
-	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 layout-png: layout
 	$(KLAYOUT_PY) layout/layout_png.py build/layout/wak_active_diode.gds doc/wak_active_diode_layout.png

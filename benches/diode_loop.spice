@@ -4,7 +4,7 @@
 * ==========================================================================================
 .param vdd=2.8
 .param iload=50u
-.param ibias=20n
+.param ibias=31n
 .param b2=0 b1=0 b0=0
 
 * ------------------------------------------------------------------------------------------
@@ -15,9 +15,9 @@ XDUT d sns vdd 0 ib t2 t1 t0 wak_active_diode
 VDD   vdd  0    {vdd}
 VOUT  out  0    {vdd}
 
-* bias sink of 20 nA, 10 GOhm beside it
-* The sink stands for wak_bias at tt and the resistor for its mirror's output resistance.
-* The reference gives more at ff_hot (30.6 nA at 3.3 V), which lowers the margin: set ibias.
+* bias sink, 10 GOhm beside it
+* The sink stands for wak_bias at its highest output (ff_hot, 3.3 V), where the crossover is
+* highest and the margin least; the resistor stands for its mirror's output resistance.
 IBIAS ib   0    {ibias}
 RBIAS ib   0    10G
 CWIB  ib   0    15f

@@ -13,7 +13,8 @@
 * The VOUT source carries the switches' current and the VDD meter the control's draw.
 * Copies 1 and 2 start from each end-of-conduction state; copy 3 blocks with both terminals
 * where its operating point leaves them, a few tenths of a volt below VOUT (two switches
-* leak there, one after conduction). Trim pins are low through 10 kOhm.
+* leak there, one after conduction). Every copy prints reverse_na, so the row holds in each
+* rest state; copy 3 also prints reverse_blocking_na. Trim pins are low through 10 kOhm.
 VOUT1 out1 0    {vdd}
 VDDM1 out1 vdd1 0
 CP1   acp1 acn1 {cp}
@@ -79,12 +80,11 @@ foreach copy 1 2 3
   echo "copy $copy: ACP $&vacp V, ACN $&vacn V at the end"
   print settle_na
   if settle_na le 0.2
+    let reverse_na = rev_na
+    print reverse_na
     if $copy = 3
       let reverse_blocking_na = rev_na
       print reverse_blocking_na
-    else
-      let reverse_na = rev_na
-      print reverse_na
     end
   else
     echo "no reverse current: C_P still displaces more than 0.2 nA"

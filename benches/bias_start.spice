@@ -1,37 +1,35 @@
 * bias_start: the reference starts, from a fast and from a slow supply ramp
-*
-* Two copies in one deck, each wak_bias loaded by both op-amps' bias inputs (two wak_opamp,
-* the way the macro connects them, with their inputs at rest: SNS and the trim lines at VSS).
-* Copy A's supply ramps from 0 to {vdd} in 10 us, copy B's in 50 ms; each is fed through
-* 10 ohm (a supply's source impedance) and starts from 0 V on every node.
-* Figures: iref_na, twice: the current into copy A's and copy B's first output (IB1, through
-* a 0 V meter in series with the op-amp's bias diode), averaged over 20 us ending 500 us after
-* its ramp ends. A dead reference gives picoamps.
+* ==========================================================================================
+* bias_start.spice: start-up of wak_bias under both active diodes
+* ==========================================================================================
+* Copy A's supply ramps in 10 us and copy B's in 50 ms, each through 10 ohm from 0 V on every
+* node. Each reference feeds the bias inputs of two active diodes at rest (drains, senses and
+* trim pins at VSS); iref_na is the current of its first output, 20 us ending 500 us after
+* its ramp.
 .param vdd=2.8
 .param tra=10u trb=50m
 
-.include ip/wak_active_diode.spice
+* --- copy A: 10 us ramp --------------------------------------------------------------------
+VSA  sa   0    PWL(0 0 {tra} {vdd})
+RSA  sa   vdda 10
+XBA  vdda 0    ia1 ia2 wak_bias
+VMA  ma1  ia1  0
+XDA1 0 0 vdda 0 ma1 0 0 0 wak_active_diode
+XDA2 0 0 vdda 0 ia2 0 0 0 wak_active_diode
 
-* copy A: 10 us ramp
-VSA sa 0 PWL(0 0 {tra} {vdd})
-RSA sa vdda 10
-XBA vdda 0 ia1 ia2 wak_bias
-VMA ma1 ia1 0
-XOA1 0 ga1 vdda 0 ma1 refa1 xa1 wak_opamp
-XOA2 0 ga2 vdda 0 ia2 refa2 xa2 wak_opamp
-* copy B: 50 ms ramp
-VSB sb 0 PWL(0 0 {trb} {vdd})
-RSB sb vddb 10
-XBB vddb 0 ib1 ib2 wak_bias
-VMB mb1 ib1 0
-XOB1 0 gb1 vddb 0 mb1 refb1 xb1 wak_opamp
-XOB2 0 gb2 vddb 0 ib2 refb2 xb2 wak_opamp
+* --- copy B: 50 ms ramp --------------------------------------------------------------------
+VSB  sb   0    PWL(0 0 {trb} {vdd})
+RSB  sb   vddb 10
+XBB  vddb 0    ib1 ib2 wak_bias
+VMB  mb1  ib1  0
+XDB1 0 0 vddb 0 mb1 0 0 0 wak_active_diode
+XDB2 0 0 vddb 0 ib2 0 0 0 wak_active_diode
 
 .tran 1u {trb+600u} 0 10u uic
 
 .control
 set num_threads=1
-save i(vma) i(vmb) v(vdda) v(vddb) v(xba.su) v(xbb.su)
+save i(vma) i(vmb) v(vdda) v(vddb)
 run
 let tra = 10u
 let trb = 50m

@@ -34,7 +34,6 @@
 .param dv0=0
 .param v0={(kb*(amp-vdn-vdp)-iq*rload)/(1+kb)+dv0}
 
-.include ip/wak_active_diode.spice
 .include ip/wakrect.spice
 
 * transducer: ideal sine behind C_P, starting at its negative peak

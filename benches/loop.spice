@@ -29,7 +29,6 @@
 .param acn_on={side > 0 ? 1 : 0}
 .param acp_on={side > 0 ? 0 : 1}
 
-.include ip/wak_active_diode.spice
 
 VOUT out 0 {vdd}
 VDD vdd 0 {vdd}

@@ -4,7 +4,6 @@
 * ==========================================================================================
 .param cp=25n vdrop=0.02 tsim=6
 
-.include ip/wak_active_diode.spice
 .include ip/wakrect.spice
 
 * ------------------------------------------------------------------------------------------

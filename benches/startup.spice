@@ -16,7 +16,6 @@
 .param kb={4*fsig*cp*rload}
 .param v0={(kb*(amp-vdn-vdp)-iq*rload)/(1+kb)}
 
-.include ip/wak_active_diode.spice
 .include ip/wakrect.spice
 
 * --- copy Z: from 0 V ---

@@ -1,21 +1,23 @@
-* switch_ron: on-resistance of one NMOS switch (wak_nswitch) with its gate at the control supply
-*
-* The design review's budget for the switch (trim codes with a small offset): R_on <= 200 Ohm at
-* ss, 0 C and VDD = 1.8 V, where the op-amp's G reaches VDD. The gate is driven from {vdd}
-* through 10 kOhm (no DC current flows), the drain forced 10 mV above the source: the switch's
-* conduction drop at 50 uA is a few millivolts, deep in triode.
-* Figure: ron_ohm = 10 mV over the drain current.
+* switch_ron: on-resistance of the active diode's switch, driven by its op-amp
+* ==========================================================================================
+* switch_ron.spice: R_on of the NMOS switch at the control supply
+* ==========================================================================================
+* The sense input is held 0.2 V below ground, so the op-amp drives G to VDD as in conduction;
+* the drain is held 10 mV above the source, deep in triode.
 .param vdd=1.8
-.include ip/wak_nswitch.spice
 
-VG gs 0 {vdd}
-RG gs g 10k
-VD d 0 0.01
-X1 d g 0 wak_nswitch
+VDD  vdd  0    {vdd}
+VSNS sns  0    -0.2
+VD   d    0    0.01
+IB   ib   0    31n
+RIB  ib   0    10G
+XDUT d sns vdd 0 ib 0 0 0 wak_active_diode
 
 .control
 set num_threads=1
 op
+let vg = v(xdut.g)
+echo "gate at $&vg V"
 let ron_ohm = 0.01/(-i(vd))
 print ron_ohm
 .endc

@@ -17,7 +17,6 @@
 .param v0a={(kb*(amp-vdn-vdp)-iq*rload)/(1+kb)}
 .param v0b={kb*(amp-vdpass)/(1+kb)}
 
-.include ip/wak_active_diode.spice
 .include ip/wakrect.spice
 .include benches/passive_bridge.spice
 

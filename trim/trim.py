@@ -96,7 +96,6 @@ def build_deck(header, netlist, root, use_temp, use_vdd):
         "* wakrect production trim, test configuration (written by trim/trim.py)",
         f".include {header}",
         f".include {netlist}",
-        f".include {os.path.join(root, 'ip', 'wak_active_diode.spice')}",
         f".include {os.path.join(root, 'ip', 'wakrect.spice')}",
         f".param vsup={TEST_VDD_V}",
         "Xdut ACP ACN VOUT VDD 0 TP2 TP1 TP0 TN2 TN1 TN0 wakrect",

@@ -9,7 +9,7 @@ BENCH     ?= harvest
 CORNER    ?= tt
 PYTHON    ?= python3
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+PYTHON_EXE ?= python3
 
 # The trim bench and the tests need numpy and scipy: build/venv comes first on PATH.
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
@@ -41,7 +41,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 layout-png: layout
-	$(KLAYOUT_PY) layout/layout_png.py build/layout/wak_active_diode.gds doc/wak_active_diode_layout.png
+	$(PYTHON_EXE) layout/layout_png.py build/layout/wak_active_diode.gds doc/wak_active_diode_layout.png
 
 # --- what CI runs ---------------------------------------------------------------------------
 

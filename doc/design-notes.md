@@ -1,8 +1,9 @@
 # wakrect design notes
 
 Each design failure met while building wakrect: what was seen, in which run, its cause and its
-fix. All runs are on the schematic (junction areas and estimated wire loads), through
-`signoff sim signoff/wakrect.toml BENCH --corner C` unless said otherwise.
+fix. Runs go through `signoff sim signoff/wakrect.toml BENCH --corner C` unless said
+otherwise. Notes up to the layout's are on the schematic (junction areas and estimated wire
+loads); later ones say whether the active diode was the schematic or its extraction.
 
 ## The offset law: the source counts with m/(n UT), not 1/UT
 
@@ -182,3 +183,85 @@ that they keep regulating at 1.46 V once running.
 Not fixed in this cut: it needs the control to start below 1 V at ss, 0 C (or a passive phase
 that leaves more than the body diodes do). It stays on the pending list with its figure; the
 specification's start-up row (6 Vpp) is met at every corner.
+
+## Layout: generator cells need a box, and like units alone share a ring
+
+Seen: while the active diode was drawn in `layout/wak_active_diode.tcl`, Magic's DRC (run on
+the GDS read back, since a `.mag` hides the implants and markers that the GDS grows back) and
+the kit's KLayout deck reported, in turn: an instance missing from the top cell; hvntm.2
+(high-voltage n-tip implant spacing 0.7 um) between neighbouring NMOS units, 0.68 um apart;
+licon.2 and partly overlapping subcells where devices of different heights shared a tap ring;
+nwell.8 (2 um between separate high-voltage wells) between the two PMOS load rows.
+
+Cause and fix, in the same order: `magic::gencell` places its cell at the current box and does
+nothing useful without one, so the script sets a box before each call and reads the ring's size
+back from the cell's outline. The generator's 0.38 um diffusion-to-tap space left the implants
+0.68 um apart; the script passes `diff_tap_space 0.4` (0.72 um). Only identical units share a
+ring now; other devices leave 0.6 um between rings. One drawn well covers both load rows, which
+are both on VDD. The cell then read zero errors in both decks and an LVS match (`signoff run
+signoff/wak_active_diode.toml --only drc,lvs,pex`).
+
+## The passive bridge's operating point converged only through the transient fallback
+
+Seen: signoff noted that the versus_passive bench's operating point fell back to ngspice's
+transient operating point.
+
+Cause: the deck ran an `op` of its own only to read the temperature for the passive preset.
+signoff runs ngspice in its `hsa` compatibility mode, and there, with the capacitors open and no
+preset, the passive bridge's terminals are held only by femtoamp leakage, so gmin and source
+stepping fail. The active copy alone converged.
+
+Fix: the temperature comes from the `temp` variable that signoff's `.temp` line sets, and the
+extra `op` is gone; the transient's own operating point, held by the `.ic` presets, converges.
+versus_passive at tt, ss_cold and ff_hot afterwards: power_ratio 2.728, 3.189 and 2.273, as
+before, and no transient operating point in any log (schematic).
+
+## The control draws more at rest than when blocking
+
+Seen: with VDD tied to VOUT and the input stopped at the end of a conduction, the control drew
+144.9 nA at tt, 2.8 V, against 121.2 nA with both terminals blocking, the state the first
+quiescent bench rested in (quiescent bench, schematic).
+
+Cause: after the input stops, the terminal that conducted last sits near 0 V, so its op-amp's
+sense replica keeps the output mirror XP4 on; the draw decays over seconds as that terminal
+leaks up to about 0.14 V.
+
+Fix: the quiescent and reverse benches start from both end-of-conduction states with VDD tied
+to VOUT through a meter, and take their figures from a transient; the quiescent row reads the
+early window (10 to 20 ms), the higher one. The blocking state is kept beside them
+(iq_blocking_na, reverse_blocking_na). In the blocking state both switches leak at the full
+output, so its reverse current is twice the one after conduction (2.18 against 1.10 nA at
+ff_hot, 70 C, 3.3 V, schematic); the reverse row is therefore judged in all three states.
+
+## The loop bench of the diode alone needs the reference's highest bias
+
+Seen: the loop bench of the active diode alone, fed 20 nA from the bench, read pm_deg 71.8 deg
+at worst over the corners, but wak_bias gives 26.8 to 30.6 nA at ff_hot, and at 30.6 nA the
+worst pm_deg fell to 64.4 deg and pm_10ua_deg to 26.8 deg (schematic, `--at ibias=30.6n`).
+
+Cause: the op-amp's gain-bandwidth follows its bias current, so the crossover moves up and the
+margin down as the bias rises.
+
+Fix: the bench feeds 31 nA, the reference's highest output, at every corner.
+
+## Trim reach figures repeated the test readings at both supply ends
+
+Seen: the rows trim_reach_up and trim_reach_down were judged at 1.8 and 3.3 V, but their figure
+came from the test readings, which the tester takes at 2.8 V and 35 C whatever the row's supply.
+
+Cause and fix: the reach is what the procedure has to work with, so it belongs to the test
+condition. The rows are now judged at vdd = 2.8 V alone, with the same 7 mV bound; the offset
+that the chosen code gives at both supply ends is offset_trimmed's. The reach read at the row's
+own supply and temperature instead would fall with absolute temperature, 0.89 times the test
+value at 0 C.
+
+## The sign bit's step is the smallest
+
+The step from s = -1 (15/9) to s = 0 (12/7) is k ln(12 x 9 / (7 x 15)) = 1.1 mV, against 2.3 to
+3.1 mV for the others, so a unit mismatch of about 1 mV can reverse the order of those two
+codes. The procedure is unaffected: it reads all eight codes of each diode and takes the one
+whose reading is nearest 20 mV, and never assumes that the offset rises with s. A reversed pair
+only changes which of the two codes is picked, and the gap between the sorted readings, which
+sets the residual error, stays under about 4 mV. The trim bench prints step_min_mv, the least
+step between adjacent codes of each diode at the test condition, which is negative for a
+reversed pair; the yield run counts them.

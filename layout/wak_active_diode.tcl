@@ -4,14 +4,15 @@
 
 # ---- Unit array of the input pair and trim ---------------------------------------------------
 
-# Input pair and trim units as one interdigitated row of like units, symmetric about M2's
-# centre unit, dummies at the ends.
-set slots {D M1 M2 M1 T1 M1 M2 M1 T2 M1 M2 M1 T0 M2 R M1 M2 M1 T2 M1 M2 M1 T1 M1 M2 M1 D}
+# Input pair and trim units interdigitated and symmetric about M2's centre unit; the
+# comparator's sense units (MZ) grouped at the left end, near its other devices, to keep Z short.
+set slots {D MZ MZ MZ MZ MZ MZ M1 M2 M1 T1 M1 M2 M1 T2 M1 M2 M1 T0 M2 R M1 M2 M1 T2 M1 M2 M1 T1 M1 M2 M1 D}
 
 # Terminal nets of each unit role
 set role(M1)  {gate REF  source VSS  drain REF}
 set role(M2)  {gate REF  source SNS  drain X}
 set role(R)   {gate REF  source SNS  drain Y}
+set role(MZ)  {gate REF  source SNS  drain Z}
 set role(T0)  {gate GA   source VSS  drain REF}
 set role(T1)  {gate GB   source VSS  drain REF}
 set role(T2)  {gate REF  source SNS  drain DC}
@@ -21,16 +22,19 @@ set role(D)   {gate VSS  source VSS  drain VSS}
 
 # Loads as w 2 units in a cross quad, the bias diode's units around them; the upper row is
 # flipped so that both rows share one gate line.
-set loads_lower {PB PB P1 P2 PB PB}
-set loads_upper {PB PB P2 P1 PB PB}
+set loads_lower {ZA ZB PB PB P1 P2 PB PB}
+set loads_upper {ZA ZB PB PB P2 P1 PB PB}
 
 set role(PB)  {gate IB  source VDD  drain IB}
 set role(P1)  {gate IB  source VDD  drain REF}
 set role(P2)  {gate IB  source VDD  drain X}
+set role(ZA)  {gate IB  source ZS   drain Z}
+set role(ZB)  {gate IB  source VDD  drain ZS}
 
 
 # Instance names: the role's prefix and a letter in slot order
-array set prefix {M1 XM1  M2 XM2  R XM2R  T0 XU0  T1 XU1  T2 XU2  D XD  PB XPB  P1 XP1  P2 XP2}
+array set prefix {M1 XM1  M2 XM2  R XM2R  MZ XMZ  T0 XU0  T1 XU1  T2 XU2  D XD
+                  PB XPB  P1 XP1  P2 XP2  ZA XPZa  ZB XPZb}
 
 # ---- Other devices -----------------------------------------------------------------------------
 
@@ -43,6 +47,7 @@ set row_misc {
     {device    XI2P   p     1     0.5   1   T2    VDD     T2B}
     {device    XJ2P   p     1     0.5   1   T2B   VDD     T2P}
     {gap       2.0}
+    {device    XNZ    n     2     0.5   1   Z     VSS     G}
     {device    XI0N   n     0.5   0.5   1   T0    VSS     T0B}
     {device    XJ0N   n     0.5   0.5   1   T0B   VSS     T0P}
     {device    XI1N   n     0.5   0.5   1   T1    VSS     T1B}
@@ -71,15 +76,15 @@ set capacitor {XCC    22    22    G     X}
 
 # Each row sends its sources and drains to the channel on one side and its gates to the
 # channel on the other; a net has one metal 2 track a channel, and metal 3 trunks join them.
-set channel(sd_array)    {VSS SNS REF X Y DC D}
+set channel(sd_array)    {VSS SNS REF X Y Z DC D}
 set channel(g_array)     {VSS REF GA GB G}
 set channel(sd_misc)     {VDD VSS T0B T0P T1B T1P T2B T2P GA GB REF X DC G Y}
-set channel(g_misc)      {T0 T1 T2 T0B T1B T2B T0P T1P T2P SNS X Y}
-set channel(sd_lower)    {VDD IB REF X}
+set channel(g_misc)      {T0 T1 T2 T0B T1B T2B T0P T1P T2P SNS X Y Z}
+set channel(sd_lower)    {VDD IB REF X Z ZS}
 set channel(g_loads)     {IB}
-set channel(sd_upper)    {VDD IB REF X}
+set channel(sd_upper)    {VDD IB REF X Z ZS}
 
-set left_trunks          {VSS VDD REF SNS Y DC GA GB IB T0B T0P T1B T1P T2B T2P}
+set left_trunks          {VSS VDD REF SNS Y Z ZS DC GA GB IB T0B T0P T1B T1P T2B T2P}
 
 # ---- Drawing rules -----------------------------------------------------------------------------
 

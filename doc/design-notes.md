@@ -169,20 +169,75 @@ blocks). Loop bench at ss_cold after the change: pm_deg 76.7 to 88.7 deg (1.8 V)
 89.1 deg (3.3 V), gain margin 24 to 37 dB, pm_10ua_deg 37.6 to 70.9 deg; with 100 pF and 10 uA
 at 1.8 V: 82.7 to 88.9 deg, gain margin 10.4 to 18.5 dB (run outside CI from the loop deck).
 
-## Open: start-up from 0 V at ss, 0 C with a 4.5 Vpp source stalls in the passive phase
+## Start-up from 0 V at ss, 0 C with a 4.5 Vpp source stalled in the passive phase
 
-Seen: the recorded crossing run (`make records`: the startup deck at ss_cold with vpp = 4.5)
-printed no cycles_to_90: the copy from 0 V levelled at 0.956 V over its last two cycles, while
-the copy preset to the charge balance regulated at 1.459 V.
+Seen: the recorded run (`make records`: the startup deck at ss_cold with vpp = 4.5) printed no
+cycles_to_90: the copy from 0 V levelled at 0.956 V over its last two cycles, while the copy
+preset to the charge balance regulated at 1.459 V.
 
-Cause: from 0 V the low side conducts through the NMOS body diodes (the op-amps cannot drive
-their switches yet), which leaves about 1 V at this amplitude, as the design review foresaw;
-at ss, 0 C the reference and the op-amp need more than that to take over. The preset copy shows
-that they keep regulating at 1.46 V once running.
+Cause: a run with the inner nodes saved showed that the reference had started and that G
+reached VDD. The fault was at each change of half-cycle: the switch that had just conducted
+stayed on for about 0.5 ms (G near 1.0 V) while its terminal rose to 0.2 to 0.56 V, and shorted
+the transducer with 20 to 60 uA. G could fall only at XP2's sub-nanoamp current over Cc, and the
+clamp XNC needs SNS above about 0.9 V, which the shorted terminal never reached. The stall was
+marginal: a 120 ms run of the same circuit rose past 0.956 V, the 300 ms run did not.
 
-Not fixed in this cut: it needs the control to start below 1 V at ss, 0 C (or a passive phase
-that leaves more than the body diodes do). It stays on the pending list with its figure; the
-specification's start-up row (6 Vpp) is met at every corner.
+Fix: a turn-off comparator in the op-amp. Node Z sits between half a branch's current (two load
+units in series, so the ratio is exact) and six sense units like M2's, so it trips where SNS
+crosses 0 V and drives a pull-down XNZ on G. Startup at 4.5 Vpp afterwards (schematic):
+cycles_to_90 16.20 (tt), 17.15 (ss_cold), 15.66 (ff_hot); at 6 Vpp 15.62, 15.67, 15.16. A
+source of a quarter of a branch drawn as one narrow device (W 1 / L 16) gave 0.46 of XP1's
+current, not 0.25, and put the trip at -21 to -44 mV, so the half branch is two whole load
+units in series. The trip point read -3.7 to +2.9 mV over VDD 0.95 to 3.3 V at ss and ff (DC
+sweep of a nominal part, schematic). The row startup_4v5 now holds it at every corner.
+
+## Turn-off at the bottom trim code sends charge back
+
+Seen: the harvest bench at ff_hot with both diodes at s = -4 (about 12.6 mV at 70 C) sent
+0.085 nC back out of the output per cycle (0.84 uA peak), against 0.002 nC at s = 0; at tt
+0.61 nC and at ss_cold 2.02 nC (schematic, before the comparator). The bench's qback_nc
+integrates the negative part of each time step's mean current into the VOUT pin; integrating
+sample by sample had counted about 20 nA of the solver's step-to-step ringing as backflow.
+
+Cause: after the current's zero, G can fall only at XP2's current over Cc, and a small offset
+leaves the switch too little time for that.
+
+Attempts, with both diodes at s = -4, 6 Vpp, 95 kOhm:
+1. The turn-off comparator of the previous note, tripping at 0 V (kept). Schematic: 0.0035 nC
+   at ff_hot, 0.0061 at tt, 0.0475 at ss_cold; s = 0 reads 0.0030, 0.0018 and 0.0043 nC.
+2. XNZ 6 um wide instead of 2: 0.0026 nC at ff_hot against 0.0022 nC at s = 0, no real gain.
+3. Five sense units, tripping at about -6 mV: 0.0022 to 0.0032 nC at every corner, but
+   chatter_count rose to 2 to 4 at s = -4 on all three corners. Rejected.
+4. Extracted, the comparator lost most of its effect: 0.53 nC at tt, 1.54 at ss_cold and
+   0.068 at ff_hot, because node Z, first drawn across the whole unit array and both load rows,
+   carried 96 fF of wiring and its half-branch current charges it slowly. With the comparator's
+   sense units grouped at the array's left end and its load units and pull-down at the left of
+   their rows, Z carries 39 fF and the figures are 0.12, 0.50 and 0.0079 nC (extracted).
+
+Not fixed: at ss, 0 C the reversed current (about 2 uA through about 150 ohm) gives SNS only
+about 0.3 mV of overdrive, so Z rises slowly. The row backflow_bottom_code (0.005 nC, the s = 0
+figure at the worst corner) is on the pending list with these figures. The charge is about
+0.5% of the forward charge a cycle; efficiency at s = -4 reads 98.0% at tt (extracted).
+
+## Loop margin at 10 uA stays near 30 degrees
+
+Seen: the loop bench's pm_10ua_deg reads 29.7 deg at worst (ff_hot, 3.3 V, s = +3, schematic),
+against the target of 45 deg with the crossover below the drain pole I/(2 pi Vos C_P).
+
+Attempts:
+1. Cc 40 x 40 um (3.2 pF): pm_10ua_deg 50.9 deg at worst and pm_deg at least 85.6 deg, but the
+   harvest bench then read chatter_count 2 at ff_hot, s = -4, 4.5 Vpp, and the backflow at s = 0
+   rose to 0.031 nC at tt and 0.098 nC at ss_cold. Rejected. Even there the crossover (2.97 kHz)
+   stayed above the 2.2 kHz drain pole.
+2. Cc 32 x 32 um: 42.7 deg at ff_hot, 3.3 V (crossover 3.9 kHz). Fails.
+3. The kept design, Cc 22 x 22 um (1 pF) with the turn-off comparator: 29.7 deg.
+
+Cause: the fall rate of G (XP2's current over Cc) and the gain-bandwidth both scale as 1/Cc,
+so a fast turn-off and 45 deg at 10 uA pull against each other through the one capacitor.
+
+Not met: the target is on the pending list with the best figure. The harvest bench shows one
+clean turn-off a cycle at every corner, every code tried (-4, 0, +3) and both stretch benches
+(chatter_count 0 in all 27 runs, schematic), and the row chatter holds it in CI.
 
 ## Layout: generator cells need a box, and like units alone share a ring
 

@@ -1,25 +1,10 @@
-* loop: stability of each op-amp and switch loop (wak_active_diode driving its NMOS switch)
-*
-* Set-up: VOUT and VDD held at {vdd} by separate sources; the macro built from its blocks
-* (wak_pswitch, two wak_active_diode, wak_bias) as in ip/wakrect.spice, except that each
-* diode's SNS is not joined to its D directly: the loop is broken there. A 1 GH inductor
-* closes the loop at DC (the operating point is the regulating one), and a 1 F capacitor
-* injects the AC test signal at SNS. SNS (an M2 source, megohms) loads D (R_on || C_P, below
-* a kilohm) lightly, so the voltage injection reads the loop gain T = -v(D)/v(SNS).
-* The transducer is in its Norton form at mid-conduction: 50 uA forced between ACN and ACP
-* beside C_P = 25 nF, in the direction that makes the tested diode conduct (out of its
-* terminal), the other terminal on VOUT through its PMOS switch.
-* Trim pins through 10 kOhm from VSS/VDD levels; the idle diode's pins are low.
-*
-* Runs, in one ngspice run: both diodes x all 8 codes (s = -4..3) at 50 uA, then the same 16
-* at 10 uA (the drain pole I/(2 pi Vos C_P) falls 5 times: DR6).
-* Figures:
-*  pm_deg       phase margin at the 0 dB crossing of T, 16 values (50 uA). A loop whose G
-*               sits within 0.1 V of a rail does not regulate: it has no margin, pm_deg = 0.
-*  ugf_khz      the crossing frequency, 16 values (50 uA)
-*  gm_db        gain margin, -|T| in dB where the phase of T reaches -180 deg (printed only
-*               where it does below 10 MHz)
-*  pm_10ua_deg  phase margin at 10 uA, 16 values (reported; 0 as above)
+* loop: stability of each op-amp and switch loop
+* ==========================================================================================
+* loop.spice: loop gain of both active diodes in the macro, every code
+* ==========================================================================================
+* The loop is broken between each diode's D and SNS: 1 GH closes it at DC, 1 F injects at SNS,
+* T = -v(D)/v(SNS). The transducer is in its Norton form at mid-conduction, 50 uA beside
+* C_P = 25 nF, then 10 uA. A gate within 0.1 V of a rail does not regulate: pm_deg prints 0.
 .param vdd=2.8
 .param iload=50u
 * side = 1: the ACN diode conducts (current out of ACN); side = -1: the ACP diode

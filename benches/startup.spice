@@ -1,15 +1,10 @@
 * startup: input cycles for wakrect to bring its output from 0 V to 90% of its final value
-*
-* Two copies of the harvest set-up (200 Hz, {vpp} behind 25 nF, 1 uF || {rload}, VDD wired to
-* VOUT, trim pins low through 10 kOhm), 60 cycles:
-*  copy Z starts with 0 V on every node: C_P uncharged, the source starting from 0 V;
-*  copy P is preset to the charge balance of harvest (budgeted V_d = 40 mV, I_q = 600 nA),
-*  its source starting at its negative peak.
-* The target is copy P's mean output over the last two cycles, so a part that stalls in its
-* passive phase (low side through the NMOS body diodes) is held to where it should end, not
-* to where it stalled.
-* Figures: cycles_to_90, the first time copy Z reaches 90% of the target, in input cycles
-* (nothing is printed if it never does); vout_final_v, the target.
+* ==========================================================================================
+* startup.spice: start-up from 0 V against a preset copy
+* ==========================================================================================
+* Copy Z starts with 0 V on every node; copy P is preset to the charge balance of harvest. The
+* target is copy P's mean output over the last two cycles, so a part that stalls in its passive
+* phase is held to where it should end. A copy Z that never reaches 90% prints nothing.
 .param vpp=6 rload=95k
 .param fsig=200 cp=25n cl=1u vdn=0.02 vdp=0.02 iq=600n ncyc=60
 .param amp={vpp/2}

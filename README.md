@@ -2,18 +2,21 @@
 
 wakrect is a hard macro for sky130A: an active full-bridge rectifier for the piezoelectric
 vibration harvester of a wireless sensor node. A cross-coupled pair of g5v0d10v5 PMOS switches
-is the high side; the low side is two op-amp active diodes, each a ground-input common-gate
+is the high side. The low side is two op-amp active diodes, each a ground-input common-gate
 subthreshold op-amp driving a g5v0d10v5 NMOS switch. The op-amp's offset is built in with a
 fixed positive polarity, set by the ratio of its input pair (M1 = 12, M2 = 7 like units), so the
-switch turns off just before the current reverses: no backflow from the storage capacitor and no
-chatter at turn-off. A 3-bit trim array of like units moves the offset from 11.3 to 29.9 mV
-(trim bench, nominal part at tt, 35 C, schematic; sim run in the review table) (two's
-complement word, s = 0 hard-wired with every trim switch off), and `trim/trim.py` is the
-production procedure that picks each diode's code. A nanoamp beta-multiplier reference biases
-both op-amps. Everything is hand-written SPICE on the kit's devices; the macro needs no clock.
+switch turns off just before the current reverses. A turn-off comparator in each op-amp pulls
+the switch's gate down where the sensed drain crosses 0 V. A 3-bit trim array of like units
+moves the offset from 11.3 to 29.9 mV (trim bench, nominal part, tt, 35 C, extracted active
+diode; sim run in the design review record), and `trim/trim.py` is the production procedure
+that picks each diode's code. A nanoamp beta-multiplier reference biases both op-amps. The
+macro needs no clock.
 
-State: first cut, every block in transistors, on the schematic (junction areas and estimated
-wire loads). The layout of the active diode, the model and the planted faults are not built yet
+The active diode (op-amp, trim array and switch) is drawn in Magic from the kit's device
+generators (`layout/wak_active_diode.tcl`, 11 599 um2, picture in
+`doc/wak_active_diode_layout.png`), clean in DRC and LVS, and every row is measured on its
+extraction (capacitance only). The PMOS pair and the reference are simulated as schematics with
+junction areas and estimated wire loads. The efficiency model is not built yet
 (`signoff/pending`).
 
 ## Block diagram
@@ -75,14 +78,17 @@ ngspice's transient fallback.
 
 ## Use
 
-Tools: ngspice, `signoff` (the project's sign-off command, which the project needs and does not
-contain), GNU make, python3 with numpy, scipy and pytest (`requirements.txt`; `make venv` puts
+Tools: ngspice, Magic, netgen, KLayout, `signoff` (the project's sign-off command, which the
+project needs and does not contain), GNU make, python3 with numpy, scipy and pytest (`requirements.txt`; `make venv` puts
 them in `build/venv`), and the sky130A kit under `$PDK_ROOT`.
 
     make                                  # the main bench (harvest) at the typical corner
     make test                             # what CI runs: pytest, signoff run, the pending list
     make sim BENCH=loop CORNER=ss_cold    # one bench at one corner, while designing
-    make records                          # the recorded runs outside CI (the review table)
+    make layout                           # build/layout/wak_active_diode.gds from the Magic script
+    make records                          # recorded runs outside CI: preset moved, start-up at 4.5 Vpp
+    make crossings                        # each block's shortest bench at the crossings of the ranges
+    make yield                            # the trim bench with 300 samples at every corner and supply end
 
 `make test` is the test command; `.ci/run` installs the Python packages, checks the tools and
 calls it. Only the last line of `signoff run`, SIGNOFF PASS, means signed off. With items on
@@ -92,9 +98,11 @@ calls it. Only the last line of `signoff run`, SIGNOFF PASS, means signed off. W
 
 | path | what |
 |---|---|
-| `ip/` | one block a file: `wak_pswitch`, `wak_nswitch`, `wak_opamp`, `wak_trim`, `wak_bias`, `wak_active_diode` (op-amp + trim array + switch), `wakrect` (top level) |
-| `benches/` | plain ngspice decks: harvest, versus_passive (with `passive_bridge.spice`), reverse, loop, startup, quiescent, bias_start, switch_ron |
+| `ip/` | one block a file: `wak_pswitch`, `wak_nswitch`, `wak_opamp`, `wak_trim`, `wak_bias`, `wak_active_diode` (op-amp, trim array and switch, the drawn core), `wakrect` (top level) |
+| `layout/` | `wak_active_diode.tcl` (the Magic script of the drawn core), `layout_png.py` (its picture) |
+| `benches/` | plain ngspice decks: harvest, versus_passive (with `passive_bridge.spice`), reverse, loop, startup, quiescent, bias_start, switch_ron, and diode_loop (the drawn diode alone) |
 | `trim/trim.py` | the production trim procedure, run by signoff as the trim bench (one ngspice run a sample) |
-| `tests/` | pytest tests of the trim procedure's measurement code; `tests/cases/` holds their made-up inputs |
-| `signoff/` | `wakrect.toml` (cells, benches, the project's own rows), `wakrect.limits.toml` (the locked rows, an unchanged copy), `pending` |
-| `doc/` | `review.md` (the review table), `design-notes.md` (each design failure, its cause and fix) |
+| `tests/` | pytest tests of the trim procedure's measurement code (`tests/cases/` holds their made-up inputs) and the planted faults (`tests/faults/`) |
+| `signoff/` | `wakrect.toml` (the macro, with the extracted active diode), `wak_active_diode.toml` (the drawn diode: DRC, LVS, its loop row and two planted faults), the locked `*.limits.toml`, `pending` |
+| `records/` | `crossings.toml`, the corners of the crossing runs outside CI |
+| `doc/` | `design_review.rst` (review findings and the runs that cover them), `design-notes.md` (each design failure, its cause and fix), the layout picture |

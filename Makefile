@@ -76,7 +76,7 @@ records: layout
 # Each block's shortest bench at the crossings of the ranges (corners in records/crossings.toml).
 crossings: layout
 	@mkdir -p build/crossings
-	signoff sim $(CROSSINGS) bias_start switch_ron loop harvest startup trim --samples 0 -j 2 \
+	signoff sim $(CROSSINGS) bias_start switch_ron loop harvest startup trim --samples 0 -j 6 \
 	    --corner ff_hot_low,ss_hot_low,ff_cold_high,ss_cold_rclow,ff_hot_rchigh \
 	    --out build/crossings/runs 2>&1 | tee build/crossings/summary.txt
 

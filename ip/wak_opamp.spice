@@ -61,8 +61,9 @@ XCC  G   X   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XNC  G   SNS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.5 as=1.5 pd=5.5 ps=5.5
 
 * Pull G down fast once the switch current reverses: near zero current G otherwise falls
-* only at XP2's current over Cc. Half a branch against 6 units trips at SNS = 0 (M1's 12
-* units carry a whole branch), above -Vos of every code.
+* only at XP2's current over Cc. Half a branch against 7 units trips at SNS = k ln(7/6),
+* +5 to +6.5 mV over 0 to 70 C (M1's 12 units carry a whole branch): 6 units tripped at 0 V,
+* too near -Vos of the bottom code of a low part at 0 C, and the loop and comparator fought.
 * half a branch: two load units in series
 XPZa Z   IB  ZS  VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=3 as=3 pd=9.5 ps=9.5
 XPZb ZS  IB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=3 as=3 pd=9.5 ps=9.5
@@ -73,6 +74,7 @@ XMZc Z   REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.
 XMZd Z   REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 XMZe Z   REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 XMZf Z   REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XMZg Z   REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 * pull-down, off while Z sits low in conduction
 XNZ  G   Z   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.5 as=1.5 pd=5.5 ps=5.5
 

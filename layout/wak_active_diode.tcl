@@ -6,7 +6,7 @@
 
 # Input pair and trim units interdigitated and symmetric about M2's centre unit; the
 # comparator's sense units (MZ) grouped at the left end, near its other devices, to keep Z short.
-set slots {D MZ MZ MZ MZ MZ MZ M1 M2 M1 T1 M1 M2 M1 T2 M1 M2 M1 T0 M2 R M1 M2 M1 T2 M1 M2 M1 T1 M1 M2 M1 D}
+set slots {D MZ MZ MZ MZ MZ MZ MZ M1 M2 M1 T1 M1 M2 M1 T2 M1 M2 M1 T0 M2 R M1 M2 M1 T2 M1 M2 M1 T1 M1 M2 M1 D}
 
 # Terminal nets of each unit role
 set role(M1)  {gate REF  source VSS  drain REF}

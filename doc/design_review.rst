@@ -12,8 +12,8 @@ for the bench's bookkeeping.
 
 The runs named are the following.
 
-- *CI run*: ``.ci/run`` on a clean clone of commit @CI_COMMIT@ with ``../shared`` beside it and
-  an empty HOME (@CI_TIME@ on 8 cores). Its figures use the extracted active diode
+- *CI run*: ``.ci/run`` on a clean clone of commit efaaddf with ``../shared`` beside it and
+  an empty HOME (16 min 8 s on 8 cores). Its figures use the extracted active diode
   (capacitance only) with the PMOS pair and the reference as schematics.
 - *sim run*: ``signoff sim signoff/wakrect.toml BENCH --corner C``, one bench outside CI. Each
   says whether the active diode was its schematic or its extraction.
@@ -21,6 +21,9 @@ The runs named are the following.
   ``records/crossings.toml``.
 - *yield run*: ``make yield`` (commit 3c41f87, extracted), 300 samples at every corner and
   both supply ends.
+
+Commit 3c41f87 differs from the CI run's circuit in one device: its turn-off comparator had six
+sense units, not seven (design notes).
 
 1. Review of the plan
 ---------------------
@@ -41,13 +44,14 @@ table below.
      - high
      - Sized on the law as measured, 38.5 mV per neper at 27 C (1.49 UT, design notes): pair
        12/7 units.
-     - Trim bench, nominal part, tt (sim run, extracted): 11.31, 14.44, 17.33, 20.02, 21.16,
-       24.28, 27.17, 29.87 mV at 35 C for s = -4 to +3.
+     - Trim bench, nominal part, tt (sim run of efaaddf, extracted): 11.31, 14.44, 17.33,
+       20.02, 21.16, 24.28, 27.17, 29.87 mV at 35 C for s = -4 to +3.
    * - DR2. Codes with a tiny or negative offset cannot regulate at 50 uA.
      - high
      - Every code 10 to 32 mV, s = 0 hard-wired; switch R_on at most 200 ohm.
-     - The offsets above; loop bench at all 8 codes (CI run): pm_deg @PM_RANGE@; switch_ron
-       (CI run): @RON@.
+     - The offsets above; loop bench at all 8 codes (CI run): pm_deg 68.7 to 89.2 deg in the macro, and 67.4 to 88.9 deg for the drawn diode alone
+       (its own configuration); switch_ron
+       (CI run): 126.4 to 136.5 ohm.
    * - DR3. Efficiency read high while the output drifted.
      - medium
      - Numerator is the energy into C_L and R_L; preset from the charge balance; no efficiency
@@ -58,12 +62,13 @@ table below.
      - high
      - The startup bench's target is a preset copy's final output; a copy that never reaches
        90% prints nothing.
-     - startup at every corner (CI run): @SU6@ cycles. The low-amplitude case is R1.
+     - startup at every corner (CI run): 15.16 to 16.12 cycles. The low-amplitude case is R1.
    * - DR5. The reverse bench would measure the sense current displaced through C_P.
      - medium
      - 6 s source-free transients, the last second averaged, no figure while C_P still
        displaces more than 0.2 nA.
-     - reverse (CI run): @REV@.
+     - reverse (CI run): 0.12 to 2.31 nA over the corners and the three rest states (2.31 nA at ff_hot with
+       both switches blocking), settle_na at most 0.16 nA.
    * - DR6. Loop margin falls at 10 uA, near turn-off.
      - medium
      - pm_10ua_deg and chatter_count printed; see R2.
@@ -71,12 +76,12 @@ table below.
    * - DR7. The trimmed offset had 1.4 mV of margin at 70 C.
      - medium
      - Untrimmed sigma at most 3 mV; trim at 35 C.
-     - offset_trimmed, 30 samples, 3 corners, both supply ends (CI run): @OFFT@; the yield run
+     - offset_trimmed, 30 samples, 3 corners, both supply ends (CI run): 16.61 to 23.80 mV; the yield run
        below.
    * - DR8. CI time of the trim runs.
      - low
      - One ngspice run a trim sample; every rectifier copy preset near its steady state.
-     - ``.ci/run`` prints its wall time: @CI_TIME@.
+     - ``.ci/run`` prints its wall time: 16 min 8 s.
 
 2. Second review of the plan
 ----------------------------
@@ -94,7 +99,7 @@ One case was found in a second review of the plan.
    * - The trim array can meet its budget yet hardly raise a low part (s = +3 added 2.3 mV).
      - high
      - Groups of 1 and 2 units beside M1, 2 beside M2; pair 12/7 units; 7 mV reach each way.
-     - Rows trim_reach_up and trim_reach_down (CI run): up @RUP@, down @RDOWN@.
+     - Rows trim_reach_up and trim_reach_down (CI run): up 7.86 to 9.07 mV, down 9.27 to 10.87 mV.
 
 3. Review of the first landing
 ------------------------------
@@ -113,14 +118,14 @@ netlists, benches and trim procedure.
    * - R1. From 0 V with a 4.5 Vpp source at ss, 0 C, start-up stalls at 0.956 V: the switch
        that had conducted stays on at each half-cycle change and shorts the transducer.
      - high
-     - Turn-off comparator in the op-amp (node Z, pull-down XNZ), tripping where SNS crosses
-       0 V (design notes).
-     - Row startup_4v5 at every corner (CI run): @SU45@ cycles.
+     - Turn-off comparator in the op-amp (node Z, pull-down XNZ), tripping about 5 mV above
+       ground (design notes).
+     - Row startup_4v5 at every corner (CI run): 15.66 to 17.66 cycles.
    * - R2. pm_10ua_deg reads 30.7 deg at worst, so G could ring at turn-off.
      - medium
      - Three attempts, none kept: a larger Cc lifted the margin but slowed the turn-off into
        chatter (design notes). Listed on the pending list.
-     - pm_10ua_deg (CI run): @PM10@. Row chatter (CI run): @CHAT@; one turn-off a cycle.
+     - pm_10ua_deg (CI run): 31.6 deg at worst (ff_hot, 3.3 V, extracted). Row chatter (CI run): 0 in all 12 harvest runs; one turn-off a cycle.
    * - R3. The trim-reach rows repeated the 2.8 V reading at both supply ends.
      - low
      - The reach belongs to the test condition, so the rows are judged at 2.8 V alone; the
@@ -131,24 +136,28 @@ netlists, benches and trim procedure.
      - low
      - The deck's own operating point, run only to read the temperature, is gone; the
        temperature comes from signoff's ``.temp``.
-     - versus_passive (CI run): @PR@; @R4NOTE@
+     - versus_passive (CI run): power_ratio 2.28 to 3.20; no transient operating point in its logs, and signoff printed no note on it.
    * - R5. At the bottom code the switch turns off late and sends charge back (0.106 nC a
        cycle at ff_hot).
      - medium
      - Turn-off comparator, then its node Z drawn short (four attempts, design notes). Not met
        at tt and ss_cold: listed with its best figures.
-     - Row backflow_bottom_code, s = -4 (CI run): @QB@.
+     - Row backflow_bottom_code, s = -4 (CI run): 0.38 nC at ff_hot, 1.60 at tt and 3.59 at ss_cold, against 0.005;
+       s = 0 reads 0.0048 to 0.039 nC.
    * - R6. The reverse and quiescent rows rested in a state the product does not reach.
      - medium
      - Both benches start from the end-of-conduction states with VDD tied to VOUT, figures
        from transients; the blocking state is printed beside them, and the reverse row judges
        all three states.
-     - quiescent (CI run): @IQ@; reverse at 70 C, 3.3 V (CI run): @REV@.
+     - quiescent (CI run): 131.3 nA in the first window and 117.7 nA after 5 s at tt, 117.5 nA
+       blocking; reverse at 70 C, 3.3 V (CI run): 0.12 to 2.31 nA over the corners and the three rest states (2.31 nA at ff_hot with
+       both switches blocking), settle_na at most 0.16 nA.
    * - R7. The sign bit's step is 1.1 mV, so a few diodes come out non-monotonic.
      - low
      - None needed: the procedure reads all eight codes and takes the one nearest 20 mV, and
        never assumes that the offset rises with s (design notes).
-     - Yield run: step_min_mv @STEPMIN@.
+     - Yield run: 12 reversed pairs in 3588 diode readings (step_min_mv down to -0.14 mV),
+       every trimmed offset inside 12 to 28 mV; row trim_monotonic reports it in CI.
 
 4. Crossings
 ------------
@@ -243,7 +252,68 @@ is on the pending list.
 The trim bench was run with 300 mismatch samples at every corner and both supply ends. The
 table below gives the yield run's figures.
 
-@YIELD@
+The yield run was made on commit 3c41f87, whose turn-off comparator had six sense units.
+Its figures below were read from the run's summary and from the figures that each run
+printed; each run holds one mismatch sample of both diodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 18 22 12 18
+
+   * - Corner, supply
+     - Runs with a value
+     - offset_mv after trim (12 to 28)
+     - offset_untrimmed_mv, range (sigma)
+     - Reversed code pairs
+     - Least reach up / down (7)
+   * - tt, 1.8 V
+     - 300 of 300
+     - 17.82 to 21.34
+     - 14.08 to 25.48 (1.86)
+     - 2 of 600
+     - 7.92 / 8.68
+   * - tt, 3.3 V
+     - 300 of 300
+     - 17.81 to 21.20
+     - 14.14 to 25.39 (1.83)
+     - 2 of 600
+     - 7.92 / 8.68
+   * - ss_cold, 1.8 V
+     - 295 of 300
+     - 16.14 to 19.93
+     - 12.37 to 23.77 (1.87)
+     - 2 of 590
+     - 7.92 / 8.68
+   * - ss_cold, 3.3 V
+     - 299 of 300
+     - 16.16 to 19.76
+     - 12.41 to 23.66 (1.82)
+     - 2 of 598
+     - 7.92 / 8.68
+   * - ff_hot, 1.8 V
+     - 300 of 300
+     - 19.94 to 23.91
+     - 16.71 to 28.05 (1.85)
+     - 2 of 600
+     - 7.92 / 8.68
+   * - ff_hot, 3.3 V
+     - 300 of 300
+     - 19.78 to 24.00
+     - 16.76 to 27.99 (1.82)
+     - 2 of 600
+     - 7.92 / 8.68
+
+No trimmed offset lies outside 12 to 28 mV, and the worst margin is 4.0 mV (24.00 mV at
+ff_hot, 3.3 V). The untrimmed sigma is 1.82 to 1.87 mV against the 3 mV budget. The reversed
+code pairs (step_min_mv below 0, the least step -0.14 mV) are a third of a percent of the
+diodes, and the procedure took a code inside the window for each of them.
+
+Six runs gave no value, all at ss_cold: the procedure found a reading in use at s = -4 not
+settled (samples 25, 119, 133, 199 and 218 at 1.8 V, sample 13 at 3.3 V). These are listed
+misses of that run. Their cause was the turn-off comparator, not the trim array (design
+notes), and it was mended by a seventh sense unit. After the mend the 30 samples of CI at
+ss_cold, both supply ends, settled (sim run, extracted); the 300-sample yield run was not
+repeated on the mended circuit.
 
 6. Checks not made
 ------------------

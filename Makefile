@@ -83,5 +83,5 @@ crossings: layout
 # Trim yield: 300 mismatch samples at every corner and both supply ends.
 yield: layout
 	@mkdir -p build/yield
-	signoff sim $(CONFIG) trim --samples 300 --at vdd=1.8,3.3 -j 6 --out build/yield/runs 2>&1 \
+	signoff sim $(CONFIG) trim --samples 300 --at vdd=1.8,3.3 -j 8 --out build/yield/runs 2>&1 \
 	    | tee build/yield/summary.txt

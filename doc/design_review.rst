@@ -159,7 +159,54 @@ netlists, benches and trim procedure.
      - Yield run: 12 reversed pairs in 3588 diode readings (step_min_mv down to -0.14 mV),
        every trimmed offset inside 12 to 28 mV; row trim_monotonic reports it in CI.
 
-4. Crossings
+4. Findings of this landing
+---------------------------
+
+These were found while the active diode was drawn and the benches were moved to its
+extraction. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - The Miller capacitor's bottom plate (metal 3) is on X, the first stage's
+       high-impedance output, so its capacitance to the substrate loads X; the layout also adds
+       48 fF from G to X beside the capacitor.
+     - low
+     - None yet: the margins hold on the extraction. Writing the capacitor as X to G (top plate
+       on X) would put the plate's substrate capacitance on G, which the second stage drives.
+     - phase_margin on the extraction (CI run): 67.4 deg at worst for the diode alone.
+   * - The switch has a guard ring tied to VSS but no n-well ring around it, so electrons that
+       its drain injects into the substrate at each turn-on are not collected before they
+       reach the op-amp's input array, 27 um away.
+     - medium
+     - None yet: the extraction does not model substrate injection, so no bench shows it. An
+       n-well ring tied to VDD around the switch's ring is the usual cure.
+     - Not run; no bench here can show it.
+   * - The loop bench of the diode alone returns C_P to an ideal AC ground, where the macro
+       has the PMOS switch's on-resistance in series; at 10 uA that bench reads up to 4.6 deg
+       less than the macro's loop bench.
+     - low
+     - None needed: the difference is on the safe side.
+     - Loop bench of the diode alone against the macro's at tt (sim runs, schematic): pm_deg
+       within 0.7 deg, pm_10ua_deg 32.2 against 36.8 deg at s = +3, 1.8 V.
+   * - The turn-off comparator, tripping at 0 V, fought the loop at the bottom code of low
+       parts at 0 C: 6 of 1800 yield runs did not settle.
+     - high
+     - A seventh sense unit moves the trip point to about +5 mV (design notes).
+     - Trim bench at ss_cold, 30 samples, both supply ends (sim run, extracted): all settled;
+       CI run: offset_trimmed as above.
+   * - The turn-off comparator's node Z was first drawn across the whole unit array and both
+       load rows (96 fF), which slowed it tenfold against the schematic.
+     - medium
+     - Its devices grouped at one end of their rows: 39 fF.
+     - Harvest at s = -4, tt (sim runs, extracted): 0.53 nC, then 0.12 nC a cycle.
+
+5. Crossings
 ------------
 
 Each block's shortest bench was run once at the crossings of the ranges, outside CI. The table
@@ -246,7 +293,7 @@ Every binding row holds at every crossing; nothing had to be mended there. The b
 bottom code misses its row at every crossing but ff_hot_rchigh, as at the CI corners (R5), and
 is on the pending list.
 
-5. Trim yield
+6. Trim yield
 -------------
 
 The trim bench was run with 300 mismatch samples at every corner and both supply ends. The
@@ -315,7 +362,7 @@ notes), and it was mended by a seventh sense unit. After the mend the 30 samples
 ss_cold, both supply ends, settled (sim run, extracted); the 300-sample yield run was not
 repeated on the mended circuit.
 
-6. Checks not made
+7. Checks not made
 ------------------
 
 The plan's block budgets that no bench meters on its own are listed here. The op-amp's DC

@@ -44,13 +44,13 @@ table below.
      - high
      - Sized on the law as measured, 38.5 mV per neper at 27 C (1.49 UT, design notes): pair
        12/7 units.
-     - Trim bench, nominal part, tt (sim run of efaaddf, extracted): 11.31, 14.44, 17.33,
-       20.02, 21.16, 24.28, 27.17, 29.87 mV at 35 C for s = -4 to +3.
+     - Trim bench, nominal part, tt (sim run of efaaddf, extracted): 11.31, 14.44, 17.33, 20.02,
+       21.16, 24.28, 27.17, 29.87 mV at 35 C for s = -4 to +3.
    * - DR2. Codes with a tiny or negative offset cannot regulate at 50 uA.
      - high
      - Every code 10 to 32 mV, s = 0 hard-wired; switch R_on at most 200 ohm.
-     - The offsets above; loop bench at all 8 codes (CI run): pm_deg 68.7 to 89.2 deg in the macro, and 67.4 to 88.9 deg for the drawn diode alone
-       (its own configuration); switch_ron
+     - The offsets above; loop bench at all 8 codes (CI run): pm_deg 68.7 to 89.2 deg in the
+       macro, and 67.4 to 88.9 deg for the drawn diode alone (its own configuration); switch_ron
        (CI run): 126.4 to 136.5 ohm.
    * - DR3. Efficiency read high while the output drifted.
      - medium
@@ -60,15 +60,15 @@ table below.
        97.75% as in the normal run, and no efficiency printed (drift 3.51 mV).
    * - DR4. Start-up could stall in the passive phase and the bench would pass it.
      - high
-     - The startup bench's target is a preset copy's final output; a copy that never reaches
-       90% prints nothing.
+     - The startup bench's target is a preset copy's final output; a copy that never reaches 90%
+       prints nothing.
      - startup at every corner (CI run): 15.16 to 16.12 cycles. The low-amplitude case is R1.
    * - DR5. The reverse bench would measure the sense current displaced through C_P.
      - medium
-     - 6 s source-free transients, the last second averaged, no figure while C_P still
-       displaces more than 0.2 nA.
-     - reverse (CI run): 0.12 to 2.31 nA over the corners and the three rest states (2.31 nA at ff_hot with
-       both switches blocking), settle_na at most 0.16 nA.
+     - 6 s source-free transients, the last second averaged, no figure while C_P still displaces
+       more than 0.2 nA.
+     - reverse (CI run): 0.12 to 2.31 nA over the corners and the three rest states (2.31 nA at
+       ff_hot with both switches blocking), settle_na at most 0.16 nA.
    * - DR6. Loop margin falls at 10 uA, near turn-off.
      - medium
      - pm_10ua_deg and chatter_count printed; see R2.
@@ -76,8 +76,8 @@ table below.
    * - DR7. The trimmed offset had 1.4 mV of margin at 70 C.
      - medium
      - Untrimmed sigma at most 3 mV; trim at 35 C.
-     - offset_trimmed, 30 samples, 3 corners, both supply ends (CI run): 16.61 to 23.80 mV; the yield run
-       below.
+     - offset_trimmed, 30 samples, 3 corners, both supply ends (CI run): 16.61 to 23.80 mV; the
+       yield run below.
    * - DR8. CI time of the trim runs.
      - low
      - One ngspice run a trim sample; every rectifier copy preset near its steady state.
@@ -99,7 +99,8 @@ One case was found in a second review of the plan.
    * - The trim array can meet its budget yet hardly raise a low part (s = +3 added 2.3 mV).
      - high
      - Groups of 1 and 2 units beside M1, 2 beside M2; pair 12/7 units; 7 mV reach each way.
-     - Rows trim_reach_up and trim_reach_down (CI run): up 7.86 to 9.07 mV, down 9.27 to 10.87 mV.
+     - Rows trim_reach_up and trim_reach_down (CI run): up 7.86 to 9.07 mV, down 9.27 to 10.87
+       mV.
 
 3. Review of the first landing
 ------------------------------
@@ -123,41 +124,42 @@ netlists, benches and trim procedure.
      - Row startup_4v5 at every corner (CI run): 15.66 to 17.66 cycles.
    * - R2. pm_10ua_deg reads 30.7 deg at worst, so G could ring at turn-off.
      - medium
-     - Three attempts, none kept: a larger Cc lifted the margin but slowed the turn-off into
-       chatter (design notes). Listed on the pending list.
-     - pm_10ua_deg (CI run): 31.6 deg at worst (ff_hot, 3.3 V, extracted). Row chatter (CI run): 0 in all 12 harvest runs; one turn-off a cycle.
+     - Three recorded attempts: a larger Cc lifted the margin but slowed the turn-off into
+       chatter, so Cc stays 1 pF (design notes). On the pending list.
+     - pm_10ua_deg (CI run): 31.6 deg at worst (ff_hot, 3.3 V, extracted). Row chatter (CI run):
+       0 in all 12 harvest runs; one turn-off a cycle.
    * - R3. The trim-reach rows repeated the 2.8 V reading at both supply ends.
      - low
      - The reach belongs to the test condition, so the rows are judged at 2.8 V alone; the
        offset at both supply ends is offset_trimmed's.
      - Rows trim_reach_up and trim_reach_down at vdd = 2.8 (CI run), figures as in section 2.
-   * - R4. The passive bridge's operating point converged only through the transient
-       fallback.
+   * - R4. The passive bridge's operating point converged only through the transient fallback.
      - low
      - The deck's own operating point, run only to read the temperature, is gone; the
        temperature comes from signoff's ``.temp``.
-     - versus_passive (CI run): power_ratio 2.28 to 3.20; no transient operating point in its logs, and signoff printed no note on it.
-   * - R5. At the bottom code the switch turns off late and sends charge back (0.106 nC a
-       cycle at ff_hot).
+     - versus_passive (CI run): power_ratio 2.28 to 3.20; no transient operating point in its
+       logs, and signoff printed no note on it.
+   * - R5. At the bottom code the switch turns off late and sends charge back (0.106 nC a cycle
+       at ff_hot).
      - medium
      - Turn-off comparator, then its node Z drawn short (four attempts, design notes). Not met
        at tt and ss_cold: listed with its best figures.
-     - Row backflow_bottom_code, s = -4 (CI run): 0.38 nC at ff_hot, 1.60 at tt and 3.59 at ss_cold, against 0.005;
-       s = 0 reads 0.0048 to 0.039 nC.
+     - Row backflow_bottom_code, s = -4 (CI run): 0.38 nC at ff_hot, 1.60 at tt and 3.59 at
+       ss_cold, against 0.005; s = 0 reads 0.0048 to 0.039 nC.
    * - R6. The reverse and quiescent rows rested in a state the product does not reach.
      - medium
-     - Both benches start from the end-of-conduction states with VDD tied to VOUT, figures
-       from transients; the blocking state is printed beside them, and the reverse row judges
-       all three states.
+     - Both benches start from the end-of-conduction states with VDD tied to VOUT, figures from
+       transients; the blocking state is printed beside them, and the reverse row judges all
+       three states.
      - quiescent (CI run): 131.3 nA in the first window and 117.7 nA after 5 s at tt, 117.5 nA
-       blocking; reverse at 70 C, 3.3 V (CI run): 0.12 to 2.31 nA over the corners and the three rest states (2.31 nA at ff_hot with
-       both switches blocking), settle_na at most 0.16 nA.
+       blocking; reverse at 70 C, 3.3 V (CI run): 0.12 to 2.31 nA over the corners and the three
+       rest states (2.31 nA at ff_hot with both switches blocking), settle_na at most 0.16 nA.
    * - R7. The sign bit's step is 1.1 mV, so a few diodes come out non-monotonic.
      - low
      - None needed: the procedure reads all eight codes and takes the one nearest 20 mV, and
        never assumes that the offset rises with s (design notes).
-     - Yield run: 12 reversed pairs in 3588 diode readings (step_min_mv down to -0.14 mV),
-       every trimmed offset inside 12 to 28 mV; row trim_monotonic reports it in CI.
+     - Yield run: 12 reversed pairs in 3588 diode readings (step_min_mv down to -0.14 mV), every
+       trimmed offset inside 12 to 28 mV; row trim_monotonic reports it in CI.
 
 4. Findings of this landing
 ---------------------------
@@ -173,33 +175,33 @@ extraction. They are listed in the table below.
      - Severity
      - Fix
      - Test or run, result
-   * - The Miller capacitor's bottom plate (metal 3) is on X, the first stage's
-       high-impedance output, so its capacitance to the substrate loads X; the layout also adds
-       48 fF from G to X beside the capacitor.
+   * - The Miller capacitor's bottom plate (metal 3) is on X, the first stage's high-impedance
+       output, so its capacitance to the substrate loads X; the layout also adds 48 fF from G to
+       X beside the capacitor.
      - low
      - None yet: the margins hold on the extraction. Writing the capacitor as X to G (top plate
        on X) would put the plate's substrate capacitance on G, which the second stage drives.
      - phase_margin on the extraction (CI run): 67.4 deg at worst for the diode alone.
    * - The switch has a guard ring tied to VSS but no n-well ring around it, so electrons that
-       its drain injects into the substrate at each turn-on are not collected before they
-       reach the op-amp's input array, 27 um away.
+       its drain injects into the substrate at each turn-on are not collected before they reach
+       the op-amp's input array, 27 um away.
      - medium
      - None yet: the extraction does not model substrate injection, so no bench shows it. An
        n-well ring tied to VDD around the switch's ring is the usual cure.
      - Not run; no bench here can show it.
-   * - The loop bench of the diode alone returns C_P to an ideal AC ground, where the macro
-       has the PMOS switch's on-resistance in series; at 10 uA that bench reads up to 4.6 deg
-       less than the macro's loop bench.
+   * - The loop bench of the diode alone returns C_P to an ideal AC ground, where the macro has
+       the PMOS switch's on-resistance in series; at 10 uA that bench reads up to 4.6 deg less
+       than the macro's loop bench.
      - low
      - None needed: the difference is on the safe side.
      - Loop bench of the diode alone against the macro's at tt (sim runs, schematic): pm_deg
        within 0.7 deg, pm_10ua_deg 32.2 against 36.8 deg at s = +3, 1.8 V.
-   * - The turn-off comparator, tripping at 0 V, fought the loop at the bottom code of low
-       parts at 0 C: 6 of 1800 yield runs did not settle.
+   * - The turn-off comparator, tripping at 0 V, fought the loop at the bottom code of low parts
+       at 0 C: 6 of 1800 yield runs did not settle.
      - high
      - A seventh sense unit moves the trip point to about +5 mV (design notes).
-     - Trim bench at ss_cold, 30 samples, both supply ends (sim run, extracted): all settled;
-       CI run: offset_trimmed as above.
+     - Trim bench at ss_cold, 30 samples, both supply ends (sim run, extracted): all settled; CI
+       run: offset_trimmed as above.
    * - The turn-off comparator's node Z was first drawn across the whole unit array and both
        load rows (96 fF), which slowed it tenfold against the schematic.
      - medium

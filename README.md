@@ -96,8 +96,9 @@ attempts, design notes).
 ## Use
 
 Tools: ngspice, Magic, netgen, KLayout, `signoff` (the project's sign-off command, which the
-project needs and does not contain), GNU make, python3 with numpy, scipy and pytest (`requirements.txt`; `make venv` puts
-them in `build/venv`), and the sky130A kit under `$PDK_ROOT`.
+project needs and does not contain), GNU make, python3 with numpy, scipy and pytest
+(`requirements.txt`; `make venv` puts them in `build/venv`), and the sky130A kit under
+`$PDK_ROOT`. `make layout-png` draws the layout picture with KLayout's Python module.
 
     make                                  # the main bench (harvest) at the typical corner
     make test                             # what CI runs: pytest, signoff run, the pending list
@@ -108,7 +109,7 @@ them in `build/venv`), and the sky130A kit under `$PDK_ROOT`.
     make yield                            # the trim bench with 300 samples at every corner and supply end
 
 `make test` is the test command; `.ci/run` installs the Python packages, checks the tools and
-calls it. Only the last line of `signoff run`, SIGNOFF PASS, means signed off. With items on
+calls it. It builds the layout before `signoff run`, since signoff builds nothing. Only the last line of `signoff run`, SIGNOFF PASS, means signed off. With items on
 `signoff/pending` the best a run can end with is SIGNOFF OPEN.
 
 ## Files

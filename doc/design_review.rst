@@ -19,11 +19,11 @@ The runs named are the following.
   says whether the active diode was its schematic or its extraction.
 - *crossings run*: ``make crossings`` (commit 3c41f87, extracted), the corners of
   ``records/crossings.toml``.
-- *yield run*: ``make yield`` (commit 3c41f87, extracted), 300 samples at every corner and
-  both supply ends.
+- *yield run*: ``make yield`` (extracted), 300 samples at every corner and both supply ends,
+  first on commit 3c41f87 and again on commit 79ad582.
 
 Commit 3c41f87 differs from the CI run's circuit in one device: its turn-off comparator had six
-sense units, not seven (design notes).
+sense units, not seven (design notes). Commit 79ad582 has the CI run's circuit.
 
 1. Review of the plan
 ---------------------
@@ -158,8 +158,9 @@ netlists, benches and trim procedure.
      - low
      - None needed: the procedure reads all eight codes and takes the one nearest 20 mV, and
        never assumes that the offset rises with s (design notes).
-     - Yield run: 12 reversed pairs in 3588 diode readings (step_min_mv down to -0.14 mV), every
-       trimmed offset inside 12 to 28 mV; row trim_monotonic reports it in CI.
+     - Yield runs: 12 reversed pairs in 3588 diode readings on 3c41f87 (least step -0.14 mV),
+       none on 79ad582, every trimmed offset inside 12 to 28 mV; row trim_monotonic reports it
+       in CI (least step 0.35 mV).
 
 4. Findings of this landing
 ---------------------------
@@ -199,9 +200,11 @@ extraction. They are listed in the table below.
    * - The turn-off comparator, tripping at 0 V, fought the loop at the bottom code of low parts
        at 0 C: 6 of 1800 yield runs did not settle.
      - high
-     - A seventh sense unit moves the trip point to about +5 mV (design notes).
-     - Trim bench at ss_cold, 30 samples, both supply ends (sim run, extracted): all settled; CI
-       run: offset_trimmed as above.
+     - A seventh sense unit moves the trip point to about +5 mV (design notes); not wholly
+       mended.
+     - Trim bench at ss_cold, 30 samples, both supply ends (sim run, extracted): all settled;
+       CI run: offset_trimmed as above. Second yield run: 1 of 1800 runs still not settled,
+       a listed miss.
    * - The turn-off comparator's node Z was first drawn across the whole unit array and both
        load rows (96 fF), which slowed it tenfold against the schematic.
      - medium
@@ -301,9 +304,14 @@ is on the pending list.
 The trim bench was run with 300 mismatch samples at every corner and both supply ends. The
 table below gives the yield run's figures.
 
-The yield run was made on commit 3c41f87, whose turn-off comparator had six sense units.
-Its figures below were read from the run's summary and from the figures that each run
-printed; each run holds one mismatch sample of both diodes.
+The yield run was first made on commit 3c41f87, whose turn-off comparator had six sense
+units. Six of its 1800 runs gave no value, all at ss_cold: the procedure found a reading in use
+at s = -4 not settled (samples 25, 119, 133, 199 and 218 at 1.8 V, sample 13 at 3.3 V). Their
+cause was the comparator, not the trim array (design notes), and a seventh sense unit mended
+it. The run was then repeated on commit 79ad582, whose circuit is the CI run's. The table below
+gives that second run's figures, read from its summary and from the figures that each run
+printed; each run holds one mismatch sample of both diodes. The extracted netlist's device
+order changed with the added unit, so the two runs drew different samples.
 
 .. list-table::
    :header-rows: 1
@@ -317,52 +325,52 @@ printed; each run holds one mismatch sample of both diodes.
      - Least reach up / down (7)
    * - tt, 1.8 V
      - 300 of 300
-     - 17.82 to 21.34
-     - 14.08 to 25.48 (1.86)
-     - 2 of 600
-     - 7.92 / 8.68
+     - 17.76 to 21.11
+     - 15.04 to 25.36 (1.69)
+     - 0 of 600
+     - 7.86 / 8.87
    * - tt, 3.3 V
      - 300 of 300
-     - 17.81 to 21.20
-     - 14.14 to 25.39 (1.83)
-     - 2 of 600
-     - 7.92 / 8.68
+     - 17.82 to 21.10
+     - 15.09 to 25.27 (1.66)
+     - 0 of 600
+     - 7.86 / 8.87
    * - ss_cold, 1.8 V
-     - 295 of 300
-     - 16.14 to 19.93
-     - 12.37 to 23.77 (1.87)
-     - 2 of 590
-     - 7.92 / 8.68
-   * - ss_cold, 3.3 V
      - 299 of 300
-     - 16.16 to 19.76
-     - 12.41 to 23.66 (1.82)
-     - 2 of 598
-     - 7.92 / 8.68
+     - 16.24 to 19.49
+     - 13.32 to 23.65 (1.69)
+     - 0 of 598
+     - 7.86 / 8.87
+   * - ss_cold, 3.3 V
+     - 300 of 300
+     - 16.20 to 19.33
+     - 13.36 to 23.54 (1.66)
+     - 0 of 600
+     - 7.86 / 8.87
    * - ff_hot, 1.8 V
      - 300 of 300
-     - 19.94 to 23.91
-     - 16.71 to 28.05 (1.85)
-     - 2 of 600
-     - 7.92 / 8.68
+     - 20.26 to 24.09
+     - 17.69 to 27.95 (1.68)
+     - 0 of 600
+     - 7.86 / 8.88
    * - ff_hot, 3.3 V
      - 300 of 300
-     - 19.78 to 24.00
-     - 16.76 to 27.99 (1.82)
-     - 2 of 600
-     - 7.92 / 8.68
+     - 20.14 to 24.09
+     - 17.73 to 27.87 (1.66)
+     - 0 of 600
+     - 7.86 / 8.88
 
-No trimmed offset lies outside 12 to 28 mV, and the worst margin is 4.0 mV (24.00 mV at
-ff_hot, 3.3 V). The untrimmed sigma is 1.82 to 1.87 mV against the 3 mV budget. The reversed
-code pairs (step_min_mv below 0, the least step -0.14 mV) are a third of a percent of the
-diodes, and the procedure took a code inside the window for each of them.
+No trimmed offset lies outside 12 to 28 mV, and the worst margin is 3.9 mV (24.09 mV at
+ff_hot). The untrimmed sigma is 1.66 to 1.69 mV against the 3 mV budget. No code pair is
+reversed in this run (least step 0.06 mV); the first run had 12 reversed pairs in 3588 diode
+readings (least step -0.14 mV), and every one of those diodes was trimmed inside the window.
 
-Six runs gave no value, all at ss_cold: the procedure found a reading in use at s = -4 not
-settled (samples 25, 119, 133, 199 and 218 at 1.8 V, sample 13 at 3.3 V). These are listed
-misses of that run. Their cause was the turn-off comparator, not the trim array (design
-notes), and it was mended by a seventh sense unit. After the mend the 30 samples of CI at
-ss_cold, both supply ends, settled (sim run, extracted); the 300-sample yield run was not
-repeated on the mended circuit.
+One run of the second yield gave no value: sample 280 at ss_cold, 1.8 V, whose ACN diode read
+-6.830 then -7.607 mV at s = -4 in use, not settled. It is a listed miss, on the pending list.
+The drain regulates there at about -7 mV, which puts the mended comparator's trip point within
+reach of it in a sample some 3.5 sigma off; the code is one the procedure would not pick for
+that part, but the procedure rightly refuses a part that rings at any code. The 30 samples of
+CI all settle.
 
 7. Checks not made
 ------------------

@@ -244,6 +244,12 @@ offset_mv 16.61 to 19.30 mV (extracted). Start-up from 4.5 Vpp still takes 17.66
 ss_cold and chatter_count stays 0 at every corner (extracted); the cost is the backflow at the
 bottom code, attempt 5 of the previous note.
 
+Not wholly mended: the yield run repeated on commit 79ad582 (the mended circuit, extracted)
+gave no value in 1 of 1800 runs, sample 280 at ss_cold, 1.8 V, whose ACN diode read -6.830 then
+-7.607 mV at s = -4 in use. It is on the pending list. The trip point and the lowest regulated
+drain are still only about 9 mV apart at 0 C; a trip point further up costs backflow, so the
+next step is a comparator whose trip follows -Vos rather than ground.
+
 ## Loop margin at 10 uA stays near 30 degrees
 
 Seen: the loop bench's pm_10ua_deg reads 29.7 deg at worst (ff_hot, 3.3 V, s = +3, schematic),

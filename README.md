@@ -13,7 +13,7 @@ that picks each diode's code. A nanoamp beta-multiplier reference biases both op
 macro needs no clock.
 
 The active diode (op-amp, trim array and switch) is drawn in Magic from the kit's device
-generators (`layout/wak_active_diode.tcl`, 11 857 um2, picture in
+generators (`layout/wak_active_diode.tcl`, 11 857 um2 in the CI run of efaaddf, picture in
 `doc/wak_active_diode_layout.png`), clean in DRC and LVS, and every row is measured on its
 extraction (capacitance only). The PMOS pair and the reference are simulated as schematics with
 junction areas and estimated wire loads. The efficiency model is not built yet

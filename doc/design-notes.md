@@ -220,8 +220,9 @@ Attempts, with both diodes at s = -4, 6 Vpp, 95 kOhm:
 
 Not fixed: at ss, 0 C the reversed current (about 2 uA through about 150 ohm) gives SNS only
 about 0.3 mV of overdrive, so Z rises slowly, and a trip point near 0 V fights the loop at the
-bottom code of a low part (next note). The row backflow_bottom_code (0.005 nC, the s = 0 figure
-at the worst corner) is on the pending list. The charge is under 2% of the forward charge a
+bottom code of a low part (next note). The row backflow_bottom_code (0.005 nC, set from the s = 0
+figure at the worst corner on the schematic; the extracted s = 0 reads up to 0.039 nC) is on
+the pending list. The charge is under 2% of the forward charge a
 cycle; efficiency at s = -4 reads 98.0% at tt and ss_cold (extracted).
 
 ## The turn-off comparator fought the loop at the bottom code of a low part

@@ -1,0 +1,207 @@
+# ==========================================================================================
+# wakrect_model.py: charge-balance model of the rectifier's efficiency
+# ==========================================================================================
+
+import math
+from dataclasses import dataclass, fields
+
+from scipy import integrate, optimize, stats
+
+
+# --- block figures ------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Blocks:
+    """Figures of the blocks at one supply, VOUT = VDD (SI units)."""
+    supply_v: float
+    vos_v: float        # regulated drop of the NMOS active diode, s = 0
+    ron_ohm: float      # NMOS switch with its gate at VDD
+    rp_ohm: float       # PMOS switch, gate at the other terminal
+    iq_a: float         # control draw from VDD
+    ileak_a: float      # reverse current out of VOUT at rest
+    noise_v: float      # op-amp input noise, rms over the loop bandwidth
+
+    def __post_init__(self):
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{item.name} is not a finite number: {value!r}")
+        for name in ("ron_ohm", "rp_ohm", "iq_a", "ileak_a", "noise_v"):
+            if getattr(self, name) < 0:
+                raise ValueError(f"{name} is negative: {getattr(self, name)}")
+        if self.ron_ohm == 0 and self.vos_v < 0:
+            raise ValueError("a negative offset needs a finite ron_ohm > 0")
+
+
+class BlockTable:
+    """Block figures at two or more supplies, linear between them."""
+
+    def __init__(self, rows):
+        rows = sorted(rows, key=lambda row: row.supply_v)
+        if len(rows) < 2:
+            raise ValueError("the table needs block figures at two supplies at least")
+        supplies = [row.supply_v for row in rows]
+        if len(set(supplies)) != len(supplies):
+            raise ValueError(f"a supply is given twice: {supplies}")
+        self.rows = rows
+
+    @property
+    def lowest_v(self):
+        return self.rows[0].supply_v
+
+    @property
+    def highest_v(self):
+        return self.rows[-1].supply_v
+
+    def at(self, supply_v):
+        if not self.lowest_v <= supply_v <= self.highest_v:
+            raise ValueError(f"supply {supply_v:.4g} V is outside the table "
+                             f"({self.lowest_v:.4g} to {self.highest_v:.4g} V)")
+        for low, high in zip(self.rows, self.rows[1:]):
+            if supply_v <= high.supply_v:
+                share = (supply_v - low.supply_v) / (high.supply_v - low.supply_v)
+                values = {item.name: (1 - share) * getattr(low, item.name)
+                          + share * getattr(high, item.name) for item in fields(Blocks)}
+                values["supply_v"] = supply_v
+                return Blocks(**values)
+        raise AssertionError("unreachable")
+
+
+# --- source and operating point -----------------------------------------------------------
+
+@dataclass(frozen=True)
+class Source:
+    """The transducer: a sine of peak amplitude_v behind cp_f."""
+    amplitude_v: float
+    freq_hz: float = 200.0
+    cp_f: float = 25e-9
+
+
+@dataclass(frozen=True)
+class Result:
+    vout_v: float
+    iout_a: float           # mean current into VOUT
+    pload_w: float
+    psrc_w: float
+    efficiency_pct: float
+    conduction_n_w: float   # NMOS active diodes
+    conduction_p_w: float   # PMOS switches
+    quiescent_w: float
+    leakage_w: float
+    backflow_w: float       # noise-driven conduction past zero current
+    blocks: Blocks
+
+
+# --- one half-cycle -----------------------------------------------------------------------
+# The source is -A cos(theta) over a half-cycle. Both drains start and end it at the residual
+# offset, so the bridge swings 2 (V + vos) before the next pair conducts.
+
+def conduction_start(vout_v, blocks, source):
+    """Phase at which a pair starts to conduct: cos(theta1) = 1 - 2 (V + vos) / A."""
+    cos_start = 1.0 - 2.0 * (vout_v + blocks.vos_v) / source.amplitude_v
+    if cos_start <= -1.0:
+        return None
+    return math.acos(max(cos_start, -1.0))
+
+
+def charge_per_half(vout_v, blocks, source):
+    """Charge into VOUT per half-cycle: Q = C_P (2A - 2 (V + vos))."""
+    return max(0.0, source.cp_f * (2.0 * source.amplitude_v - 2.0 * (vout_v + blocks.vos_v)))
+
+
+def nmos_drop(current_a, blocks):
+    """Regulated at vos until the gate reaches VDD, then R_on: max(vos, i R_on)."""
+    return max(blocks.vos_v, current_a * blocks.ron_ohm)
+
+
+def pmos_drop(current_a, blocks):
+    """Triode PMOS: i R_p."""
+    return current_a * blocks.rp_ohm
+
+
+def conduction_energy(vout_v, blocks, source):
+    """Energy lost in the two conducting switches per half-cycle, split NMOS and PMOS:
+    E = integral of (Vn(i) + Vp(i)) i dt with i = omega C_P A sin(theta)."""
+    start = conduction_start(vout_v, blocks, source)
+    if start is None:
+        return 0.0, 0.0
+    omega = 2.0 * math.pi * source.freq_hz
+    peak_a = omega * source.cp_f * source.amplitude_v
+
+    def current(theta):
+        return peak_a * math.sin(theta)
+
+    def power_n(theta):
+        return nmos_drop(current(theta), blocks) * current(theta) / omega
+
+    def power_p(theta):
+        return pmos_drop(current(theta), blocks) * current(theta) / omega
+
+    energy_n, _ = integrate.quad(power_n, start, math.pi, limit=200)
+    energy_p, _ = integrate.quad(power_p, start, math.pi, limit=200)
+    return energy_n, energy_p
+
+
+def backflow_charge(blocks, source):
+    """Mean charge sent back per turn-off by the op-amp's noise.
+
+    With an input noise n the drain is held at -(vos + n). Where vos + n = -d < 0 the switch
+    stays on past the current's zero until the reverse current i = C_P A omega^2 t reaches
+    d / R_on, which returns Q = d^2 / (2 R_on^2 C_P A omega^2). Averaged over a Gaussian n of
+    rms sigma: E[d^2; d > 0] = (mu^2 + sigma^2) Phi(-mu/sigma) - mu sigma phi(mu/sigma)."""
+    mu, sigma = blocks.vos_v, blocks.noise_v
+    if blocks.ron_ohm == 0:
+        return 0.0
+    if sigma == 0:
+        mean_square = mu * mu if mu < 0 else 0.0
+    else:
+        z = mu / sigma
+        mean_square = (mu * mu + sigma * sigma) * stats.norm.cdf(-z) - mu * sigma * stats.norm.pdf(z)
+    omega = 2.0 * math.pi * source.freq_hz
+    return max(0.0, mean_square) / (2.0 * blocks.ron_ohm ** 2 * source.cp_f
+                                    * source.amplitude_v * omega ** 2)
+
+
+# --- steady state -------------------------------------------------------------------------
+
+def output_current(vout_v, blocks, source):
+    """Mean current into VOUT: I = 2 f (Q - Q_back), two half-cycles a period."""
+    return 2.0 * source.freq_hz * (charge_per_half(vout_v, blocks, source)
+                                   - backflow_charge(blocks, source))
+
+
+def balance(vout_v, table, source, rload_ohm):
+    """Charge balance at VOUT: what the bridge delivers less the load, quiescent and leakage."""
+    blocks = table.at(vout_v)
+    draw = vout_v / rload_ohm + blocks.iq_a + blocks.ileak_a
+    return output_current(vout_v, blocks, source) - draw
+
+
+def solve(table, source, rload_ohm):
+    """Steady output where the charge balance closes, and the power flow there."""
+    if source.amplitude_v <= 0 or source.freq_hz <= 0 or source.cp_f <= 0 or rload_ohm <= 0:
+        raise ValueError("amplitude, frequency, C_P and load must be positive")
+    low, high = table.lowest_v, table.highest_v
+    if balance(low, table, source, rload_ohm) < 0:
+        raise ValueError(f"the output settles below the table's lowest supply ({low:.4g} V)")
+    if balance(high, table, source, rload_ohm) > 0:
+        raise ValueError(f"the output settles above the table's highest supply ({high:.4g} V)")
+    vout = optimize.brentq(balance, low, high, args=(table, source, rload_ohm), xtol=1e-7)
+
+    blocks = table.at(vout)
+    cycles = 2.0 * source.freq_hz
+    energy_n, energy_p = conduction_energy(vout, blocks, source)
+    back = backflow_charge(blocks, source)
+    iout = output_current(vout, blocks, source)
+
+    # P_src = 2f (V Q + E_n + E_p - V Q_back): the source takes back what flows back
+    pload = vout * vout / rload_ohm
+    conduction_n = cycles * energy_n
+    conduction_p = cycles * energy_p
+    backflow = cycles * vout * back
+    psrc = cycles * vout * charge_per_half(vout, blocks, source) + conduction_n + conduction_p \
+        - backflow
+    return Result(vout_v=vout, iout_a=iout, pload_w=pload, psrc_w=psrc,
+                  efficiency_pct=100.0 * pload / psrc, conduction_n_w=conduction_n,
+                  conduction_p_w=conduction_p, quiescent_w=vout * blocks.iq_a,
+                  leakage_w=vout * blocks.ileak_a, backflow_w=backflow, blocks=blocks)

@@ -2,53 +2,56 @@
 * ==========================================================================================
 * loop.spice: loop gain of both active diodes in the macro, every code
 * ==========================================================================================
-* The loop is broken between each diode's D and SNS: 1 GH closes it at DC, 1 F injects at SNS,
-* T = -v(D)/v(SNS). The transducer is in its Norton form at mid-conduction, 50 uA beside
-* C_P = 25 nF, then 10 uA. A gate within 0.1 V of a rail does not regulate: pm_deg prints 0.
 .param vdd=2.8
 .param iload=50u
 * side = 1: the ACN diode conducts (current out of ACN); side = -1: the ACP diode
 .param side=1
-* trim word of the tested diode (static levels through 10 kOhm)
+* trim word of the tested diode
 .param b2=0 b1=0 b0=0
 .param acn_on={side > 0 ? 1 : 0}
 .param acp_on={side > 0 ? 0 : 1}
 
+* ------------------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------------------
+VOUT  out   0     {vdd}
+VDD   vdd   0     {vdd}
 
-VOUT out 0 {vdd}
-VDD vdd 0 {vdd}
+XPS   acp   acn   out   wak_pswitch
+XADP  acp   snsp  vdd   0  ibp tp2 tp1 tp0 wak_active_diode
+XADN  acn   snsn  vdd   0  ibn tn2 tn1 tn0 wak_active_diode
+XBIAS vdd   0     ibp   ibn wak_bias
 
-XPS acp acn out wak_pswitch
-XADP acp snsp vdd 0 ibp tp2 tp1 tp0 wak_active_diode
-XADN acn snsn vdd 0 ibn tn2 tn1 tn0 wak_active_diode
-XBIAS vdd 0 ibp ibn wak_bias
+* transducer at mid-conduction, Norton form
+ITR   acn   acp   {side*iload}
+CP    acp   acn   25n
 
-* transducer, Norton form: current source beside C_P
-ITR acn acp {side*iload}
-CP acp acn 25n
+* loop breaks at SNS
+* The inductor closes each loop at DC and the capacitor injects at SNS, so T = -v(D)/v(SNS).
+LBN   acn   snsn  1G
+CBN   snsn  injn  1
+VINJN injn  0     dc 0 ac {acn_on}
+LBP   acp   snsp  1G
+CBP   snsp  injp  1
+VINJP injp  0     dc 0 ac {acp_on}
 
-* loop breaks: DC through the inductor, AC injected through the capacitor
-LBN acn snsn 1G
-CBN snsn injn 1
-VINJN injn 0 dc 0 ac {acn_on}
-LBP acp snsp 1G
-CBP snsp injp 1
-VINJP injp 0 dc 0 ac {acp_on}
+* trim pins through 10 kOhm, idle diode low
+VTN2  vtn2  0     {acn_on*b2*vdd}
+VTN1  vtn1  0     {acn_on*b1*vdd}
+VTN0  vtn0  0     {acn_on*b0*vdd}
+VTP2  vtp2  0     {acp_on*b2*vdd}
+VTP1  vtp1  0     {acp_on*b1*vdd}
+VTP0  vtp0  0     {acp_on*b0*vdd}
+RTN2  vtn2  tn2   10k
+RTN1  vtn1  tn1   10k
+RTN0  vtn0  tn0   10k
+RTP2  vtp2  tp2   10k
+RTP1  vtp1  tp1   10k
+RTP0  vtp0  tp0   10k
 
-* trim pins: tested diode's word, idle diode low
-VTN2 vtn2 0 {acn_on*b2*vdd}
-VTN1 vtn1 0 {acn_on*b1*vdd}
-VTN0 vtn0 0 {acn_on*b0*vdd}
-VTP2 vtp2 0 {acp_on*b2*vdd}
-VTP1 vtp1 0 {acp_on*b1*vdd}
-VTP0 vtp0 0 {acp_on*b0*vdd}
-RTN2 vtn2 tn2 10k
-RTN1 vtn1 tn1 10k
-RTN0 vtn0 tn0 10k
-RTP2 vtp2 tp2 10k
-RTP1 vtp1 tp1 10k
-RTP0 vtp0 tp0 10k
-
+* ------------------------------------------------------------------------------------------
+* Both diodes, all 8 codes, at 50 uA and then 10 uA
+* ------------------------------------------------------------------------------------------
 .control
 set num_threads=1
 foreach ival 50u 10u
@@ -71,6 +74,7 @@ foreach ival 50u 10u
       else
         let vg = v(xadp.g)
       end
+      * a gate within 0.1 V of a rail does not regulate: its margin prints 0
       let vddv = v(vdd)
       set regulating = 1
       if vg < 0.1

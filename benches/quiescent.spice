@@ -9,10 +9,8 @@
 * ------------------------------------------------------------------------------------------
 * Three copies, VDD tied to VOUT through a meter
 * ------------------------------------------------------------------------------------------
-* The VDD meter carries the control's draw (op-amps, trim arrays, reference) and the VOUT
-* source adds the switches' current. Copies 1 and 2 start from each end-of-conduction state;
-* copy 3 blocks with both terminals where its operating point leaves them, a few tenths of
-* a volt below VOUT. Trim pins are low through 10 kOhm.
+* Copies 1 and 2 start from each end-of-conduction state. Copy 3 starts from its operating
+* point, both terminals a few tenths of a volt below VOUT.
 VOUT1 out1 0    {vdd}
 VDDM1 out1 vdd1 0
 CP1   acp1 acn1 {cp}

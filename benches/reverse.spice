@@ -9,11 +9,8 @@
 * ------------------------------------------------------------------------------------------
 * Three copies, VDD tied to VOUT through a meter
 * ------------------------------------------------------------------------------------------
-* The VOUT source carries the switches' current and the VDD meter the control's draw.
-* Copies 1 and 2 start from each end-of-conduction state; copy 3 blocks with both terminals
-* where its operating point leaves them, a few tenths of a volt below VOUT (two switches
-* leak there, one after conduction). Every copy prints reverse_na, so the row holds in each
-* rest state; copy 3 also prints reverse_blocking_na. Trim pins are low through 10 kOhm.
+* Copies 1 and 2 start from each end-of-conduction state. Copy 3 starts from its operating
+* point, both terminals a few tenths of a volt below VOUT, where two switches leak.
 VOUT1 out1 0    {vdd}
 VDDM1 out1 vdd1 0
 CP1   acp1 acn1 {cp}

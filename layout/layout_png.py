@@ -1,7 +1,6 @@
 # ==========================================================================================
-# layout_png.py: writes the generated PNG of the active diode
+# layout_png.py: generated PNG picture of a GDS cell
 # ==========================================================================================
-"""Picture of a GDS cell in the kit's layer colours, or a fixed palette without them."""
 
 import argparse
 import glob
@@ -99,7 +98,7 @@ def render(gds, png, cell_name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Picture of a GDS cell in the kit's layer colours")
     parser.add_argument("gds", nargs="?", default="build/layout/wak_active_diode.gds")
     parser.add_argument("png", nargs="?", default="doc/wak_active_diode_layout.png")
     parser.add_argument("--cell", default="wak_active_diode")

@@ -1,5 +1,7 @@
-"""Tests of the production trim's measurement code (trim/trim.py): known answers, both orders,
-a tie, and missing or garbled input, which must fail."""
+# ==========================================================================================
+# test_trim.py: the production trim's measurement code
+# ==========================================================================================
+
 import os
 import sys
 

@@ -1,17 +1,17 @@
 #!/usr/bin/env python3
-"""A made-up ngspice log of one trim run, for the tests: text() returns it; run as a script,
-it prints it.
+# ==========================================================================================
+# make_trim_log.py: made-up ngspice log of one trim run
+# ==========================================================================================
 
-The readings follow the offset law Vos(s) = UT ln(W1(s)/W2(s)) of a 9:4 pair with trim
-units 1 and 2 beside M1 and 2 beside M2, at 35 C (test) and 70 C (use), with the ACP diode
-3 mV low and the ACN diode 4 mV high, so that the two diodes take different codes.
-Every reading is settled (end and three-quarter values equal)."""
 import math
 
 K_OVER_Q = 8.617333e-5
 CODES = range(-4, 4)
 
 
+# Offset law UT ln(W1/W2) of a 9:4 pair with trim units 1 and 2 beside M1 and 2 beside M2,
+# at 35 C (test) and 70 C (use). The ACN diode sits 4 mV high and the ACP diode 3 mV low, so
+# the two take different codes. Every reading is settled.
 def law_mv(s, temp_c):
     t2, t1, t0 = ((s & 7) >> 2) & 1, ((s & 7) >> 1) & 1, s & 1
     w1 = 9 + t0 + 2 * t1

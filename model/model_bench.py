@@ -1,0 +1,724 @@
+#!/usr/bin/env python3
+# ==========================================================================================
+# model_bench.py: efficiency model against the transistor harvest
+# ==========================================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from wakrect_model import Blocks, BlockTable, Source, solve  # noqa: E402
+
+# --- specification's bench ----------------------------------------------------------------
+FREQ_HZ            = 200.0
+CP_F               = 25e-9
+RLOAD_DEFAULT      = "95k"
+VPP_DEFAULT        = "6"
+
+# --- supply grid (V) ----------------------------------------------------------------------
+# The drops only pull the output below the ideal bridge's, so the grid reaches far below it
+# and 50 mV above it.
+GRID_BELOW_V       = 0.5
+GRID_ABOVE_V       = 0.05
+GRID_STEP_V        = 0.1
+GRID_FLOOR_V       = 0.3
+SUPPLY_TOL_V       = 1e-3
+
+# --- block conditions ---------------------------------------------------------------------
+DROP_START_A       = 5e-6
+DROP_STOP_A        = 100e-6
+DROP_STEP_A        = 5e-6
+VOS_CURRENT_A      = 10e-6
+RON_DRAIN_V        = 0.01
+RON_SENSE_V        = -0.2
+GATE_MARGIN_V      = 0.05
+REST_DROP_V        = 0.02
+REST_STOP_S        = 20e-3
+REST_FROM_S        = 10e-3
+TURN_OFF_CURRENT_A = 1e-6
+NOISE_FROM_HZ      = 1.0
+LIVE_DRAW_A        = 2e-9       # a reference that has not started draws picoamps
+PRESET_TOL_V       = 1e-3
+NGSPICE_TIMEOUT_S  = 600
+
+READ_TAG           = "MODELREAD"
+DONE_TAG           = "MODELDONE"
+READ_WIDTHS        = {"drop": 5, "ron": 4, "rest": 4, "switch": 5, "noise": 7}
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+         "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER_RE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|mil|[tgkmunpf])?$",
+                       re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------------------
+# Numbers, grid and parsers
+# ------------------------------------------------------------------------------------------
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (20k, 1meg, 9.0, 25n) as a float."""
+    m = NUMBER_RE.match(text.strip())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    value = float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise ValueError(f"not a finite number: {text!r}")
+    return value
+
+
+def positive_setting(env, name, default):
+    text = env.get(name, default)
+    value = spice_number(text)
+    if value <= 0:
+        raise ValueError(f"{name} must be positive, not {text!r}")
+    return value
+
+
+def ideal_output_v(rload_ohm, amplitude_v, freq_hz=FREQ_HZ, cp_f=CP_F):
+    """Output of a bridge with no drop: V0 = 4 f C_P R A / (1 + 4 f C_P R)."""
+    kb = 4.0 * freq_hz * cp_f * rload_ohm
+    return kb * amplitude_v / (1.0 + kb)
+
+
+def supply_grid(v0):
+    """Supplies from V0 + 50 mV down in 100 mV steps to V0 - 0.5 V, none below 0.3 V,
+    in ascending order."""
+    top = v0 + GRID_ABOVE_V
+    grid = []
+    k = 0
+    while top - k * GRID_STEP_V >= max(v0 - GRID_BELOW_V, GRID_FLOOR_V) - 1e-9:
+        grid.append(round(top - k * GRID_STEP_V, 6))
+        k += 1
+    if len(grid) < 2:
+        raise ValueError(f"the ideal output {v0:.3f} V leaves fewer than two supplies "
+                         f"above {GRID_FLOOR_V} V")
+    return grid[::-1]
+
+
+def parse_reads(text, kind):
+    """Rows of one kind from a run's log: lines 'MODELREAD kind x1 x2 ...' as float tuples.
+
+    Raises ValueError when the run did not finish, when a line of that kind is garbled or
+    holds a number that is not finite, or when there is none."""
+    if not any(line.strip() == DONE_TAG for line in text.splitlines()):
+        raise ValueError(f"the simulation did not finish (no {DONE_TAG} line)")
+    width = READ_WIDTHS[kind]
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != READ_TAG or words[1] != kind:
+            continue
+        if len(words) != width + 2:
+            raise ValueError(f"garbled {kind} line: {line.strip()!r}")
+        try:
+            values = tuple(float(w) for w in words[2:])
+        except ValueError as exc:
+            raise ValueError(f"garbled {kind} line: {line.strip()!r}") from exc
+        if not all(math.isfinite(v) for v in values):
+            raise ValueError(f"{kind} reading is not a finite number: {line.strip()!r}")
+        rows.append(values)
+    if not rows:
+        raise ValueError(f"no {kind} readings in the log")
+    return rows
+
+
+def by_supply(rows, supplies, what):
+    """Group rows (supply first) by the grid supply they were taken at: {supply: [rows]}.
+    Each supply must have rows, and every row must belong to one."""
+    out = {v: [] for v in supplies}
+    for row in rows:
+        near = [v for v in supplies if abs(row[0] - v) <= SUPPLY_TOL_V]
+        if not near:
+            raise ValueError(f"{what}: a reading at {row[0]:.4f} V, off the grid")
+        out[near[0]].append(row)
+    missing = [v for v in supplies if not out[v]]
+    if missing:
+        raise ValueError(f"{what}: no reading at {missing[0]:.4f} V")
+    return out
+
+
+def one_per_supply(rows, supplies, what):
+    grouped = by_supply(rows, supplies, what)
+    twice = [v for v in supplies if len(grouped[v]) > 1]
+    if twice:
+        raise ValueError(f"{what}: two readings at {twice[0]:.4f} V")
+    return {v: grouped[v][0] for v in supplies}
+
+
+def slope_through_origin(x, y):
+    """Least-squares slope of y = k x with no intercept."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < 2 or not np.any(x):
+        raise ValueError("a slope needs two points or more with a nonzero abscissa")
+    return float(np.dot(x, y) / np.dot(x, x))
+
+
+def check_live(draw_a, supply_v, what):
+    if draw_a < LIVE_DRAW_A:
+        raise ValueError(f"{what}: the reference has not started at {supply_v:.4f} V "
+                         f"({draw_a * 1e9:.3g} nA drawn)")
+
+
+def drop_figures(rows, supplies):
+    """Offset and PMOS slope at each supply from the drop readings
+    (supply, current, V(ACN), V(ACP) - V(VOUT), control draw): {supply: (vos_v, rp_ohm)}."""
+    out = {}
+    for v, group in by_supply(rows, supplies, "drop").items():
+        current = np.array([r[1] for r in group])
+        if len(set(np.round(current / DROP_STEP_A, 6))) != len(current):
+            raise ValueError(f"drop: a current is given twice at {v:.4f} V")
+        at_vos = [r for r in group if abs(r[1] - VOS_CURRENT_A) < 0.01 * VOS_CURRENT_A]
+        if len(at_vos) != 1:
+            raise ValueError(f"drop: no single reading at {VOS_CURRENT_A * 1e6:g} uA "
+                             f"at {v:.4f} V")
+        span = [r for r in group if DROP_START_A * 0.99 <= r[1] <= DROP_STOP_A * 1.01]
+        want = round((DROP_STOP_A - DROP_START_A) / DROP_STEP_A) + 1
+        if len(span) != want:
+            raise ValueError(f"drop: {len(span)} of {want} currents at {v:.4f} V")
+        for r in group:
+            check_live(r[4], v, "drop")
+        vos = -at_vos[0][2]
+        rp = slope_through_origin([r[1] for r in span], [r[3] for r in span])
+        out[v] = (vos, rp)
+    return out
+
+
+def ron_figures(rows, supplies):
+    """R_on at each supply from (supply, R_on, V(G), supply current): {supply: ohm}.
+    The op-amp must have driven the gate to VDD."""
+    out = {}
+    for v, (supply, ron, gate, draw) in one_per_supply(rows, supplies, "ron").items():
+        check_live(draw, v, "ron")
+        if gate < supply - GATE_MARGIN_V:
+            raise ValueError(f"ron: the gate sits at {gate:.3f} V, not at VDD = {supply:.3f} V")
+        out[v] = ron
+    return out
+
+
+def rest_figures(rows, supplies):
+    """Control draw and reverse current at rest from (supply, iq, ileak, held copy's draw)."""
+    out = {}
+    for v, (_, iq, ileak, held_draw) in one_per_supply(rows, supplies, "rest").items():
+        check_live(iq, v, "rest")
+        check_live(held_draw, v, "rest, held copy")
+        out[v] = (iq, ileak)
+    return out
+
+
+def noise_figures(rows, supplies):
+    """Input noise at each supply from (supply, f_unity, noise, phase margin, V(G), V(D),
+    draw): {supply: (noise_v, f_unity_hz, margin_deg, vd_v)}."""
+    out = {}
+    for v, (_, fc, noise, margin, gate, drain, draw) in one_per_supply(rows, supplies,
+                                                                        "noise").items():
+        check_live(draw, v, "noise")
+        if fc <= NOISE_FROM_HZ:
+            raise ValueError(f"noise: the loop's unity-gain frequency {fc:.3g} Hz is below "
+                             f"{NOISE_FROM_HZ:g} Hz at {v:.4f} V")
+        out[v] = (noise, fc, margin, drain)
+    return out
+
+
+def switch_figures(rows):
+    """Small-signal switch at the turn-off current from (V(G), I, g_G, g_D, C_gg)."""
+    if len(rows) != 1:
+        raise ValueError(f"switch: {len(rows)} readings, not one")
+    vg, current, gm, gd, cgg = rows[0]
+    if abs(current - TURN_OFF_CURRENT_A) > 0.01 * TURN_OFF_CURRENT_A:
+        raise ValueError(f"switch: {current:.4g} A at the gate found, not {TURN_OFF_CURRENT_A:g}")
+    if gm <= 0 or gd <= 0 or cgg <= 0:
+        raise ValueError(f"switch: g_G {gm:.3g} S, g_D {gd:.3g} S, C_gg {cgg:.3g} F must "
+                         "be positive")
+    return {"vg": vg, "current": current, "gm": gm, "gd": gd, "cgg": cgg}
+
+
+FIGURE_RE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def read_harvest(text):
+    """efficiency_pct and vout_avg_v from the harvest deck's output.
+
+    Raises ValueError when the output drifted (the deck prints no efficiency), or when a
+    figure is missing, given twice, garbled or not finite."""
+    for line in text.splitlines():
+        if line.strip().startswith("no efficiency"):
+            raise ValueError(f"harvest: {line.strip()}")
+    found = {}
+    for line in text.splitlines():
+        m = FIGURE_RE.match(line)
+        if not m or m.group(1) not in ("efficiency_pct", "vout_avg_v"):
+            continue
+        name = m.group(1)
+        try:
+            value = float(m.group(2))
+        except ValueError as exc:
+            raise ValueError(f"harvest: garbled line {line.strip()!r}") from exc
+        if not math.isfinite(value):
+            raise ValueError(f"harvest: {name} is not a finite number: {line.strip()!r}")
+        if name in found:
+            raise ValueError(f"harvest: {name} given twice")
+        found[name] = value
+    for name in ("efficiency_pct", "vout_avg_v"):
+        if name not in found:
+            raise ValueError(f"harvest: no {name} in the output")
+    preset = re.findall(r"^preset of VOUT \(charge balance\):\s*(\S+) V\s*$", text, re.MULTILINE)
+    if len(preset) != 1:
+        raise ValueError("harvest: no single preset line in the output")
+    try:
+        found["preset_v"] = float(preset[0])
+    except ValueError as exc:
+        raise ValueError(f"harvest: garbled preset {preset[0]!r}") from exc
+    return found
+
+
+# ------------------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------------------
+
+def deck_head(title, header, netlist, *includes):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in includes]
+    return lines
+
+
+def drop_deck(header, netlist, root, supplies):
+    """Conduction drop of the whole macro: VOUT and VDD forced, current from ACN to ACP."""
+    lines = deck_head("model bench: conduction drop of the macro", header, netlist,
+                      os.path.join(root, "ip", "wakrect.spice"))
+    lines += [
+        "",
+        "* The forced current leaves ACN and enters ACP: the ACN active diode and the ACP-side",
+        "* PMOS conduct it. Trim pins low, s = 0.",
+        f"VSUP  out  0    {supplies[-1]}",
+        "VDDM  out  vdd  0",
+        "VIM   acn  acm  0",
+        f"ITST  acm  acp  {VOS_CURRENT_A:g}",
+        "Xdut  acp  acn  out vdd 0 0 0 0 0 0 0 wakrect",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    for v in reversed(supplies):
+        lines += [
+            f"alter VSUP dc={v}",
+            f"dc ITST {DROP_START_A:g} {DROP_STOP_A + DROP_STEP_A / 2:g} {DROP_STEP_A:g}",
+            "let isw = i(vim)",
+            "let vn = v(acn)",
+            "let dp = v(acp) - v(out)",
+            "let vs = v(out)",
+            "let idd = i(vddm)",
+            "let k = 0",
+            "while k < length(isw)",
+            "  let a = vs[k]",
+            "  let b = isw[k]",
+            "  let c = vn[k]",
+            "  let d = dp[k]",
+            "  let e = idd[k]",
+            f'  echo "{READ_TAG} drop $&a $&b $&c $&d $&e"',
+            "  let k = k + 1",
+            "end",
+            "destroy all",
+        ]
+    lines += [f"echo {DONE_TAG}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ron_deck(header, netlist, supplies):
+    """R_on of the drawn active diode, biased by the reference, gate driven to VDD."""
+    lines = deck_head("model bench: on-resistance of the NMOS switch", header, netlist)
+    lines += [
+        "",
+        "* Sense input 0.2 V below ground drives G to VDD; 10 mV across the switch.",
+        f"VSUP  vdd  0    {supplies[-1]}",
+        f"VSNS  sns  0    {RON_SENSE_V}",
+        f"VD    d    0    {RON_DRAIN_V}",
+        "XB    vdd  0    ib1 ib2 wak_bias",
+        "XDUT  d    sns  vdd 0 ib1 0 0 0 wak_active_diode",
+        "* IB2 loaded as in the macro: the other diode, blocking",
+        "XIDLE vdd  vdd  vdd 0 ib2 0 0 0 wak_active_diode",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    for v in reversed(supplies):
+        lines += [
+            f"alter VSUP dc={v}",
+            "op",
+            "let vs = v(vdd)",
+            f"let ron = {RON_DRAIN_V}/(-i(vd))",
+            "let vg = v(xdut.g)",
+            "let idd = -i(vsup)",
+            f'echo "{READ_TAG} ron $&vs $&ron $&vg $&idd"',
+            "destroy all",
+        ]
+    lines += [f"echo {DONE_TAG}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rest_deck(header, netlist, root, supplies):
+    """The macro at rest: control draw (terminals on C_P) and reverse current (held)."""
+    lines = deck_head("model bench: draw and reverse current at rest", header, netlist,
+                      os.path.join(root, "ip", "wakrect.spice"))
+    lines += [
+        f".param vsup={supplies[-1]} vdrop={REST_DROP_V} cp={CP_F:g}",
+        "",
+        "* Copy Q: the end of ACP's conduction, terminals left on C_P as in the quiescent bench;",
+        "* the VDD meter reads the control's draw.",
+        "VQ    q    0     {vsup}",
+        "VQDM  q    qvdd  0",
+        "CPQ   qap  qan   {cp}",
+        "XQ    qap  qan   q qvdd 0 0 0 0 0 0 0 wakrect",
+        ".ic v(qap)={vsup+vdrop} v(qan)={-vdrop}",
+        "",
+        "* Copy L: the same state held, ACP at VOUT and ACN at ground. Counted as reverse current:",
+        "* all that leaves the VOUT source except the control's draw, that is the current into",
+        "* the VOUT pin and the current the ACP holder sources, which MP1 (on, its gate at ACN)",
+        "* would draw from VOUT in the product. ACN's holder is not counted: ground supplies it.",
+        "VL    l    0     {vsup}",
+        "VLDM  l    lvdd  0",
+        "VHP   l    lap   0",
+        "VHN   lan  0     0",
+        "XL    lap  lan   l lvdd 0 0 0 0 0 0 0 wakrect",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(q) i(vqdm) i(vl) i(vldm)",
+    ]
+    for v in reversed(supplies):
+        lines += [
+            f"alterparam vsup={v}",
+            "reset",
+            f"tran 1m {REST_STOP_S:g} 0 1m",
+            "let t = time",
+            "let n = length(t)",
+            "let dt = t[1,n-1] - t[0,n-2]",
+            f"let win = t[1,n-1] gt {REST_FROM_S:g}",
+            "let iv = i(vqdm)",
+            "let il = -i(vl) - i(vldm)",
+            "let ih = i(vldm)",
+            "let vs = v(q)[n-1]",
+            "let iq = mean((iv[1,n-1]+iv[0,n-2])/2*dt*win)/mean(dt*win)",
+            "let ileak = mean((il[1,n-1]+il[0,n-2])/2*dt*win)/mean(dt*win)",
+            "let iheld = mean((ih[1,n-1]+ih[0,n-2])/2*dt*win)/mean(dt*win)",
+            f'echo "{READ_TAG} rest $&vs $&iq $&ileak $&iheld"',
+            "destroy all",
+        ]
+    lines += [f"echo {DONE_TAG}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_deck(header, netlist, root, supplies, drain_v):
+    """Op-amp input noise at turn-off, the switch replaced by its small-signal model."""
+    ip = os.path.join(root, "ip")
+    lines = deck_head("model bench: op-amp noise at turn-off", header, netlist,
+                      os.path.join(ip, "wak_opamp.spice"), os.path.join(ip, "wak_trim.spice"),
+                      os.path.join(ip, "wak_nswitch.spice"))
+    lines += [
+        "* An estimate from .noise: the kit gives a fully-on nfet_g5v0d10v5 negative thermal",
+        "* noise, so the op-amp's switch is replaced by a noiseless model of it, sized from an",
+        "* operating point of the kit's device at the turn-off current.",
+        f".param vd0={drain_v:.6g} iturn={TURN_OFF_CURRENT_A:g} cp={CP_F:g}",
+        ".param vg0=0.7 i0={iturn} gmsw=20u gdsw=60u cgsw=30f",
+        "",
+        "* ------------------------------------------------------------------------------------",
+        "* Switch at the turn-off current",
+        "* ------------------------------------------------------------------------------------",
+        "VGK   gk   0    0",
+        "VDK   dk   0    {vd0}",
+        "XSWK  dk   gk   0 wak_nswitch",
+        "",
+        "* ------------------------------------------------------------------------------------",
+        "* Op-amp loop",
+        "* ------------------------------------------------------------------------------------",
+        f"VSUP  vdd  0    {supplies[-1]}",
+        "XB    vdd  0    ib1 ib2 wak_bias",
+        "XOA   sns  g    vdd 0 ib1 ref x wak_opamp",
+        "XTR   ref  sns  x vdd 0 0 0 0 wak_trim",
+        "* IB2 loaded as in the macro: the other op-amp, blocking",
+        "XOI   vdd  gi   vdd 0 ib2 refi xi wak_opamp",
+        "XTI   refi vdd  xi vdd 0 0 0 0 wak_trim",
+        "* input noise and loop gain referred to VIN, in series with the sense input",
+        "VIN   sns  d    dc 0 ac 1",
+        "* switch: gate capacitance, current from ground into D linear in V(G) and V(D)",
+        "CGS   g    0    {cgsw}",
+        "BSW   0    d    i = {i0} + {gmsw}*(v(g)-{vg0}) - {gdsw}*(v(d)-{vd0})",
+        "* transducer near the current's zero: its current out of D beside C_P",
+        "ITR   d    0    {iturn}",
+        "CPD   d    0    {cp}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "",
+        "* switch: gate voltage at the turn-off current, then its small-signal figures",
+        "dc VGK 0 2 1m",
+        f"meas dc vgt when i(vdk)={TURN_OFF_CURRENT_A:g}",
+        "let vgu = vgt + 1m",
+        'set vgate = "$&vgt"',
+        'set vgup = "$&vgu"',
+        "alter VGK dc=$vgate",
+        "op",
+        "let ia = i(vdk)",
+        "let cg = @m.xswk.xmn.msky130_fd_pr__nfet_g5v0d10v5[cgg]",
+        'set iat = "$&ia"',
+        'set cgate = "$&cg"',
+        "alter VGK dc=$vgup",
+        "op",
+        "let ib = i(vdk)",
+        'set ibt = "$&ib"',
+        "alter VGK dc=$vgate",
+        f"alter VDK dc={drain_v + 1e-3:.6g}",
+        "op",
+        "let ic = i(vdk)",
+        'set ict = "$&ic"',
+        "let gmv = ($ibt - $iat)/1m",
+        "let gdv = -($ict - $iat)/1m",
+        'set gmt = "$&gmv"',
+        'set gdt = "$&gdv"',
+        f'echo "{READ_TAG} switch $vgate $iat $gmt $gdt $cgate"',
+        "alterparam vg0=$vgate",
+        "alterparam i0=$iat",
+        "alterparam gmsw=$gmt",
+        "alterparam gdsw=$gdt",
+        "alterparam cgsw=$cgate",
+        "reset",
+    ]
+    for v in reversed(supplies):
+        lines += [
+            "",
+            f"alter VSUP dc={v}",
+            "op",
+            "let vs = v(vdd)",
+            "let idd = -i(vsup)",
+            "let vgl = v(g)",
+            "let vdl = v(d)",
+            'set vst = "$&vs"',
+            'set iddt = "$&idd"',
+            'set vgt = "$&vgl"',
+            'set vdt = "$&vdl"',
+            "ac dec 40 1 10meg",
+            "let tl = -v(d)/v(sns)",
+            "let tdb = db(tl)",
+            "let tph = 180 + cph(tl)*180/pi",
+            "meas ac fc when tdb=0 fall=1",
+            'set fct = "$&fc"',
+            "meas ac pm find tph at=$fct",
+            'set pmt = "$&pm"',
+            f"noise v(g) vin dec 40 {NOISE_FROM_HZ:g} $fct",
+            "let nrms = inoise_total",
+            f'echo "{READ_TAG} noise $vst $fct $&nrms $pmt $vgt $vdt $iddt"',
+            "destroy all",
+        ]
+    lines += [f"echo {DONE_TAG}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+PARAM_RE = re.compile(r"([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
+
+
+def deck_params(text):
+    """Plain-number .param values of a deck: {name: float}; expressions are skipped."""
+    out = {}
+    for line in text.splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in PARAM_RE.findall(line[len(".param"):]):
+            try:
+                out[name.lower()] = spice_number(value)
+            except ValueError:
+                continue
+    return out
+
+
+def deck_preset_v(params, rload_ohm, amplitude_v):
+    """The harvest deck's own preset with dv0 = 0, from its parameters:
+    (kb (A - vdn - vdp) - iq R) / (1 + kb)."""
+    kb = 4.0 * params["fsig"] * params["cp"] * rload_ohm
+    return (kb * (amplitude_v - params["vdn"] - params["vdp"]) - params["iq"] * rload_ohm) \
+        / (1.0 + kb)
+
+
+def harvest_deck(template, header, netlist, root, rload_ohm, vpp_v, dv0_v):
+    """benches/harvest.spice with the corner, an absolute include, the load, the amplitude
+    and the preset moved by dv0."""
+    lines = template.splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    counts = {"include": 0, "vpp": 0, "rload": 0, "dv0": 0}
+    for line in lines[1:]:
+        if line.strip() == ".include ip/wakrect.spice":
+            line = f".include {os.path.join(root, 'ip', 'wakrect.spice')}"
+            counts["include"] += 1
+        elif line.lower().startswith(".param"):
+            for name, value in (("vpp", vpp_v), ("rload", rload_ohm), ("dv0", dv0_v)):
+                line, n = re.subn(rf"(?<![a-z0-9_]){name}=\S+", f"{name}={value:.9g}", line)
+                counts[name] += n
+        out.append(line)
+    wrong = [k for k, n in counts.items() if n != 1]
+    if wrong:
+        raise ValueError(f"harvest deck: {wrong[0]} is not set once in benches/harvest.spice")
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------------------
+
+def run_ngspice(deck, name, work):
+    """Write and run one deck in work; the log text. Fails on an exit code, a time-out or
+    an error line."""
+    path = os.path.join(work, f"model_{name}.spice")
+    log = os.path.join(work, f"model_{name}.log")
+    with open(path, "w") as f:
+        f.write(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True,
+                              timeout=NGSPICE_TIMEOUT_S)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed")
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name} run did not finish in {NGSPICE_TIMEOUT_S} s")
+    text = proc.stdout + proc.stderr
+    with open(log, "w") as f:
+        f.write(text)
+    if proc.returncode != 0:
+        raise BenchError(f"{name} run: ngspice exited {proc.returncode}; see {log}")
+    errors = [line.strip() for line in text.splitlines()
+              if re.match(r"\s*(error|.*\bfailed!)", line, re.IGNORECASE)]
+    if errors:
+        raise BenchError(f"{name} run: {errors[0]}; see {log}")
+    return text, log
+
+
+def measure(env, root):
+    header, netlist, work = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
+    for p in (header, netlist):
+        if not os.path.isfile(p):
+            raise BenchError(f"missing file {p}")
+    try:
+        rload = positive_setting(env, "SIGNOFF_RLOAD", RLOAD_DEFAULT)
+        vpp = positive_setting(env, "SIGNOFF_VPP", VPP_DEFAULT)
+        amplitude = vpp / 2.0
+        supplies = supply_grid(ideal_output_v(rload, amplitude))
+    except ValueError as exc:
+        raise BenchError(str(exc))
+
+    def reads(deck, name, kind, figures, *args):
+        text, log = run_ngspice(deck, name, work)
+        try:
+            return figures(parse_reads(text, kind), *args)
+        except ValueError as exc:
+            raise BenchError(f"{exc}; see {log}")
+
+    # blocks at each supply
+    drop = reads(drop_deck(header, netlist, root, supplies), "drop", "drop", drop_figures,
+                 supplies)
+    ron = reads(ron_deck(header, netlist, supplies), "ron", "ron", ron_figures, supplies)
+    rest = reads(rest_deck(header, netlist, root, supplies), "rest", "rest", rest_figures,
+                 supplies)
+    drain_v = -float(np.mean([drop[v][0] for v in supplies]))
+    deck = noise_deck(header, netlist, root, supplies, drain_v)
+    text, log = run_ngspice(deck, "noise", work)
+    try:
+        switch = switch_figures(parse_reads(text, "switch"))
+        noise = noise_figures(parse_reads(text, "noise"), supplies)
+    except ValueError as exc:
+        raise BenchError(f"{exc}; see {log}")
+
+    # model
+    try:
+        rows = [Blocks(supply_v=v, vos_v=drop[v][0], ron_ohm=ron[v], rp_ohm=drop[v][1],
+                       iq_a=rest[v][0], ileak_a=rest[v][1], noise_v=noise[v][0])
+                for v in supplies]
+        source = Source(amplitude_v=amplitude, freq_hz=FREQ_HZ, cp_f=CP_F)
+        result = solve(BlockTable(rows), source, rload_ohm=rload)
+    except ValueError as exc:
+        raise BenchError(f"model: {exc}")
+    if not supplies[0] <= result.vout_v <= supplies[-1]:
+        raise BenchError(f"model: the output {result.vout_v:.4f} V is outside the supplies "
+                         f"{supplies[0]:.4f} to {supplies[-1]:.4f} V")
+
+    # transistor harvest, preset at the model's output
+    with open(os.path.join(root, "benches", "harvest.spice")) as f:
+        template = f.read()
+    params = deck_params(template)
+    try:
+        for name, want in (("fsig", FREQ_HZ), ("cp", CP_F)):
+            if not math.isclose(params[name], want, rel_tol=1e-9):
+                raise ValueError(f"harvest deck's {name} is {params[name]:g}, the model's {want:g}")
+        dv0 = result.vout_v - deck_preset_v(params, rload, amplitude)
+        deck = harvest_deck(template, header, netlist, root, rload, vpp, dv0)
+    except (KeyError, ValueError) as exc:
+        raise BenchError(f"harvest deck: {exc}")
+    text, log = run_ngspice(deck, "harvest", work)
+    try:
+        harvest = read_harvest(text)
+    except ValueError as exc:
+        raise BenchError(f"{exc}; see {log}")
+    if abs(harvest["preset_v"] - result.vout_v) > PRESET_TOL_V:
+        raise BenchError(f"harvest: preset {harvest['preset_v']:.4f} V, not the model's "
+                         f"{result.vout_v:.4f} V; see {log}")
+    return supplies, rows, switch, noise, result, harvest
+
+
+def figures(result, harvest):
+    """The printed figures: [(name, value), ...]."""
+    b = result.blocks
+    return [
+        ("efficiency_error_pts", abs(result.efficiency_pct - harvest["efficiency_pct"])),
+        ("efficiency_pct", result.efficiency_pct),
+        ("efficiency_sim_pct", harvest["efficiency_pct"]),
+        ("vout_v", result.vout_v),
+        ("vout_sim_v", harvest["vout_avg_v"]),
+        ("vos_mv", b.vos_v * 1e3),
+        ("ron_ohm", b.ron_ohm),
+        ("rp_ohm", b.rp_ohm),
+        ("iq_na", b.iq_a * 1e9),
+        ("ileak_na", b.ileak_a * 1e9),
+        ("noise_uv", b.noise_v * 1e6),
+    ]
+
+
+def main(env=os.environ, root=None):
+    root = root or os.getcwd()
+    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if k not in env]
+    if missing:
+        print(f"model_bench.py: needs {', '.join(missing)}", file=sys.stderr)
+        return 1
+    try:
+        supplies, rows, switch, noise, result, harvest = measure(env, root)
+        out = figures(result, harvest)
+        bad = [name for name, value in out if not math.isfinite(value)]
+        if bad:
+            raise BenchError(f"{bad[0]} is not a finite number")
+    except (BenchError, OSError) as exc:
+        print(f"model_bench.py: {exc}", file=sys.stderr)
+        return 1
+
+    # block table on stderr; no '=' there, since every 'name = number' line is a figure
+    print("model_bench.py: supply V, vos mV, R_on ohm, R_p ohm, iq nA, ileak nA, noise uV, "
+          "f_unity Hz, phase margin deg", file=sys.stderr)
+    for row in rows:
+        _, fc, margin, _ = noise[row.supply_v]
+        print(f"model_bench.py:   {row.supply_v:.4f} {row.vos_v * 1e3:.3f} {row.ron_ohm:.2f} "
+              f"{row.rp_ohm:.2f} {row.iq_a * 1e9:.2f} {row.ileak_a * 1e9:.4f} "
+              f"{row.noise_v * 1e6:.2f} {fc:.0f} {margin:.1f}", file=sys.stderr)
+    print(f"model_bench.py: switch at turn-off, V(G) {switch['vg']:.4f} V, g_G "
+          f"{switch['gm'] * 1e6:.2f} uS, g_D {switch['gd'] * 1e6:.2f} uS, C_gg "
+          f"{switch['cgg'] * 1e15:.2f} fF", file=sys.stderr)
+    for name, value in out:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -20,17 +20,34 @@ class Blocks:
     iq_a: float         # control draw from VDD
     ileak_a: float      # reverse current out of VOUT at rest
     noise_v: float      # op-amp input noise, rms over the loop bandwidth
+    vbdn_v: float       # NMOS body diode: drop at I_REF
+    nbdn_v: float       # NMOS body diode: drop per e-fold of current, n UT
+    vbdp_v: float       # PMOS drain-to-well diode: drop at I_REF
+    nbdp_v: float       # PMOS drain-to-well diode: drop per e-fold of current
 
     def __post_init__(self):
         for item in fields(self):
             value = getattr(self, item.name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"{item.name} is not a finite number: {value!r}")
-        for name in ("ron_ohm", "rp_ohm", "iq_a", "ileak_a", "noise_v"):
+        for name in ("ron_ohm", "rp_ohm", "iq_a", "ileak_a", "noise_v", "nbdn_v", "nbdp_v"):
             if getattr(self, name) < 0:
                 raise ValueError(f"{name} is negative: {getattr(self, name)}")
         if self.ron_ohm == 0 and self.vos_v < 0:
             raise ValueError("a negative offset needs a finite ron_ohm > 0")
+        if self.nbdn_v == 0 or self.nbdp_v == 0:
+            raise ValueError("a body diode needs a slope above zero")
+
+
+# The switches are interpolated in conductance: a switch whose control has not started is
+# megohms, and a line in resistance would hold it off far into the live range.
+CONDUCTANCES = ("ron_ohm", "rp_ohm")
+
+
+def blend(name, low, high, share):
+    if name in CONDUCTANCES and low > 0 and high > 0:
+        return 1.0 / ((1 - share) / low + share / high)
+    return (1 - share) * low + share * high
 
 
 class BlockTable:
@@ -60,8 +77,9 @@ class BlockTable:
         for low, high in zip(self.rows, self.rows[1:]):
             if supply_v <= high.supply_v:
                 share = (supply_v - low.supply_v) / (high.supply_v - low.supply_v)
-                values = {item.name: (1 - share) * getattr(low, item.name)
-                          + share * getattr(high, item.name) for item in fields(Blocks)}
+                values = {item.name: blend(item.name, getattr(low, item.name),
+                                           getattr(high, item.name), share)
+                          for item in fields(Blocks)}
                 values["supply_v"] = supply_v
                 return Blocks(**values)
         raise AssertionError("unreachable")
@@ -93,30 +111,65 @@ class Result:
 
 
 # --- one half-cycle -----------------------------------------------------------------------
-# The source is -A cos(theta) over a half-cycle. Both drains start and end it at the residual
-# offset, so the bridge swings 2 (V + vos) before the next pair conducts.
+# The source is -A cos(theta) over a half-cycle. Each terminal ends its conduction with the
+# edge drop left across its path, so the bridge swings 2 (V + V_edge) before the next pair
+# conducts, whatever the drop at the start.
+
+I_REF_A = 10e-6
+
+
+def body_drop(current_a, drop_v, slope_v):
+    """Diode law: V_ref + n UT ln(i / I_REF), never below zero."""
+    if current_a <= 0:
+        return 0.0
+    return max(0.0, drop_v + slope_v * math.log(current_a / I_REF_A))
+
+
+def nmos_drop(current_a, blocks):
+    """Regulated at vos until the gate reaches VDD, then R_on, with the body diode beside it:
+    min(max(vos, i R_on), V_bd(i))."""
+    channel = max(blocks.vos_v, current_a * blocks.ron_ohm)
+    return min(channel, body_drop(current_a, blocks.vbdn_v, blocks.nbdn_v))
+
+
+def pmos_drop(current_a, blocks):
+    """Triode PMOS with its drain-to-well diode beside it: min(i R_p, V_bd(i))."""
+    return min(current_a * blocks.rp_ohm, body_drop(current_a, blocks.vbdp_v, blocks.nbdp_v))
+
+
+def edge_current(blocks, source):
+    """Current at which a diode path lets go at the source's peak: where the source's
+    curvature C_P A omega^2 t overtakes the diode's own decay C_P n UT / t,
+    i = omega C_P sqrt(n UT A)."""
+    omega = 2.0 * math.pi * source.freq_hz
+    return omega * source.cp_f * math.sqrt(blocks.nbdn_v * source.amplitude_v)
+
+
+def edge_drop(blocks, source):
+    """Drop left across the conducting pair when its current ends. A regulated or triode
+    channel holds its zero-current drop (vos, 0) to the end; a path whose body diode carries
+    the edge current lets go at that diode's drop."""
+    current = edge_current(blocks, source)
+    nmos_diode = body_drop(current, blocks.vbdn_v, blocks.nbdn_v)
+    pmos_diode = body_drop(current, blocks.vbdp_v, blocks.nbdp_v)
+    nmos_channel = max(blocks.vos_v, current * blocks.ron_ohm)
+    nmos_edge = blocks.vos_v if nmos_channel < nmos_diode else nmos_diode
+    pmos_edge = 0.0 if current * blocks.rp_ohm < pmos_diode else pmos_diode
+    return nmos_edge + pmos_edge
+
 
 def conduction_start(vout_v, blocks, source):
-    """Phase at which a pair starts to conduct: cos(theta1) = 1 - 2 (V + vos) / A."""
-    cos_start = 1.0 - 2.0 * (vout_v + blocks.vos_v) / source.amplitude_v
+    """Phase at which a pair starts to conduct: cos(theta1) = 1 - 2 (V + V_edge) / A."""
+    cos_start = 1.0 - 2.0 * (vout_v + edge_drop(blocks, source)) / source.amplitude_v
     if cos_start <= -1.0:
         return None
     return math.acos(max(cos_start, -1.0))
 
 
 def charge_per_half(vout_v, blocks, source):
-    """Charge into VOUT per half-cycle: Q = C_P (2A - 2 (V + vos))."""
-    return max(0.0, source.cp_f * (2.0 * source.amplitude_v - 2.0 * (vout_v + blocks.vos_v)))
-
-
-def nmos_drop(current_a, blocks):
-    """Regulated at vos until the gate reaches VDD, then R_on: max(vos, i R_on)."""
-    return max(blocks.vos_v, current_a * blocks.ron_ohm)
-
-
-def pmos_drop(current_a, blocks):
-    """Triode PMOS: i R_p."""
-    return current_a * blocks.rp_ohm
+    """Charge into VOUT per half-cycle: Q = C_P (2A - 2 (V + V_edge))."""
+    swing = 2.0 * (vout_v + edge_drop(blocks, source))
+    return max(0.0, source.cp_f * (2.0 * source.amplitude_v - swing))
 
 
 def conduction_energy(vout_v, blocks, source):
@@ -137,8 +190,8 @@ def conduction_energy(vout_v, blocks, source):
     def power_p(theta):
         return pmos_drop(current(theta), blocks) * current(theta) / omega
 
-    energy_n, _ = integrate.quad(power_n, start, math.pi, limit=200)
-    energy_p, _ = integrate.quad(power_p, start, math.pi, limit=200)
+    energy_n, _ = integrate.quad(power_n, start, math.pi, limit=400)
+    energy_p, _ = integrate.quad(power_p, start, math.pi, limit=400)
     return energy_n, energy_p
 
 

@@ -20,9 +20,20 @@ RLOAD = 95e3
 KB = 4 * SOURCE.freq_hz * SOURCE.cp_f * RLOAD
 
 
+# body diodes far out of reach
+NO_DIODES = dict(vbdn_v=100.0, nbdn_v=0.04, vbdp_v=100.0, nbdp_v=0.04)
+
+
+def blocks(supply_v, vos_v, ron_ohm, rp_ohm, iq_a, ileak_a, noise_v, **diodes):
+    figures = dict(NO_DIODES)
+    figures.update(diodes)
+    return model.Blocks(supply_v, vos_v, ron_ohm, rp_ohm, iq_a, ileak_a, noise_v, **figures)
+
+
 def flat_table(**figures):
     """The same block figures at every supply from 0.1 to 5 V."""
     base = dict(vos_v=0.0, ron_ohm=0.0, rp_ohm=0.0, iq_a=0.0, ileak_a=0.0, noise_v=0.0)
+    base.update(NO_DIODES)
     base.update(figures)
     return model.BlockTable([model.Blocks(supply_v=v, **base) for v in (0.1, 5.0)])
 
@@ -96,23 +107,79 @@ def test_quiescent_draw_from_the_output():
     assert result.quiescent_w == pytest.approx(vout * iq, rel=1e-9)
 
 
+# --- body diodes when the control does not run --------------------------------------------
+
+DIODES = dict(vbdn_v=0.45, nbdn_v=0.04, vbdp_v=0.50, nbdp_v=0.03)
+
+
+def test_body_diode_beside_a_dead_switch():
+    dead = blocks(0.6, 0.45, 1e9, 1e9, 0.0, 0.0, 0.0, **DIODES)
+    live = blocks(1.9, 0.02, 130.0, 120.0, 0.0, 0.0, 0.0, **DIODES)
+    assert model.nmos_drop(50e-6, dead) == pytest.approx(0.45 + 0.04 * math.log(5.0))
+    assert model.pmos_drop(50e-6, dead) == pytest.approx(0.50 + 0.03 * math.log(5.0))
+    assert model.nmos_drop(50e-6, live) == pytest.approx(0.02)
+    assert model.pmos_drop(50e-6, live) == pytest.approx(50e-6 * 120.0)
+
+
+def test_edge_current_and_drop():
+    omega = 2 * math.pi * SOURCE.freq_hz
+    current = omega * SOURCE.cp_f * math.sqrt(0.04 * SOURCE.amplitude_v)
+    dead = blocks(0.6, 0.45, 1e9, 1e9, 0.0, 0.0, 0.0, **DIODES)
+    assert model.edge_current(dead, SOURCE) == pytest.approx(current, rel=1e-9)
+    assert current == pytest.approx(10.88e-6, rel=1e-3)
+    diodes = (0.45 + 0.04 * math.log(current / 10e-6)) + (0.50 + 0.03 * math.log(current / 10e-6))
+    assert model.edge_drop(dead, SOURCE) == pytest.approx(diodes, rel=1e-9)
+    # a regulated channel and a triode PMOS hold vos and 0 to the end
+    live = blocks(1.9, 0.02, 130.0, 120.0, 0.0, 0.0, 0.0, **DIODES)
+    assert model.edge_drop(live, SOURCE) == pytest.approx(0.02, rel=1e-9)
+
+
+def test_passive_bridge_against_its_integral():
+    dead = dict(vos_v=0.45, ron_ohm=1e9, rp_ohm=1e9)
+    dead.update(DIODES)
+    table = model.BlockTable([model.Blocks(supply_v=v, iq_a=0.0, ileak_a=0.0, noise_v=0.0, **dead)
+                              for v in (0.1, 3.0)])
+    result = model.solve(table, SOURCE, 20e3)
+    row = table.at(result.vout_v)
+    edge = model.edge_drop(row, SOURCE)
+    assert result.iout_a == pytest.approx(4 * 200 * 25e-9 * (3.0 - result.vout_v - edge), rel=1e-6)
+    assert result.iout_a == pytest.approx(result.vout_v / 20e3, rel=1e-6)
+
+    omega = 2 * math.pi * SOURCE.freq_hz
+    peak = omega * SOURCE.cp_f * SOURCE.amplitude_v
+    start = math.acos(1 - 2 * (result.vout_v + edge) / SOURCE.amplitude_v)
+
+    def power(theta):
+        current = peak * math.sin(theta)
+        if current <= 0:
+            return 0.0
+        law = (0.45 + 0.04 * math.log(current / 10e-6)) + (0.50 + 0.03 * math.log(current / 10e-6))
+        return max(0.0, law) * current / omega
+
+    energy, _ = integrate.quad(power, start, math.pi, limit=400)
+    losses = result.conduction_n_w + result.conduction_p_w
+    assert losses == pytest.approx(2 * SOURCE.freq_hz * energy, rel=1e-4)
+    # two diode drops against a 0.3 V output: efficiency near a quarter
+    assert 15 < result.efficiency_pct < 35
+
+
 # --- noise at turn-off --------------------------------------------------------------------
 
 def test_no_backflow_with_positive_offset_and_no_noise():
-    blocks = model.Blocks(1.9, 0.02, 130.0, 0.0, 0.0, 0.0, 0.0)
-    assert model.backflow_charge(blocks, SOURCE) == 0.0
+    row = blocks(1.9, 0.02, 130.0, 0.0, 0.0, 0.0, 0.0)
+    assert model.backflow_charge(row, SOURCE) == 0.0
 
 
 def test_negative_offset_backflow_closed_form():
-    blocks = model.Blocks(1.9, -0.002, 130.0, 0.0, 0.0, 0.0, 0.0)
+    row = blocks(1.9, -0.002, 130.0, 0.0, 0.0, 0.0, 0.0)
     omega = 2 * math.pi * SOURCE.freq_hz
     charge = 0.002 ** 2 / (2 * 130.0 ** 2 * SOURCE.cp_f * SOURCE.amplitude_v * omega ** 2)
-    assert model.backflow_charge(blocks, SOURCE) == pytest.approx(charge, rel=1e-9)
+    assert model.backflow_charge(row, SOURCE) == pytest.approx(charge, rel=1e-9)
 
 
 def test_noise_backflow_against_integral():
     vos, sigma, ron = 0.001, 0.002, 130.0
-    blocks = model.Blocks(1.9, vos, ron, 0.0, 0.0, 0.0, sigma)
+    row = blocks(1.9, vos, ron, 0.0, 0.0, 0.0, sigma)
     omega = 2 * math.pi * SOURCE.freq_hz
 
     def weighted(noise):
@@ -121,7 +188,7 @@ def test_noise_backflow_against_integral():
 
     mean_square, _ = integrate.quad(weighted, -12 * sigma, -vos)
     charge = mean_square / (2 * ron ** 2 * SOURCE.cp_f * SOURCE.amplitude_v * omega ** 2)
-    assert model.backflow_charge(blocks, SOURCE) == pytest.approx(charge, rel=1e-6)
+    assert model.backflow_charge(row, SOURCE) == pytest.approx(charge, rel=1e-6)
 
 
 def test_noise_costs_efficiency():
@@ -134,17 +201,17 @@ def test_noise_costs_efficiency():
 # --- the block table ----------------------------------------------------------------------
 
 def test_table_interpolates_between_supplies():
-    low = model.Blocks(1.0, 0.010, 200.0, 400.0, 100e-9, 1e-9, 100e-6)
-    high = model.Blocks(2.0, 0.030, 100.0, 200.0, 300e-9, 3e-9, 300e-6)
+    low = blocks(1.0, 0.010, 200.0, 400.0, 100e-9, 1e-9, 100e-6)
+    high = blocks(2.0, 0.030, 100.0, 200.0, 300e-9, 3e-9, 300e-6)
     for rows in ([low, high], [high, low]):
         middle = model.BlockTable(rows).at(1.25)
         assert middle.vos_v == pytest.approx(0.015)
-        assert middle.ron_ohm == pytest.approx(175.0)
+        assert middle.ron_ohm == pytest.approx(1 / (0.75 / 200.0 + 0.25 / 100.0))
         assert middle.iq_a == pytest.approx(150e-9)
 
 
 def test_solution_outside_table_fails():
-    rows = [model.Blocks(v, 0.02, 130.0, 300.0, 100e-9, 1e-9, 0.0) for v in (2.2, 2.6)]
+    rows = [blocks(v, 0.02, 130.0, 300.0, 100e-9, 1e-9, 0.0) for v in (2.2, 2.6)]
     with pytest.raises(ValueError, match="below"):
         model.solve(model.BlockTable(rows), SOURCE, RLOAD)
 
@@ -152,9 +219,9 @@ def test_solution_outside_table_fails():
 @pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "20m"])
 def test_garbled_block_figure_fails(bad):
     with pytest.raises(ValueError):
-        model.Blocks(1.9, bad, 130.0, 300.0, 100e-9, 1e-9, 0.0)
+        blocks(1.9, bad, 130.0, 300.0, 100e-9, 1e-9, 0.0)
 
 
 def test_table_needs_two_supplies():
     with pytest.raises(ValueError):
-        model.BlockTable([model.Blocks(1.9, 0.02, 130.0, 300.0, 100e-9, 1e-9, 0.0)])
+        model.BlockTable([blocks(1.9, 0.02, 130.0, 300.0, 100e-9, 1e-9, 0.0)])

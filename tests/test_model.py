@@ -159,8 +159,8 @@ def test_passive_bridge_against_its_integral():
     energy, _ = integrate.quad(power, start, math.pi, limit=400)
     losses = result.conduction_n_w + result.conduction_p_w
     assert losses == pytest.approx(2 * SOURCE.freq_hz * energy, rel=1e-4)
-    # two diode drops against a 0.3 V output: efficiency near a quarter
-    assert 15 < result.efficiency_pct < 35
+    # two diode drops of about 0.5 V each against a 0.58 V output
+    assert 25 < result.efficiency_pct < 45
 
 
 # --- noise at turn-off --------------------------------------------------------------------

@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 .PHONY: all harvest sim test pytest signoff pending clean venv layout layout-png \
-        records crossings yield
+        records crossings yield plots
 
 all: harvest
 
@@ -85,3 +85,20 @@ yield: layout
 	@mkdir -p build/yield
 	signoff sim $(CONFIG) trim --samples 300 --at vdd=1.8,3.3 -j 8 --out build/yield/runs 2>&1 \
 	    | tee build/yield/summary.txt
+
+# --- datasheet plots ------------------------------------------------------------------------
+
+# The efficiency plots read the model sweep (make model-sweep) and the histogram the yield run
+# (make yield); neither is rerun here. signoff sim exits 1 when any row of the bench is missed
+# (the backflow row at the bottom code is), so its status is ignored and doc/plots.py checks
+# that each run it reads printed its figures.
+SWEEP      ?= build/model-sweep/summary.txt
+YIELD_RUNS ?= build/yield/runs/spec/trim
+
+plots: layout-png
+	@test -s $(SWEEP) || { echo "plots: no model sweep $(SWEEP) (make model-sweep)"; exit 1; }
+	@test -d $(YIELD_RUNS) || { echo "plots: no yield run $(YIELD_RUNS) (make yield)"; exit 1; }
+	-signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot -j 3 --out build/plots/startup
+	-signoff sim $(CONFIG) harvest --corner tt -j 3 --out build/plots/harvest
+	$(PYTHON) doc/plots.py --summary $(SWEEP) --yield-runs $(YIELD_RUNS) \
+	    --startup build/plots/startup --harvest build/plots/harvest --out doc

@@ -127,5 +127,33 @@ if abs(drift_mv) le 2
 else
   echo "no efficiency: the output drifted by more than 2 mV over the measured cycles"
 end
+
+* turn-off window for doc/plots.py
+* The window is resampled at 0.5 us around the ACN gate's first fall in the measured cycles,
+* so that the file stays small. With no fall the window is centred 1 ms into those cycles.
+let late = t[1,n-1] le t[n-1] - 1m
+let falln = (gn[0,n-2] gt gn[1,n-1])*w*late
+let toff = vecmin(t[1,n-1]*falln + 1e3*(1-falln))
+if toff gt t[n-1]
+  let toff = tm + 1m
+end
+let toff_start = toff - 400u
+let toff_stop = toff + 100u
+let gate_v = v(xdut.xadn.g)
+let drain_v = v(acn)
+let bridge_a = -i(vsrc)
+set simplot = $curplot
+set toff_start = "$&toff_start"
+set toff_stop = "$&toff_stop"
+setplot new
+compose time start=$toff_start stop=$toff_stop lin=1001
+setscale time
+let gate_v = interpolate({$simplot}.gate_v)
+let drain_v = interpolate({$simplot}.drain_v)
+let bridge_a = interpolate({$simplot}.bridge_a)
+set wr_singlescale
+set wr_vecnames
+wrdata turn_off.txt gate_v drain_v bridge_a
+setplot $simplot
 .endc
 .end

@@ -64,5 +64,20 @@ if tfirst lt 1e2
 else
   echo "copy Z never reached 90% of the target"
 end
+
+* start-up waveform for doc/plots.py
+* Copy Z's output is resampled at 100 us (20 points a cycle), so that the file stays small.
+let tend = t[n-1]
+set simplot = $curplot
+set tend = "$&tend"
+setplot new
+compose time start=0 stop=$tend lin=3001
+setscale time
+let cycles = time*{$simplot}.fs
+let vout_v = interpolate({$simplot}.vz)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt cycles vout_v
+setplot $simplot
 .endc
 .end

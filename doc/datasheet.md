@@ -1,0 +1,215 @@
+# wakrect datasheet
+
+Active full-bridge rectifier for a 200 Hz piezoelectric harvester, hard macro for sky130A.
+
+## 1. Description
+
+wakrect rectifies the output of a piezoelectric transducer into a storage capacitor at about
+98 % conversion efficiency. A cross-coupled pair of g5v0d10v5 PMOS switches forms the high side.
+Each low-side leg is an active diode: a ground-input, common-gate, subthreshold op-amp that
+drives a g5v0d10v5 NMOS switch and regulates its drain at a small negative voltage while current
+flows. The op-amp's offset is built in with a fixed positive polarity, set by the width ratio of
+its input pair, so the switch turns off just before the current reverses. Mismatch can move the
+offset but not change its sign, so the storage capacitor does not discharge back into the
+transducer and the gate does not chatter near zero current. A 3-bit array of like units trims
+the ratio in production, and a nanoamp beta-multiplier reference biases both op-amps. The
+control circuitry is powered from the output and needs no clock.
+
+Main features:
+
+- conversion efficiency of 97.4 % or more on the specification's bench at every corner
+  (extracted active diode);
+- 2.3 to 3.2 times the load power of a passive bridge of the same switch devices;
+- built-in offset trimmed to 12 to 28 mV in every mismatch sample, production trim at one
+  temperature with one forced current;
+- 131 nA quiescent current at 2.8 V;
+- start-up from 0 V in 15 to 18 input cycles with a 4.5 to 6 Vpp source.
+
+## 2. Block diagram
+
+The macro has five kinds of block. The figure below shows how they connect.
+
+```
+        ACP o---+--------------------------+------------ MP1 (pfet_g5v0d10v5, gate ACN) --+
+                |  wak_active_diode (ACP)  |                                             +--o VOUT
+ transducer     |  wak_opamp + wak_trim    |                                             |  (storage
+ (200 Hz,       |  -> wak_nswitch -> VSS   |                                             |   capacitor
+  C_P 25 nF)    |  trim word TP2..TP0      |                                             |   and load,
+        ACN o---+--------------------------+------------ MP2 (pfet_g5v0d10v5, gate ACP) --+   outside)
+                |  wak_active_diode (ACN)  |       wak_pswitch: n-wells on VOUT
+                |  trim word TN2..TN0      |
+                +--------------------------+
+   VDD o-- wak_bias (beta multiplier, capacitor-held start-up) --IB--> both op-amps
+   VSS o-- substrate, NMOS switch sources                VDD is tied to VOUT in the product
+```
+
+Each block is one SPICE file in `ip/`. The table below lists them.
+
+| Block | Function | Main devices |
+|---|---|---|
+| `wak_pswitch` | high-side switches, each gated by the other terminal | two pfet_g5v0d10v5, W 100 um, L 0.5 um |
+| `wak_nswitch` | low-side switch of one active diode | nfet_g5v0d10v5, W 30 um (6 fingers), L 0.5 um |
+| `wak_opamp` | ground-input common-gate op-amp with a 48:1 second stage and a turn-off comparator | input pair of 12 and 7 like units, W 4 um, L 2 um |
+| `wak_trim` | trim units beside each side of the input pair and their switch drivers | groups of 1 and 2 units beside M1, 2 units beside M2 |
+| `wak_bias` | beta-multiplier current reference with start-up, two outputs | 2.23 MOhm of res_high_po (4 x 0.35 um x 500 um) |
+| `wak_active_diode` | op-amp, trim array and switch: the drawn core | |
+| `wakrect` | top level: the PMOS pair, two active diodes, the reference | |
+
+## 3. Pins
+
+The macro's subcircuit is `wakrect ACP ACN VOUT VDD VSS TP2 TP1 TP0 TN2 TN1 TN0`. Its pins are
+listed below.
+
+| Pin | Type | Function |
+|---|---|---|
+| ACP, ACN | analog | transducer terminals; each swings from about -0.6 V to VOUT + 0.6 V |
+| VOUT | power out | rectified output: PMOS sources and n-wells; the storage capacitor is outside |
+| VDD | power in | control supply for the op-amps, trim arrays and reference, 1.8 to 3.3 V; tied to VOUT in the product, a pin of its own so that the control's draw can be metered |
+| VSS | ground | ground, NMOS switch sources, substrate |
+| TP2, TP1, TP0 | digital in | trim word of the ACP active diode, static CMOS levels (VSS or VDD) |
+| TN2, TN1, TN0 | digital in | trim word of the ACN active diode, static CMOS levels |
+
+The trim word is a 3-bit two's complement code, s = -4 T2 + 2 T1 + T0. All pins low (s = 0) is
+the nominal ratio with every trim switch off, so a part works before its trim is applied and
+while VDD is too low to drive a trim switch. The offset rises with s.
+
+## 4. Operating conditions
+
+The macro is specified and verified under the conditions below.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Output and control supply, VOUT = VDD | 1.8 | 2.8 | 3.3 | V |
+| Junction temperature | 0 | 27 | 70 | C |
+| Source frequency | | 200 | | Hz |
+| Transducer capacitance C_P | | 25 | | nF |
+| Source amplitude (bench) | 4.5 | 6 | | V peak to peak |
+| Storage capacitor (bench) | | 1 | | uF |
+| Load (bench) | 50 | 95 | | kOhm |
+
+The verification corners are tt (27 C, 2.8 V, typical resistors and capacitors), ss_cold (ss,
+0 C, 1.8 V, resistors and capacitors high) and ff_hot (ff, 70 C, 3.3 V, low). The rectifier
+benches make their own output from the transducer, so the corner's supply applies only to the
+DC benches. Mismatch runs use 30 fixed-seed samples at each corner.
+
+## 5. Electrical characteristics
+
+ELECTRICAL_TABLE
+
+## 6. Typical curves
+
+TYPICAL_CURVES
+
+## 7. Trim procedure
+
+The production trim sets each active diode's built-in offset to the code nearest 20 mV. The
+procedure is `trim/trim.py`, and it runs as one ngspice transient a part on the whole macro.
+
+The tester holds VOUT and VDD at 2.8 V and the part at 35 C, the middle of the temperature
+range. The ratio term of the offset is proportional to absolute temperature while the mismatch
+that the trim corrects is not, so a part trimmed at 35 C stays inside its limits at both ends
+of the range. The tester pulls 10 uA out of the terminal under test (the conduction direction)
+and holds the idle terminal at VOUT through the PMOS switch. The loop then regulates the
+tested drain at minus the offset.
+
+The procedure takes the following steps for each active diode:
+
+1. Apply each of the 8 codes in turn, s = -4 to +3, for 1.5 ms.
+2. Read the drain voltage at three quarters of each step and at its end. The two readings must
+   agree within 0.2 mV, or the part is rejected.
+3. Take the offset of each code as minus the drain voltage, and pick the code whose offset is
+   nearest 20 mV. A tie goes to the code nearer s = 0.
+4. Write the code to the trim pins (in the product, to the fuses or register that drive them).
+
+The nominal offsets of the eight codes at the test condition are given below (trim bench,
+nominal part, tt, extracted active diode, `signoff sim` run of commit efaaddf).
+
+| Code s | -4 | -3 | -2 | -1 | 0 | +1 | +2 | +3 |
+|---|---|---|---|---|---|---|---|---|
+| Offset (mV) | 11.31 | 14.44 | 17.33 | 20.02 | 21.16 | 24.28 | 27.17 | 29.87 |
+
+The smallest step, between s = -1 and s = 0, is the sign bit's: the two trim units beside M2
+and the groups beside M1 do not step evenly there. The step stays positive in every sample of
+the yield run.
+
+## 8. Layout
+
+The active diode (op-amp, trim array and NMOS switch) is drawn in Magic from the kit's device
+generators by `layout/wak_active_diode.tcl`, and `make layout` writes its GDS. The cell is
+11 857 um2 (CI run of commit efaaddf). It is clean in Magic's and KLayout's DRC and matches its
+schematic in netgen's LVS.
+
+![Layout of wak_active_diode](wak_active_diode_layout.png)
+
+The input pair, the trim units and the comparator's sense units form one row of like units with
+dummies at both ends, since the offset is a ratio of like units. The PMOS loads are
+cross-quadded. The switch sits apart at the right in its own guard ring tied to VSS, away from
+the op-amp's inputs, because its drain swings below ground at every turn-on. The Miller
+capacitor is a MIM capacitor above the switch. The PMOS pair and the reference are not drawn
+yet; they are simulated as schematics with junction areas and estimated wire loads.
+
+## 9. Verification
+
+The macro is signed off by `signoff`, the project's sign-off command, which is not part of
+this repository. `make test` runs the pytest tests, builds the layout and runs `signoff run` on
+both configurations in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off.
+While an item stands on `signoff/pending`, the best a run can end with is SIGNOFF OPEN.
+
+### 9.1 Configurations
+
+The two configurations are listed below.
+
+| Configuration | Kind | What it checks |
+|---|---|---|
+| `signoff/wak_active_diode.toml` | analog | the drawn active diode alone: DRC in Magic and KLayout, LVS in netgen, its loop row on the extraction, two planted faults |
+| `signoff/wakrect.toml` | models | every row of the macro at tt, ss_cold and ff_hot, with the extracted active diode and the PMOS pair and reference as schematics, the trim rows with 30 mismatch samples, and one planted fault |
+
+### 9.2 Benches
+
+Each bench is a plain ngspice deck in `benches/` or a Python command that writes its own decks.
+The table below lists them with the rows they hold.
+
+| Bench | Set-up | Rows |
+|---|---|---|
+| harvest | the specification's bench: 6 Vpp at 200 Hz behind 25 nF, into 1 uF and 95 kOhm, 20 cycles to settle from the charge-balance preset and 5 measured | efficiency, load_power_typ, vout_min, efficiency_50k, efficiency_4v5, chatter, backflow_bottom_code |
+| versus_passive | the harvest bench beside a passive bridge of the same switch devices, diode-connected | power_ratio |
+| trim | the production trim (`trim/trim.py`) on the whole macro, then the 16 readings again at the corner's temperature and supply | offset_trimmed, offset_untrimmed, trim_reach_up, trim_reach_down, trim_monotonic |
+| reverse | VOUT held, source stopped, each rest state for 6 s, the last second averaged | reverse_current |
+| loop | loop broken at each diode's sense input, 50 uA and 10 uA of conduction current, every code | phase_margin |
+| startup | a copy from 0 V on every node against a copy preset to the charge balance, 60 cycles | startup, startup_4v5 |
+| switch_ron | the drawn diode with its sense input below ground, 10 mV across the switch | switch_ron |
+| quiescent | VOUT and VDD held, source stopped, the VDD current from a transient | quiescent |
+| bias_start | the reference under both active diodes, supply ramps of 10 us and 50 ms | bias_start |
+| model | block runs, the efficiency model and one harvest run at the same corner (section 9.3) | model_agreement, model_ron |
+
+### 9.3 Efficiency model
+
+MODEL_SECTION
+
+### 9.4 Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project.
+The faults and the checks that must catch them are listed below.
+
+| Fault | Configuration | Must fail |
+|---|---|---|
+| input-pair ratio inverted (M1 7 units, M2 12): the offset turns negative | wak_active_diode | phase_margin |
+| a trim unit's drain left unconnected in the layout | wak_active_diode | LVS |
+| NMOS switch width cut tenfold, in the schematic and the layout | wakrect | model_ron |
+
+### 9.5 Runs outside CI
+
+Runs too long for CI are make targets, and their results are recorded in
+`doc/design_review.rst`. They are listed below.
+
+| Target | Run |
+|---|---|
+| `make crossings` | each block's shortest bench at five corners beyond CI's (`records/crossings.toml`) |
+| `make yield` | the trim bench with 300 mismatch samples at every corner and both supply ends |
+| `make model-sweep` | the model against the transistors over loads of 20 kOhm to 1 MOhm and 3 to 9 Vpp |
+| `make records` | the harvest preset moved by 100 mV each way, and start-up at ss_cold with 4.5 Vpp |
+| `make plots` | the PNGs of this datasheet |
+
+### 9.6 Open items
+
+OPEN_ITEMS

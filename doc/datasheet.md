@@ -200,10 +200,12 @@ The faults and the checks that must catch them are listed below.
 ### 9.5 Runs outside CI
 
 Runs too long for CI are make targets, and their results are recorded in
-`doc/design_review.rst`. They are listed below.
+`doc/design_review.rst`. They are listed below with the targets used while designing.
 
 | Target | Run |
 |---|---|
+| `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner, while designing |
+| `make layout` | `build/layout/wak_active_diode.gds` from the Magic script |
 | `make crossings` | each block's shortest bench at five corners beyond CI's (`records/crossings.toml`) |
 | `make yield` | the trim bench with 300 mismatch samples at every corner and both supply ends |
 | `make model-sweep` | the model against the transistors over loads of 20 kOhm to 1 MOhm and 3 to 9 Vpp |

@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from wakrect_model import Blocks, BlockTable, Source, solve  # noqa: E402
+from wakrect_model import I_REF_A, Blocks, BlockTable, Source, solve  # noqa: E402
 
 # --- specification's bench ----------------------------------------------------------------
 FREQ_HZ            = 200.0
@@ -22,13 +22,23 @@ RLOAD_DEFAULT      = "95k"
 VPP_DEFAULT        = "6"
 
 # --- supply grid (V) ----------------------------------------------------------------------
-# The drops only pull the output below the ideal bridge's, so the grid reaches far below it
-# and 50 mV above it.
-GRID_BELOW_V       = 0.5
+# The grid runs from the output of a bridge losing 1.1 V and drawing 1 uA, more than the
+# passive bridge loses, up to 50 mV above the ideal bridge's output. Its steps are 50 mV
+# where the reference starts (0.55 V ff_hot to 1.0 V ss_cold) and 100 mV elsewhere.
+GRID_DROP_V        = 1.1
+GRID_DRAW_A        = 1e-6
 GRID_ABOVE_V       = 0.05
+GRID_FLOOR_V       = 0.15
 GRID_STEP_V        = 0.1
-GRID_FLOOR_V       = 0.3
+GRID_FINE_FROM_V   = 0.5
+GRID_FINE_TO_V     = 1.1
+GRID_FINE_STEP_V   = 0.05
+GRID_SPACING_V     = 0.025
 SUPPLY_TOL_V       = 1e-3
+
+# Below 1.8 V the reference and the op-amps are outside their specified range: their figures
+# are taken as measured, and only from 1.8 V up is a dead reference a fault.
+CONTROL_FROM_V     = 1.8
 
 # --- block conditions ---------------------------------------------------------------------
 DROP_START_A       = 5e-6
@@ -44,12 +54,16 @@ REST_FROM_S        = 10e-3
 TURN_OFF_CURRENT_A = 1e-6
 NOISE_FROM_HZ      = 1.0
 LIVE_DRAW_A        = 2e-9       # a reference that has not started draws picoamps
+BODY_SENSE_V       = 0.2
+DIODE_MIN_POINTS   = 3
+DIODE_RESIDUAL_V   = 0.01
 PRESET_TOL_V       = 1e-3
 NGSPICE_TIMEOUT_S  = 600
 
 READ_TAG           = "MODELREAD"
 DONE_TAG           = "MODELDONE"
-READ_WIDTHS        = {"drop": 5, "ron": 4, "rest": 4, "switch": 5, "noise": 7}
+READ_WIDTHS        = {"drop": 5, "ron": 4, "rest": 4, "switch": 5, "noise": 7,
+                      "ndiode": 4, "pdiode": 3}
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -90,19 +104,41 @@ def ideal_output_v(rload_ohm, amplitude_v, freq_hz=FREQ_HZ, cp_f=CP_F):
     return kb * amplitude_v / (1.0 + kb)
 
 
-def supply_grid(v0):
-    """Supplies from V0 + 50 mV down in 100 mV steps to V0 - 0.5 V, none below 0.3 V,
-    in ascending order."""
-    top = v0 + GRID_ABOVE_V
-    grid = []
-    k = 0
-    while top - k * GRID_STEP_V >= max(v0 - GRID_BELOW_V, GRID_FLOOR_V) - 1e-9:
-        grid.append(round(top - k * GRID_STEP_V, 6))
-        k += 1
-    if len(grid) < 2:
-        raise ValueError(f"the ideal output {v0:.3f} V leaves fewer than two supplies "
-                         f"above {GRID_FLOOR_V} V")
-    return grid[::-1]
+def lowest_output_v(rload_ohm, amplitude_v, freq_hz=FREQ_HZ, cp_f=CP_F):
+    """Output of a bridge losing GRID_DROP_V a half-cycle and drawing GRID_DRAW_A:
+    (kb (A - V_d) - I R) / (1 + kb)."""
+    kb = 4.0 * freq_hz * cp_f * rload_ohm
+    return (kb * (amplitude_v - GRID_DROP_V) - GRID_DRAW_A * rload_ohm) / (1.0 + kb)
+
+
+def grid_lattice(bottom_v, top_v):
+    """Multiples of the fine step inside the fine band, of the coarse step outside it,
+    strictly between bottom_v and top_v."""
+    points = set()
+    for step, low, high in ((GRID_STEP_V, 0.0, math.inf),
+                            (GRID_FINE_STEP_V, GRID_FINE_FROM_V, GRID_FINE_TO_V)):
+        k = math.ceil(max(bottom_v, low) / step - 1e-9)
+        while k * step <= min(top_v, high) + 1e-9:
+            points.add(round(k * step, 6))
+            k += 1
+    return sorted(v for v in points if bottom_v < v < top_v)
+
+
+def supply_grid(rload_ohm, amplitude_v):
+    """Supplies from the lowest output (not below the floor) to 50 mV above the ideal
+    output, on the lattice between them, ascending; none within GRID_SPACING_V of another."""
+    top = round(ideal_output_v(rload_ohm, amplitude_v) + GRID_ABOVE_V, 6)
+    bottom = round(max(GRID_FLOOR_V, lowest_output_v(rload_ohm, amplitude_v)), 6)
+    if top - bottom < GRID_SPACING_V:
+        raise ValueError(f"the ideal output {top - GRID_ABOVE_V:.3f} V leaves no grid above "
+                         f"{GRID_FLOOR_V} V")
+    inner = [v for v in grid_lattice(bottom, top)
+             if v - bottom >= GRID_SPACING_V and top - v >= GRID_SPACING_V]
+    return [bottom] + inner + [top]
+
+
+def in_control_range(supply_v):
+    return supply_v > CONTROL_FROM_V - 1e-6
 
 
 def parse_reads(text, kind):
@@ -165,14 +201,16 @@ def slope_through_origin(x, y):
 
 
 def check_live(draw_a, supply_v, what):
-    if draw_a < LIVE_DRAW_A:
+    """A dead reference fails inside the control's range and is taken as measured below it."""
+    if in_control_range(supply_v) and draw_a < LIVE_DRAW_A:
         raise ValueError(f"{what}: the reference has not started at {supply_v:.4f} V "
                          f"({draw_a * 1e9:.3g} nA drawn)")
 
 
 def drop_figures(rows, supplies):
-    """Offset and PMOS slope at each supply from the drop readings
-    (supply, current, V(ACN), V(ACP) - V(VOUT), control draw): {supply: (vos_v, rp_ohm)}."""
+    """Offset, PMOS slope and control draw at each supply from the drop readings
+    (supply, current, V(ACN), V(ACP) - V(VOUT), control draw): {supply: (vos_v, rp_ohm,
+    draw_a)}, the offset and the draw at 10 uA."""
     out = {}
     for v, group in by_supply(rows, supplies, "drop").items():
         current = np.array([r[1] for r in group])
@@ -190,17 +228,29 @@ def drop_figures(rows, supplies):
             check_live(r[4], v, "drop")
         vos = -at_vos[0][2]
         rp = slope_through_origin([r[1] for r in span], [r[3] for r in span])
-        out[v] = (vos, rp)
+        out[v] = (vos, rp, at_vos[0][4])
     return out
+
+
+def turn_off_drain_v(drop):
+    """Drain voltage at turn-off, -vos averaged over the supplies whose reference runs;
+    None when it runs at none of them."""
+    live = [vos for vos, _, draw in drop.values() if draw >= LIVE_DRAW_A]
+    if not live:
+        return None
+    return -float(np.mean(live))
 
 
 def ron_figures(rows, supplies):
     """R_on at each supply from (supply, R_on, V(G), supply current): {supply: ohm}.
-    The op-amp must have driven the gate to VDD."""
+    Inside the control's range the op-amp must have driven the gate to VDD; below it R_on
+    is taken as measured, megohms where the gate is short of the threshold."""
     out = {}
     for v, (supply, ron, gate, draw) in one_per_supply(rows, supplies, "ron").items():
+        if ron <= 0:
+            raise ValueError(f"ron: {ron:.4g} ohm at {v:.4f} V is not positive")
         check_live(draw, v, "ron")
-        if gate < supply - GATE_MARGIN_V:
+        if in_control_range(v) and gate < supply - GATE_MARGIN_V:
             raise ValueError(f"ron: the gate sits at {gate:.3f} V, not at VDD = {supply:.3f} V")
         out[v] = ron
     return out
@@ -218,16 +268,27 @@ def rest_figures(rows, supplies):
 
 def noise_figures(rows, supplies):
     """Input noise at each supply from (supply, f_unity, noise, phase margin, V(G), V(D),
-    draw): {supply: (noise_v, f_unity_hz, margin_deg, vd_v)}."""
+    draw): ({supply: (noise_v, f_unity_hz, margin_deg, vd_v)}, [notes]). Below the control's
+    range an op-amp with no unity-gain crossing or a dead reference does not regulate and
+    makes no turn-off noise: its noise is 0, with a note saying why."""
     out = {}
+    notes = []
     for v, (_, fc, noise, margin, gate, drain, draw) in one_per_supply(rows, supplies,
                                                                         "noise").items():
         check_live(draw, v, "noise")
-        if fc <= NOISE_FROM_HZ:
+        if fc <= NOISE_FROM_HZ and in_control_range(v):
             raise ValueError(f"noise: the loop's unity-gain frequency {fc:.3g} Hz is below "
                              f"{NOISE_FROM_HZ:g} Hz at {v:.4f} V")
+        if fc <= NOISE_FROM_HZ:
+            notes.append(f"noise taken as 0 at {v:.4f} V: the loop has no unity-gain "
+                         f"crossing above {NOISE_FROM_HZ:g} Hz")
+            noise = 0.0
+        elif draw < LIVE_DRAW_A:
+            notes.append(f"noise taken as 0 at {v:.4f} V: the reference has not started "
+                         f"({draw * 1e9:.3g} nA drawn)")
+            noise = 0.0
         out[v] = (noise, fc, margin, drain)
-    return out
+    return out, notes
 
 
 def switch_figures(rows):
@@ -241,6 +302,56 @@ def switch_figures(rows):
         raise ValueError(f"switch: g_G {gm:.3g} S, g_D {gd:.3g} S, C_gg {cgg:.3g} F must "
                          "be positive")
     return {"vg": vg, "current": current, "gm": gm, "gd": gd, "cgg": cgg}
+
+
+def diode_fit(currents_a, drops_v):
+    """Least-squares fit of drop = V_ref + n ln(i / I_REF) in ln(i):
+    (V_ref, n, worst residual as a magnitude)."""
+    current = np.asarray(currents_a, dtype=float)
+    drop = np.asarray(drops_v, dtype=float)
+    if current.ndim != 1 or current.shape != drop.shape or current.size < DIODE_MIN_POINTS:
+        raise ValueError(f"a diode fit needs {DIODE_MIN_POINTS} pairs of current and drop "
+                         "or more")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(drop))):
+        raise ValueError("a diode fit's current or drop is not a finite number")
+    if np.any(current <= 0):
+        raise ValueError("a diode fit's currents must be positive")
+    x = np.log(current / I_REF_A)
+    if np.ptp(x) == 0:
+        raise ValueError("a diode fit needs two currents or more")
+    slope, v_ref = np.polyfit(x, drop, 1)
+    worst = float(np.max(np.abs(drop - (v_ref + slope * x))))
+    return float(v_ref), float(slope), worst
+
+
+def gate_at_vss(rows):
+    """The NMOS diode's sweep (supply, current, drop, V(G)) with the switch held off."""
+    for r in rows:
+        if abs(r[3]) > GATE_MARGIN_V:
+            raise ValueError(f"NMOS body diode: the gate sits at {r[3]:.3f} V at "
+                             f"{r[1] * 1e6:.3g} uA, not at VSS")
+    return rows
+
+
+def diode_figures(rows, what, supply_v):
+    """Drop at 10 uA and slope of one body diode from its sweep (supply, current, drop, ...):
+    (v_ref, n, worst residual). The fit must be a diode's."""
+    want = round((DROP_STOP_A - DROP_START_A) / DROP_STEP_A) + 1
+    if len(rows) != want:
+        raise ValueError(f"{what}: {len(rows)} of {want} currents")
+    current = np.array([r[1] for r in rows])
+    if len(set(np.round(current / DROP_STEP_A, 6))) != len(current):
+        raise ValueError(f"{what}: a current is given twice")
+    off = [r for r in rows if abs(r[0] - supply_v) > SUPPLY_TOL_V]
+    if off:
+        raise ValueError(f"{what}: a reading at {off[0][0]:.4f} V, not at {supply_v:.4f} V")
+    v_ref, slope, worst = diode_fit(current, [r[2] for r in rows])
+    if slope <= 0:
+        raise ValueError(f"{what}: the drop falls with current ({slope * 1e3:.3g} mV an "
+                         "e-fold)")
+    if worst > DIODE_RESIDUAL_V:
+        raise ValueError(f"{what}: not a diode law, {worst * 1e3:.3g} mV off the fit")
+    return v_ref, slope, worst
 
 
 FIGURE_RE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
@@ -418,6 +529,72 @@ def rest_deck(header, netlist, root, supplies):
     return "\n".join(lines)
 
 
+def diode_deck(header, netlist, supply_v):
+    """Body diodes of both switches, their channels held off."""
+    sweep = f"{DROP_START_A:g} {DROP_STOP_A + DROP_STEP_A / 2:g} {DROP_STEP_A:g}"
+    lines = deck_head("model bench: body diodes of the switches", header, netlist)
+    lines += [
+        "",
+        f"VSUP  vdd  0    {supply_v}",
+        "",
+        "* NMOS: sense input 0.2 V above ground drives G to VSS; current pulled out of D",
+        f"VSNS  sns  0    {BODY_SENSE_V}",
+        "XB    vdd  0    ib1 ib2 wak_bias",
+        "XDUT  dn   sns  vdd 0 ib1 0 0 0 wak_active_diode",
+        "* IB2 loaded as in the macro: the other diode, blocking",
+        "XIDLE vdd  vdd  vdd 0 ib2 0 0 0 wak_active_diode",
+        "VMN   dn   dm   0",
+        f"IDN   dm   0    {VOS_CURRENT_A:g}",
+        "",
+        "* PMOS: current into ACP, VOUT at the supply. ACN follows ACP, since with MP1's gate",
+        "* at VOUT, ACP is MP1's source and its channel conducts from 0.6 V, hiding the junction.",
+        "EAN   acn  0    acp 0 1",
+        "XPS   acp  acn  vdd wak_pswitch",
+        "VMP   ap   acp  0",
+        f"IDP   0    ap   {VOS_CURRENT_A:g}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "",
+        "* NMOS sweep",
+        f"dc IDN {sweep}",
+        "let vs = v(vdd)",
+        "let isw = i(vmn)",
+        "let dd = -v(dn)",
+        "let vg = v(xdut.g)",
+        "let k = 0",
+        "while k < length(isw)",
+        "  let a = vs[k]",
+        "  let b = isw[k]",
+        "  let c = dd[k]",
+        "  let d = vg[k]",
+        f'  echo "{READ_TAG} ndiode $&a $&b $&c $&d"',
+        "  let k = k + 1",
+        "end",
+        "destroy all",
+        "",
+        "* PMOS sweep",
+        f"dc IDP {sweep}",
+        "let vs = v(vdd)",
+        "let isw = i(vmp)",
+        "let dd = v(acp) - v(vdd)",
+        "let k = 0",
+        "while k < length(isw)",
+        "  let a = vs[k]",
+        "  let b = isw[k]",
+        "  let c = dd[k]",
+        f'  echo "{READ_TAG} pdiode $&a $&b $&c"',
+        "  let k = k + 1",
+        "end",
+        "destroy all",
+        f"echo {DONE_TAG}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def noise_deck(header, netlist, root, supplies, drain_v):
     """Op-amp input noise at turn-off, the switch replaced by its small-signal model."""
     ip = os.path.join(root, "ip")
@@ -441,7 +618,9 @@ def noise_deck(header, netlist, root, supplies, drain_v):
         "* ------------------------------------------------------------------------------------",
         "* Op-amp loop",
         "* ------------------------------------------------------------------------------------",
-        f"VSUP  vdd  0    {supplies[-1]}",
+        "* Unpowered while the switch alone is swept: near the reference's start the loop needs",
+        "* gmin stepping at every point of that sweep.",
+        "VSUP  vdd  0    0",
         "XB    vdd  0    ib1 ib2 wak_bias",
         "XOA   sns  g    vdd 0 ib1 ref x wak_opamp",
         "XTR   ref  sns  x vdd 0 0 0 0 wak_trim",
@@ -510,13 +689,19 @@ def noise_deck(header, netlist, root, supplies, drain_v):
             "let tl = -v(d)/v(sns)",
             "let tdb = db(tl)",
             "let tph = 180 + cph(tl)*180/pi",
-            "meas ac fc when tdb=0 fall=1",
-            'set fct = "$&fc"',
-            "meas ac pm find tph at=$fct",
-            'set pmt = "$&pm"',
-            f"noise v(g) vin dec 40 {NOISE_FROM_HZ:g} $fct",
-            "let nrms = inoise_total",
-            f'echo "{READ_TAG} noise $vst $fct $&nrms $pmt $vgt $vdt $iddt"',
+            "* a loop whose gain never reaches 0 dB has no crossing: reported as 0 Hz",
+            "let tpeak = vecmax(tdb)",
+            "if tpeak > 0",
+            "  meas ac fc when tdb=0 fall=1",
+            '  set fct = "$&fc"',
+            "  meas ac pm find tph at=$fct",
+            '  set pmt = "$&pm"',
+            f"  noise v(g) vin dec 40 {NOISE_FROM_HZ:g} $fct",
+            "  let nrms = inoise_total",
+            f'  echo "{READ_TAG} noise $vst $fct $&nrms $pmt $vgt $vdt $iddt"',
+            "else",
+            f'  echo "{READ_TAG} noise $vst 0 0 0 $vgt $vdt $iddt"',
+            "end",
             "destroy all",
         ]
     lines += [f"echo {DONE_TAG}", ".endc", ".end", ""]
@@ -608,7 +793,7 @@ def measure(env, root):
         rload = positive_setting(env, "SIGNOFF_RLOAD", RLOAD_DEFAULT)
         vpp = positive_setting(env, "SIGNOFF_VPP", VPP_DEFAULT)
         amplitude = vpp / 2.0
-        supplies = supply_grid(ideal_output_v(rload, amplitude))
+        supplies = supply_grid(rload, amplitude)
     except ValueError as exc:
         raise BenchError(str(exc))
 
@@ -619,25 +804,47 @@ def measure(env, root):
         except ValueError as exc:
             raise BenchError(f"{exc}; see {log}")
 
+    # body diodes
+    # Run at 1.8 V at least: below that the op-amp lets the NMOS gate rise (65 mV at 0.48 V,
+    # ss_cold) and its channel joins the junction, which no supply changes.
+    diode_v = max(supplies[-1], CONTROL_FROM_V)
+    text, log = run_ngspice(diode_deck(header, netlist, diode_v), "diode", work)
+    try:
+        diode_n = diode_figures(gate_at_vss(parse_reads(text, "ndiode")), "NMOS body diode",
+                                diode_v)
+        diode_p = diode_figures(parse_reads(text, "pdiode"), "PMOS body diode", diode_v)
+    except ValueError as exc:
+        raise BenchError(f"{exc}; see {log}")
+
     # blocks at each supply
     drop = reads(drop_deck(header, netlist, root, supplies), "drop", "drop", drop_figures,
                  supplies)
     ron = reads(ron_deck(header, netlist, supplies), "ron", "ron", ron_figures, supplies)
     rest = reads(rest_deck(header, netlist, root, supplies), "rest", "rest", rest_figures,
                  supplies)
-    drain_v = -float(np.mean([drop[v][0] for v in supplies]))
-    deck = noise_deck(header, netlist, root, supplies, drain_v)
-    text, log = run_ngspice(deck, "noise", work)
-    try:
-        switch = switch_figures(parse_reads(text, "switch"))
-        noise = noise_figures(parse_reads(text, "noise"), supplies)
-    except ValueError as exc:
-        raise BenchError(f"{exc}; see {log}")
+
+    # op-amp noise, none where no supply of the grid starts the reference
+    drain_v = turn_off_drain_v(drop)
+    switch = None
+    if drain_v is None:
+        noise = {v: (0.0, 0.0, 0.0, 0.0) for v in supplies}
+        notes = [f"noise taken as 0 from {supplies[0]:.4f} to {supplies[-1]:.4f} V: the "
+                 "reference has not started at any supply of the grid (drop run)"]
+    else:
+        text, log = run_ngspice(noise_deck(header, netlist, root, supplies, drain_v), "noise",
+                                work)
+        try:
+            switch = switch_figures(parse_reads(text, "switch"))
+            noise, notes = noise_figures(parse_reads(text, "noise"), supplies)
+        except ValueError as exc:
+            raise BenchError(f"{exc}; see {log}")
 
     # model
     try:
         rows = [Blocks(supply_v=v, vos_v=drop[v][0], ron_ohm=ron[v], rp_ohm=drop[v][1],
-                       iq_a=rest[v][0], ileak_a=rest[v][1], noise_v=noise[v][0])
+                       iq_a=rest[v][0], ileak_a=rest[v][1], noise_v=noise[v][0],
+                       vbdn_v=diode_n[0], nbdn_v=diode_n[1], vbdp_v=diode_p[0],
+                       nbdp_v=diode_p[1])
                 for v in supplies]
         source = Source(amplitude_v=amplitude, freq_hz=FREQ_HZ, cp_f=CP_F)
         result = solve(BlockTable(rows), source, rload_ohm=rload)
@@ -667,7 +874,9 @@ def measure(env, root):
     if abs(harvest["preset_v"] - result.vout_v) > PRESET_TOL_V:
         raise BenchError(f"harvest: preset {harvest['preset_v']:.4f} V, not the model's "
                          f"{result.vout_v:.4f} V; see {log}")
-    return supplies, rows, switch, noise, result, harvest
+    return {"rows": rows, "switch": switch, "noise": noise, "notes": notes,
+            "diode_v": diode_v, "diodes": (diode_n, diode_p), "result": result,
+            "harvest": harvest}
 
 
 def figures(result, harvest):
@@ -685,7 +894,34 @@ def figures(result, harvest):
         ("iq_na", b.iq_a * 1e9),
         ("ileak_na", b.ileak_a * 1e9),
         ("noise_uv", b.noise_v * 1e6),
+        ("vbdn_mv", b.vbdn_v * 1e3),
+        ("nbdn_mv", b.nbdn_v * 1e3),
+        ("vbdp_mv", b.vbdp_v * 1e3),
+        ("nbdp_mv", b.nbdp_v * 1e3),
     ]
+
+
+def report(bench):
+    """Block table, body diodes, switch and notes on stderr. No '=' there, since every
+    'name = number' line is a figure."""
+    lines = ["supply V, vos mV, R_on ohm, R_p ohm, iq nA, ileak nA, noise uV, f_unity Hz, "
+             "phase margin deg"]
+    for row in bench["rows"]:
+        _, fc, margin, _ = bench["noise"][row.supply_v]
+        lines.append(f"  {row.supply_v:.4f} {row.vos_v * 1e3:.3f} {row.ron_ohm:.5g} "
+                     f"{row.rp_ohm:.5g} {row.iq_a * 1e9:.4g} {row.ileak_a * 1e9:.4g} "
+                     f"{row.noise_v * 1e6:.2f} {fc:.0f} {margin:.1f}")
+    for name, (v_ref, slope, worst) in zip(("NMOS", "PMOS"), bench["diodes"]):
+        lines.append(f"{name} body diode at {bench['diode_v']:.4f} V: {v_ref * 1e3:.1f} mV at "
+                     f"{I_REF_A * 1e6:g} uA, {slope * 1e3:.2f} mV an e-fold, worst residual "
+                     f"{worst * 1e3:.2f} mV")
+    switch = bench["switch"]
+    if switch is not None:
+        lines.append(f"switch at turn-off, V(G) {switch['vg']:.4f} V, g_G "
+                     f"{switch['gm'] * 1e6:.2f} uS, g_D {switch['gd'] * 1e6:.2f} uS, C_gg "
+                     f"{switch['cgg'] * 1e15:.2f} fF")
+    lines += bench["notes"]
+    return [f"model_bench.py: {line}" for line in lines]
 
 
 def main(env=os.environ, root=None):
@@ -695,8 +931,8 @@ def main(env=os.environ, root=None):
         print(f"model_bench.py: needs {', '.join(missing)}", file=sys.stderr)
         return 1
     try:
-        supplies, rows, switch, noise, result, harvest = measure(env, root)
-        out = figures(result, harvest)
+        bench = measure(env, root)
+        out = figures(bench["result"], bench["harvest"])
         bad = [name for name, value in out if not math.isfinite(value)]
         if bad:
             raise BenchError(f"{bad[0]} is not a finite number")
@@ -704,17 +940,8 @@ def main(env=os.environ, root=None):
         print(f"model_bench.py: {exc}", file=sys.stderr)
         return 1
 
-    # block table on stderr; no '=' there, since every 'name = number' line is a figure
-    print("model_bench.py: supply V, vos mV, R_on ohm, R_p ohm, iq nA, ileak nA, noise uV, "
-          "f_unity Hz, phase margin deg", file=sys.stderr)
-    for row in rows:
-        _, fc, margin, _ = noise[row.supply_v]
-        print(f"model_bench.py:   {row.supply_v:.4f} {row.vos_v * 1e3:.3f} {row.ron_ohm:.2f} "
-              f"{row.rp_ohm:.2f} {row.iq_a * 1e9:.2f} {row.ileak_a * 1e9:.4f} "
-              f"{row.noise_v * 1e6:.2f} {fc:.0f} {margin:.1f}", file=sys.stderr)
-    print(f"model_bench.py: switch at turn-off, V(G) {switch['vg']:.4f} V, g_G "
-          f"{switch['gm'] * 1e6:.2f} uS, g_D {switch['gd'] * 1e6:.2f} uS, C_gg "
-          f"{switch['cgg'] * 1e15:.2f} fF", file=sys.stderr)
+    for line in report(bench):
+        print(line, file=sys.stderr)
     for name, value in out:
         print(f"{name} = {value:.6g}")
     return 0

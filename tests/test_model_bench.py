@@ -16,6 +16,7 @@ sys.path.insert(0, CASES)
 
 import model_bench as bench  # noqa: E402
 import model_logs as logs  # noqa: E402
+import wakrect_model as model  # noqa: E402
 
 
 def case_text(name):
@@ -67,23 +68,66 @@ def test_ideal_output_of_the_specification_bench():
     assert bench.ideal_output_v(20e3, 4.5) == pytest.approx(0.4 * 4.5 / 1.4, rel=1e-12)
 
 
-def test_grid_brackets_the_ideal_output_from_above():
-    v0 = bench.ideal_output_v(95e3, 3.0)
-    grid = bench.supply_grid(v0)
+def test_lowest_output_known_answer():
+    # kb = 1.9: (1.9 * (3 - 1.1) - 1 uA * 95k) / 2.9
+    assert bench.lowest_output_v(95e3, 3.0) == pytest.approx(1.212069, abs=1e-6)
+    assert bench.lowest_output_v(20e3, 4.5) == pytest.approx((0.4 * 3.4 - 0.02) / 1.4, rel=1e-12)
+
+
+def test_grid_of_the_specification_bench():
+    grid = bench.supply_grid(95e3, 3.0)
+    assert grid == pytest.approx([1.212069, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 2.015517],
+                                 abs=1e-6)
+
+
+def test_grid_is_fine_where_the_reference_starts():
+    grid = bench.supply_grid(95e3, 1.5)
+    assert grid[0] == pytest.approx(bench.lowest_output_v(95e3, 1.5), abs=1e-6)
+    assert grid[-1] == pytest.approx(bench.ideal_output_v(95e3, 1.5) + 0.05, abs=1e-6)
     assert grid == sorted(grid)
-    assert len(grid) == 6
-    assert grid[-1] == pytest.approx(v0 + 0.05, abs=1e-6)
-    assert grid[0] == pytest.approx(v0 - 0.45, abs=1e-6)
-    assert all(b - a == pytest.approx(0.1, abs=1e-6) for a, b in zip(grid, grid[1:]))
+    for low, high in zip(grid, grid[1:]):
+        assert bench.GRID_SPACING_V - 1e-9 <= high - low <= 0.1 + 1e-9
+        if 0.5 <= low and high <= 1.1:
+            assert high - low <= 0.05 + 1e-9
+    assert [0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0] == \
+        [v for v in grid if 0.5 <= v <= 1.0]
 
 
 def test_grid_stops_at_its_floor():
-    assert bench.supply_grid(0.5) == pytest.approx([0.35, 0.45, 0.55], abs=1e-9)
+    assert bench.supply_grid(20e3, 1.5) == pytest.approx([0.15, 0.2, 0.3, 0.4, 0.478571],
+                                                         abs=1e-6)
 
 
 def test_grid_below_its_floor_fails():
-    with pytest.raises(ValueError):
-        bench.supply_grid(0.3)
+    with pytest.raises(ValueError, match="no grid"):
+        bench.supply_grid(20e3, 0.3)
+
+
+def sweep_table(grid, **figures):
+    rows = [model.Blocks(supply_v=v, **figures) for v in grid]
+    return model.BlockTable(rows)
+
+
+PASSIVE = dict(vos_v=0.6, ron_ohm=1e9, rp_ohm=4e3, iq_a=1e-11, ileak_a=1e-11, noise_v=0.0,
+               vbdn_v=0.61, nbdn_v=0.04, vbdp_v=0.9, nbdp_v=0.036)
+ACTIVE = dict(vos_v=0.02, ron_ohm=110.0, rp_ohm=115.0, iq_a=200e-9, ileak_a=2e-9,
+              noise_v=20e-6, vbdn_v=0.49, nbdn_v=0.046, vbdp_v=0.75, nbdp_v=0.041)
+
+
+@pytest.mark.parametrize("figures", [PASSIVE, ACTIVE])
+def test_grid_brackets_the_output_over_the_sweep(figures):
+    for rload in (20e3, 35e3, 50e3, 95e3, 200e3, 500e3, 1e6):
+        for vpp in (3.0, 4.5, 6.0, 7.5, 9.0):
+            grid = bench.supply_grid(rload, vpp / 2)
+            source = model.Source(amplitude_v=vpp / 2)
+            vout = model.solve(sweep_table(grid, **figures), source, rload).vout_v
+            assert grid[0] < vout < grid[-1]
+
+
+def test_control_range_starts_at_1v8():
+    assert bench.in_control_range(1.8)
+    assert bench.in_control_range(3.3)
+    assert not bench.in_control_range(1.79)
 
 
 # --- slope fit ----------------------------------------------------------------------------
@@ -111,9 +155,11 @@ def test_drop_readings_give_offset_and_slope_at_each_supply():
     rows = bench.parse_reads(logs.drop_text(), "drop")
     out = bench.drop_figures(rows, list(logs.SUPPLIES))
     for k, v in enumerate(logs.SUPPLIES):
-        vos, rp = out[v]
+        vos, rp, draw = out[v]
         assert vos == pytest.approx(logs.vos_v(k), rel=1e-5)
         assert rp == pytest.approx(logs.rp_ohm(k), rel=1e-5)
+        assert draw == pytest.approx(100e-9)
+    assert bench.turn_off_drain_v(out) == pytest.approx(-0.0225, rel=1e-5)
 
 
 def test_readings_map_to_supplies_in_either_order():
@@ -130,7 +176,8 @@ def test_rest_and_noise_readings():
     assert rest[logs.SUPPLIES[0]] == pytest.approx((110e-9, 50e-12))
     assert rest[logs.SUPPLIES[-1]] == pytest.approx((115e-9, 75e-12))
     text = logs.noise_text()
-    noise = bench.noise_figures(bench.parse_reads(text, "noise"), list(logs.SUPPLIES))
+    noise, notes = bench.noise_figures(bench.parse_reads(text, "noise"), list(logs.SUPPLIES))
+    assert notes == []
     assert noise[logs.SUPPLIES[2]][0] == pytest.approx(19e-6)
     assert noise[logs.SUPPLIES[2]][1] == pytest.approx(1800.0)
     switch = bench.switch_figures(bench.parse_reads(text, "switch"))
@@ -182,22 +229,187 @@ def test_garbled_reading_fails(line):
         bench.parse_reads(text, "ron")
 
 
-def test_dead_reference_fails():
-    rows = bench.parse_reads(logs.drop_text(draw_a=1e-12), "drop")
-    with pytest.raises(ValueError, match="reference has not started"):
-        bench.drop_figures(rows, list(logs.SUPPLIES))
+# --- below the control's range ------------------------------------------------------------
+
+def test_dead_reference_in_the_drop_run_below_1v8_is_measured():
+    rows = bench.parse_reads(logs.drop_text(logs.LOW_SUPPLIES, draw_a=logs.DEAD_DRAW_A), "drop")
+    out = bench.drop_figures(rows, list(logs.LOW_SUPPLIES))
+    assert out[0.3] == pytest.approx((logs.vos_v(0), logs.rp_ohm(0), logs.DEAD_DRAW_A),
+                                     rel=1e-5)
+    assert bench.turn_off_drain_v(out) is None
 
 
-def test_gate_short_of_vdd_fails():
-    rows = bench.parse_reads(logs.ron_text(gate_below_v=0.2), "ron")
-    with pytest.raises(ValueError, match="gate"):
-        bench.ron_figures(rows, list(logs.SUPPLIES))
+def test_dead_reference_in_the_drop_run_at_1v8_fails():
+    rows = bench.parse_reads(logs.drop_text(logs.EDGE_SUPPLIES, draw_a=logs.DEAD_DRAW_A),
+                             "drop")
+    with pytest.raises(ValueError, match="reference has not started at 1.8000 V"):
+        bench.drop_figures(rows, list(logs.EDGE_SUPPLIES))
 
 
-def test_loop_without_unity_gain_fails():
-    rows = bench.parse_reads(logs.noise_text(f_unity_hz=0.5), "noise")
-    with pytest.raises(ValueError, match="unity-gain"):
-        bench.noise_figures(rows, list(logs.SUPPLIES))
+def test_turn_off_drain_averages_the_live_supplies_only():
+    drop = {0.5: (0.3, 3e3, 1e-11), 1.0: (0.020, 900.0, 50e-9), 2.0: (0.024, 120.0, 100e-9)}
+    assert bench.turn_off_drain_v(drop) == pytest.approx(-0.022, rel=1e-12)
+
+
+def test_dead_control_in_the_ron_run_below_1v8_is_measured():
+    text = logs.ron_text(logs.LOW_SUPPLIES, gate_below_v=0.5, draw_a=logs.DEAD_DRAW_A,
+                         ron_ohm=1.5e9)
+    out = bench.ron_figures(bench.parse_reads(text, "ron"), list(logs.LOW_SUPPLIES))
+    assert out == {v: pytest.approx(1.5e9) for v in logs.LOW_SUPPLIES}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (dict(draw_a=logs.DEAD_DRAW_A), "reference has not started at 1.8000 V"),
+    (dict(gate_below_v=0.5), "gate sits at 1.300 V"),
+])
+def test_dead_control_in_the_ron_run_at_1v8_fails(edit, message):
+    text = logs.ron_text(logs.EDGE_SUPPLIES, **edit)
+    with pytest.raises(ValueError, match=message):
+        bench.ron_figures(bench.parse_reads(text, "ron"), list(logs.EDGE_SUPPLIES))
+
+
+@pytest.mark.parametrize("ron", [0.0, -150.0])
+def test_ron_not_positive_fails_below_1v8_too(ron):
+    text = logs.ron_text(logs.LOW_SUPPLIES, ron_ohm=ron)
+    with pytest.raises(ValueError, match="not positive"):
+        bench.ron_figures(bench.parse_reads(text, "ron"), list(logs.LOW_SUPPLIES))
+
+
+def test_tiny_draw_in_the_rest_run_below_1v8_is_measured():
+    text = logs.rest_text(logs.LOW_SUPPLIES, iq_a=7e-12, held_a=7e-12)
+    out = bench.rest_figures(bench.parse_reads(text, "rest"), list(logs.LOW_SUPPLIES))
+    assert out[0.3] == pytest.approx((7e-12, 50e-12))
+    assert out[1.7] == pytest.approx((7e-12, 65e-12))
+
+
+@pytest.mark.parametrize("edit", [dict(iq_a=7e-12), dict(held_a=7e-12)])
+def test_tiny_draw_in_the_rest_run_at_1v8_fails(edit):
+    text = logs.rest_text(logs.EDGE_SUPPLIES, **edit)
+    with pytest.raises(ValueError, match="reference has not started at 1.8000 V"):
+        bench.rest_figures(bench.parse_reads(text, "rest"), list(logs.EDGE_SUPPLIES))
+
+
+@pytest.mark.parametrize("edit, why", [
+    (dict(f_unity_hz=0.0), "no unity-gain crossing"),
+    (dict(draw_a=logs.DEAD_DRAW_A), "reference has not started"),
+])
+def test_dead_loop_below_1v8_makes_no_noise(edit, why):
+    rows = bench.parse_reads(logs.noise_text(logs.LOW_SUPPLIES, **edit), "noise")
+    noise, notes = bench.noise_figures(rows, list(logs.LOW_SUPPLIES))
+    assert all(noise[v][0] == 0.0 for v in logs.LOW_SUPPLIES)
+    assert len(notes) == len(logs.LOW_SUPPLIES)
+    assert notes[0].startswith("noise taken as 0 at 0.3000 V") and why in notes[0]
+
+
+def test_live_loop_below_1v8_keeps_its_noise():
+    rows = bench.parse_reads(logs.noise_text(logs.LOW_SUPPLIES), "noise")
+    noise, notes = bench.noise_figures(rows, list(logs.LOW_SUPPLIES))
+    assert noise[0.3][0] == pytest.approx(17e-6)
+    assert noise[1.7][0] == pytest.approx(20e-6)
+    assert notes == []
+
+
+@pytest.mark.parametrize("edit, message", [
+    (dict(f_unity_hz=0.0), "unity-gain"),
+    (dict(f_unity_hz=0.5), "unity-gain"),
+    (dict(draw_a=logs.DEAD_DRAW_A), "reference has not started at 1.8000 V"),
+])
+def test_dead_loop_at_1v8_fails(edit, message):
+    rows = bench.parse_reads(logs.noise_text(logs.EDGE_SUPPLIES, **edit), "noise")
+    with pytest.raises(ValueError, match=message):
+        bench.noise_figures(rows, list(logs.EDGE_SUPPLIES))
+
+
+# --- body diodes --------------------------------------------------------------------------
+
+def test_diode_fit_known_answer():
+    v_ref, slope, worst = bench.diode_fit(logs.CURRENTS,
+                                          [logs.diode_drop(i, 0.558, 0.043)
+                                           for i in logs.CURRENTS])
+    assert v_ref == pytest.approx(0.558, abs=1e-9)
+    assert slope == pytest.approx(0.043, abs=1e-9)
+    assert worst < 1e-9
+
+
+def test_diode_fit_catches_a_doubled_slope():
+    _, slope, _ = bench.diode_fit(logs.CURRENTS, [logs.diode_drop(i, 0.558, 0.086)
+                                                  for i in logs.CURRENTS])
+    assert slope == pytest.approx(0.086, abs=1e-9)
+    # 10 uA is the reference: the drop at 20 uA is V_ref + n ln 2
+    v_ref, slope, _ = bench.diode_fit([10e-6, 20e-6, 40e-6], [0.5, 0.5 + 0.05 * math.log(2),
+                                                              0.5 + 0.05 * math.log(4)])
+    assert (v_ref, slope) == pytest.approx((0.5, 0.05), abs=1e-12)
+
+
+@pytest.mark.parametrize("currents, drops", [
+    ([10e-6, 20e-6], [0.5, 0.53]),
+    ([], []),
+    ([10e-6, 20e-6, 40e-6], [0.5, 0.53]),
+    ([10e-6, 20e-6, 40e-6], [0.5, math.nan, 0.56]),
+    ([10e-6, math.inf, 40e-6], [0.5, 0.53, 0.56]),
+    ([10e-6, 0.0, 40e-6], [0.5, 0.53, 0.56]),
+    ([10e-6, -20e-6, 40e-6], [0.5, 0.53, 0.56]),
+    ([10e-6, 10e-6, 10e-6], [0.5, 0.53, 0.56]),
+])
+def test_diode_fit_garbled_or_too_few_points_fail(currents, drops):
+    with pytest.raises(ValueError):
+        bench.diode_fit(currents, drops)
+
+
+def test_diode_readings_give_both_diodes():
+    text = logs.diode_text()
+    n = bench.diode_figures(bench.gate_at_vss(bench.parse_reads(text, "ndiode")), "NMOS",
+                            2.0155)
+    p = bench.diode_figures(bench.parse_reads(text, "pdiode"), "PMOS", 2.0155)
+    assert n[:2] == pytest.approx((0.558, 0.043), abs=2e-6)
+    assert p[:2] == pytest.approx((0.840, 0.036), abs=2e-6)
+
+
+@pytest.mark.parametrize("gate", [0.06, -0.06])
+def test_nmos_diode_with_its_gate_off_vss_fails(gate):
+    rows = bench.parse_reads(logs.diode_text(gate_v=gate), "ndiode")
+    with pytest.raises(ValueError, match="gate sits"):
+        bench.gate_at_vss(rows)
+
+
+@pytest.mark.parametrize("bump", [0.015, -0.015])
+def test_diode_off_its_law_fails_either_way(bump):
+    rows = bench.parse_reads(logs.diode_text(), "pdiode")
+    rows[7] = (rows[7][0], rows[7][1], rows[7][2] + bump)
+    with pytest.raises(ValueError, match="not a diode law, 14.2 mV"):
+        bench.diode_figures(rows, "PMOS", 2.0155)
+    rows[7] = (rows[7][0], rows[7][1], rows[7][2] - bump * 0.6)
+    assert bench.diode_figures(rows, "PMOS", 2.0155)[2] < bench.DIODE_RESIDUAL_V
+
+
+def test_diode_falling_with_current_fails():
+    rows = bench.parse_reads(logs.diode_text(p=(0.840, -0.036)), "pdiode")
+    with pytest.raises(ValueError, match="falls with current"):
+        bench.diode_figures(rows, "PMOS", 2.0155)
+
+
+def test_diode_readings_missing_repeated_or_elsewhere_fail():
+    rows = bench.parse_reads(logs.diode_text(), "pdiode")
+    with pytest.raises(ValueError, match="19 of 20"):
+        bench.diode_figures(rows[1:], "PMOS", 2.0155)
+    with pytest.raises(ValueError, match="twice"):
+        bench.diode_figures(rows[1:] + rows[2:3], "PMOS", 2.0155)
+    with pytest.raises(ValueError, match="not at 1.8000 V"):
+        bench.diode_figures(rows, "PMOS", 1.8)
+    with pytest.raises(ValueError, match="no ndiode readings"):
+        bench.parse_reads(logs.drop_text(), "ndiode")
+
+
+@pytest.mark.parametrize("line", [
+    "MODELREAD ndiode 2.0155 1e-05 0.558",
+    "MODELREAD ndiode 2.0155 1e-05 0.558 0.003 1",
+    "MODELREAD ndiode 2.0155 1e-05 O.558 0.003",
+    "MODELREAD ndiode 2.0155 1e-05 nan 0.003",
+])
+def test_garbled_diode_reading_fails(line):
+    text = logs.diode_text().replace("MODELDONE", line + "\nMODELDONE")
+    with pytest.raises(ValueError):
+        bench.parse_reads(text, "ndiode")
 
 
 # --- harvest output -----------------------------------------------------------------------
@@ -258,7 +470,7 @@ def test_harvest_deck_without_a_parameter_fails():
 # --- decks and figures --------------------------------------------------------------------
 
 def test_block_decks_cover_every_supply_and_finish():
-    grid = bench.supply_grid(bench.ideal_output_v(95e3, 3.0))
+    grid = bench.supply_grid(95e3, 1.5)
     decks = [bench.drop_deck("/h", "/n", "/r", grid), bench.ron_deck("/h", "/n", grid),
              bench.rest_deck("/h", "/n", "/r", grid),
              bench.noise_deck("/h", "/n", "/r", grid, -0.02)]
@@ -270,6 +482,24 @@ def test_block_decks_cover_every_supply_and_finish():
             assert f"={v}" in deck
     # the drop deck pulls the current out of ACN
     assert "ITST  acm  acp" in decks[0] and "VIM   acn  acm  0" in decks[0]
+    # the noise deck reports a loop with no crossing as 0 Hz, its supply off for the switch
+    noise = decks[3].splitlines()
+    assert "VSUP  vdd  0    0" in noise
+    assert "if tpeak > 0" in noise and "else" in noise
+    assert f'  echo "{bench.READ_TAG} noise $vst 0 0 0 $vgt $vdt $iddt"' in noise
+
+
+def test_diode_deck_holds_both_channels_off():
+    deck = bench.diode_deck("/h", "/n", 1.8).splitlines()
+    assert deck[1:3] == [".include /h", ".include /n"]
+    assert "VSUP  vdd  0    1.8" in deck
+    assert "VSNS  sns  0    0.2" in deck
+    assert "EAN   acn  0    acp 0 1" in deck
+    # current out of D, into ACP, over the drop run's currents
+    assert "IDN   dm   0    1e-05" in deck and "IDP   0    ap   1e-05" in deck
+    assert "dc IDN 5e-06 0.0001025 5e-06" in deck and "dc IDP 5e-06 0.0001025 5e-06" in deck
+    assert "set num_threads=1" in deck and deck[-1] == ".end"
+    assert f"echo {bench.DONE_TAG}" in deck
 
 
 def test_error_is_a_magnitude_in_both_orders():
@@ -277,7 +507,8 @@ def test_error_is_a_magnitude_in_both_orders():
         efficiency_pct = 97.0
         vout_v = 1.9
         blocks = bench.Blocks(supply_v=1.9, vos_v=0.02, ron_ohm=120.0, rp_ohm=130.0,
-                              iq_a=120e-9, ileak_a=70e-12, noise_v=17e-6)
+                              iq_a=120e-9, ileak_a=70e-12, noise_v=17e-6, vbdn_v=0.558,
+                              nbdn_v=0.043, vbdp_v=0.840, nbdp_v=0.036)
 
     below = dict(bench.figures(Result, {"efficiency_pct": 95.5, "vout_avg_v": 1.89}))
     above = dict(bench.figures(Result, {"efficiency_pct": 98.5, "vout_avg_v": 1.91}))
@@ -287,4 +518,21 @@ def test_error_is_a_magnitude_in_both_orders():
     assert below["iq_na"] == pytest.approx(120.0)
     assert below["ileak_na"] == pytest.approx(0.07)
     assert below["noise_uv"] == pytest.approx(17.0)
+    assert below["vbdn_mv"] == pytest.approx(558.0)
+    assert below["nbdn_mv"] == pytest.approx(43.0)
+    assert below["vbdp_mv"] == pytest.approx(840.0)
+    assert below["nbdp_mv"] == pytest.approx(36.0)
     assert all(math.isfinite(v) for v in below.values())
+
+
+def test_report_holds_no_figure_lines():
+    rows = [bench.Blocks(supply_v=v, **PASSIVE) for v in (0.3, 0.4)]
+    lines = bench.report({"rows": rows, "noise": {0.3: (0.0, 0.0, 0.0, 0.0),
+                                                  0.4: (0.0, 0.0, 0.0, 0.0)},
+                          "diodes": ((0.558, 0.043, 0.002), (0.840, 0.036, 0.001)),
+                          "diode_v": 1.8, "switch": None,
+                          "notes": ["noise taken as 0 at 0.3000 V: the loop has no crossing"]})
+    assert not any("=" in line for line in lines)
+    assert "model_bench.py: NMOS body diode at 1.8000 V: 558.0 mV at 10 uA, 43.00 mV an " \
+           "e-fold, worst residual 2.00 mV" in lines
+    assert lines[-1] == "model_bench.py: noise taken as 0 at 0.3000 V: the loop has no crossing"

@@ -14,9 +14,9 @@ from scipy import integrate, optimize, stats
 class Blocks:
     """Figures of the blocks at one supply, VOUT = VDD (SI units)."""
     supply_v: float
-    vos_v: float        # regulated drop of the NMOS active diode, s = 0
-    ron_ohm: float      # NMOS switch with its gate at VDD
-    rp_ohm: float       # PMOS switch, gate at the other terminal
+    vos_v: float        # NMOS path: drop at I_REF, the regulated offset at s = 0
+    ron_ohm: float      # NMOS switch, gate driven to VDD; 0 where the op-amp can't drive it
+    rp_ohm: float       # PMOS path: ohmic part of its drop
     iq_a: float         # control draw from VDD
     ileak_a: float      # reverse current out of VOUT at rest
     noise_v: float      # op-amp input noise, rms over the loop bandwidth
@@ -24,6 +24,9 @@ class Blocks:
     nbdn_v: float       # NMOS body diode: drop per e-fold of current, n UT
     vbdp_v: float       # PMOS drain-to-well diode: drop at I_REF
     nbdp_v: float       # PMOS drain-to-well diode: drop per e-fold of current
+    nchn_v: float       # NMOS path: drop per e-fold of current, near 0 while regulated
+    vp_v: float         # PMOS path: drop at I_REF beside the ohmic part
+    nchp_v: float       # PMOS path: drop per e-fold of current, a subthreshold channel
 
     def __post_init__(self):
         for item in fields(self):
@@ -125,20 +128,32 @@ def body_drop(current_a, drop_v, slope_v):
     return max(0.0, drop_v + slope_v * math.log(current_a / I_REF_A))
 
 
+def path_drop(current_a, drop_v, slope_v, resistance_ohm=0.0):
+    """A channel's drop against current: V_ref + n UT ln(i / I_REF) + i R, never below zero.
+    A regulated channel has n near 0, a triode one V_ref and n near 0, a subthreshold one R
+    near 0."""
+    if current_a <= 0:
+        return 0.0
+    return max(0.0, drop_v + slope_v * math.log(current_a / I_REF_A)
+               + current_a * resistance_ohm)
+
+
 def nmos_drop(current_a, blocks):
-    """Regulated at vos until the gate reaches VDD, then R_on, with the body diode beside it:
-    min(max(vos, i R_on), V_bd(i))."""
-    channel = max(blocks.vos_v, current_a * blocks.ron_ohm)
+    """Regulated channel until its gate reaches VDD, then R_on, with the body diode beside it:
+    min(max(V_ch(i), i R_on), V_bd(i))."""
+    channel = max(path_drop(current_a, blocks.vos_v, blocks.nchn_v),
+                  current_a * blocks.ron_ohm)
     return min(channel, body_drop(current_a, blocks.vbdn_v, blocks.nbdn_v))
 
 
 def pmos_drop(current_a, blocks):
-    """Triode PMOS with its drain-to-well diode beside it: min(i R_p, V_bd(i))."""
-    return min(current_a * blocks.rp_ohm, body_drop(current_a, blocks.vbdp_v, blocks.nbdp_v))
+    """PMOS channel with its drain-to-well diode beside it: min(V_ch(i), V_bd(i))."""
+    channel = path_drop(current_a, blocks.vp_v, blocks.nchp_v, blocks.rp_ohm)
+    return min(channel, body_drop(current_a, blocks.vbdp_v, blocks.nbdp_v))
 
 
 def edge_current(blocks, source):
-    """Current at which a diode path lets go at the source's peak: where the source's
+    """Current at which a diode-like path lets go at the source's peak: where the source's
     curvature C_P A omega^2 t overtakes the diode's own decay C_P n UT / t,
     i = omega C_P sqrt(n UT A)."""
     omega = 2.0 * math.pi * source.freq_hz
@@ -146,16 +161,10 @@ def edge_current(blocks, source):
 
 
 def edge_drop(blocks, source):
-    """Drop left across the conducting pair when its current ends. A regulated or triode
-    channel holds its zero-current drop (vos, 0) to the end; a path whose body diode carries
-    the edge current lets go at that diode's drop."""
+    """Drop left across the conducting pair when its current ends: both paths' drop at the
+    edge current, which is vos for the regulated active diode."""
     current = edge_current(blocks, source)
-    nmos_diode = body_drop(current, blocks.vbdn_v, blocks.nbdn_v)
-    pmos_diode = body_drop(current, blocks.vbdp_v, blocks.nbdp_v)
-    nmos_channel = max(blocks.vos_v, current * blocks.ron_ohm)
-    nmos_edge = blocks.vos_v if nmos_channel < nmos_diode else nmos_diode
-    pmos_edge = 0.0 if current * blocks.rp_ohm < pmos_diode else pmos_diode
-    return nmos_edge + pmos_edge
+    return nmos_drop(current, blocks) + pmos_drop(current, blocks)
 
 
 def conduction_start(vout_v, blocks, source):

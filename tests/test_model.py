@@ -21,7 +21,8 @@ KB = 4 * SOURCE.freq_hz * SOURCE.cp_f * RLOAD
 
 
 # body diodes far out of reach
-NO_DIODES = dict(vbdn_v=100.0, nbdn_v=0.04, vbdp_v=100.0, nbdp_v=0.04)
+NO_DIODES = dict(vbdn_v=100.0, nbdn_v=0.04, vbdp_v=100.0, nbdp_v=0.04,
+                 nchn_v=0.0, vp_v=0.0, nchp_v=0.0)
 
 
 def blocks(supply_v, vos_v, ron_ohm, rp_ohm, iq_a, ileak_a, noise_v, **diodes):
@@ -72,7 +73,9 @@ def test_pmos_resistance_against_closed_form():
     result = model.solve(flat_table(rp_ohm=rp), SOURCE, RLOAD)
     omega = 2 * math.pi * SOURCE.freq_hz
     peak = omega * SOURCE.cp_f * SOURCE.amplitude_v
-    start = math.acos(1 - 2 * result.vout_v / SOURCE.amplitude_v)
+    edge = rp * omega * SOURCE.cp_f * math.sqrt(0.04 * SOURCE.amplitude_v)
+    assert result.vout_v == pytest.approx(KB * (SOURCE.amplitude_v - edge) / (1 + KB), rel=1e-6)
+    start = math.acos(1 - 2 * (result.vout_v + edge) / SOURCE.amplitude_v)
     # i^2 R over the conduction phase, two half-cycles a period
     mean_square = peak ** 2 / math.pi * ((math.pi - start) / 2 + math.sin(2 * start) / 4)
     assert result.conduction_p_w == pytest.approx(rp * mean_square, rel=1e-6)
@@ -107,38 +110,54 @@ def test_quiescent_draw_from_the_output():
     assert result.quiescent_w == pytest.approx(vout * iq, rel=1e-9)
 
 
-# --- body diodes when the control does not run --------------------------------------------
+# --- paths when the control does not run -------------------------------------------------
 
-DIODES = dict(vbdn_v=0.45, nbdn_v=0.04, vbdp_v=0.50, nbdp_v=0.03)
+# a dead control: subthreshold channels, no knee, body diodes beside them
+DEAD = dict(vos_v=0.24, nchn_v=0.046, ron_ohm=0.0, vp_v=0.15, nchp_v=0.02, rp_ohm=0.0,
+            vbdn_v=0.56, nbdn_v=0.043, vbdp_v=0.84, nbdp_v=0.036)
 
 
-def test_body_diode_beside_a_dead_switch():
-    dead = blocks(0.6, 0.45, 1e9, 1e9, 0.0, 0.0, 0.0, **DIODES)
-    live = blocks(1.9, 0.02, 130.0, 120.0, 0.0, 0.0, 0.0, **DIODES)
-    assert model.nmos_drop(50e-6, dead) == pytest.approx(0.45 + 0.04 * math.log(5.0))
-    assert model.pmos_drop(50e-6, dead) == pytest.approx(0.50 + 0.03 * math.log(5.0))
+def dead_law(current):
+    log = math.log(current / 10e-6)
+    nmos = min(max(0.0, 0.24 + 0.046 * log), max(0.0, 0.56 + 0.043 * log))
+    pmos = min(max(0.0, 0.15 + 0.02 * log), max(0.0, 0.84 + 0.036 * log))
+    return nmos, pmos
+
+
+def test_channels_and_diodes_of_a_dead_control():
+    row = model.Blocks(supply_v=0.5, iq_a=0.0, ileak_a=0.0, noise_v=0.0, **DEAD)
+    for current in (5e-6, 50e-6, 5e-3):
+        nmos, pmos = dead_law(current)
+        assert model.nmos_drop(current, row) == pytest.approx(nmos)
+        assert model.pmos_drop(current, row) == pytest.approx(pmos)
+    # a diode below its channel carries the current
+    lower = model.Blocks(supply_v=0.5, iq_a=0.0, ileak_a=0.0, noise_v=0.0,
+                         **dict(DEAD, vbdn_v=0.20))
+    assert model.nmos_drop(50e-6, lower) == pytest.approx(0.20 + 0.043 * math.log(5.0))
+
+
+def test_regulated_path_and_its_knee():
+    live = blocks(1.9, 0.02, 130.0, 120.0, 0.0, 0.0, 0.0, vbdn_v=0.56, nbdn_v=0.043)
     assert model.nmos_drop(50e-6, live) == pytest.approx(0.02)
+    assert model.nmos_drop(300e-6, live) == pytest.approx(300e-6 * 130.0)
     assert model.pmos_drop(50e-6, live) == pytest.approx(50e-6 * 120.0)
 
 
 def test_edge_current_and_drop():
     omega = 2 * math.pi * SOURCE.freq_hz
-    current = omega * SOURCE.cp_f * math.sqrt(0.04 * SOURCE.amplitude_v)
-    dead = blocks(0.6, 0.45, 1e9, 1e9, 0.0, 0.0, 0.0, **DIODES)
+    current = omega * SOURCE.cp_f * math.sqrt(0.043 * SOURCE.amplitude_v)
+    dead = model.Blocks(supply_v=0.5, iq_a=0.0, ileak_a=0.0, noise_v=0.0, **DEAD)
     assert model.edge_current(dead, SOURCE) == pytest.approx(current, rel=1e-9)
-    assert current == pytest.approx(10.88e-6, rel=1e-3)
-    diodes = (0.45 + 0.04 * math.log(current / 10e-6)) + (0.50 + 0.03 * math.log(current / 10e-6))
-    assert model.edge_drop(dead, SOURCE) == pytest.approx(diodes, rel=1e-9)
-    # a regulated channel and a triode PMOS hold vos and 0 to the end
-    live = blocks(1.9, 0.02, 130.0, 120.0, 0.0, 0.0, 0.0, **DIODES)
-    assert model.edge_drop(live, SOURCE) == pytest.approx(0.02, rel=1e-9)
+    assert current == pytest.approx(11.28e-6, rel=1e-3)
+    assert model.edge_drop(dead, SOURCE) == pytest.approx(sum(dead_law(current)), rel=1e-9)
+    # the regulated active diode holds vos to the end, the triode PMOS nearly nothing
+    live = blocks(1.9, 0.02, 130.0, 120.0, 0.0, 0.0, 0.0, vbdn_v=0.56, nbdn_v=0.043)
+    assert model.edge_drop(live, SOURCE) == pytest.approx(0.02 + 120.0 * current, rel=1e-9)
 
 
 def test_passive_bridge_against_its_integral():
-    dead = dict(vos_v=0.45, ron_ohm=1e9, rp_ohm=1e9)
-    dead.update(DIODES)
-    table = model.BlockTable([model.Blocks(supply_v=v, iq_a=0.0, ileak_a=0.0, noise_v=0.0, **dead)
-                              for v in (0.1, 3.0)])
+    table = model.BlockTable([model.Blocks(supply_v=v, iq_a=0.0, ileak_a=0.0, noise_v=0.0,
+                                           **DEAD) for v in (0.1, 3.0)])
     result = model.solve(table, SOURCE, 20e3)
     row = table.at(result.vout_v)
     edge = model.edge_drop(row, SOURCE)
@@ -151,16 +170,13 @@ def test_passive_bridge_against_its_integral():
 
     def power(theta):
         current = peak * math.sin(theta)
-        if current <= 0:
-            return 0.0
-        law = (0.45 + 0.04 * math.log(current / 10e-6)) + (0.50 + 0.03 * math.log(current / 10e-6))
-        return max(0.0, law) * current / omega
+        return sum(dead_law(current)) * current / omega if current > 0 else 0.0
 
     energy, _ = integrate.quad(power, start, math.pi, limit=400)
     losses = result.conduction_n_w + result.conduction_p_w
     assert losses == pytest.approx(2 * SOURCE.freq_hz * energy, rel=1e-4)
-    # two diode drops of about 0.5 V each against a 0.58 V output
-    assert 25 < result.efficiency_pct < 45
+    # two channel drops of a few tenths of a volt against an output near 1 V
+    assert 55 < result.efficiency_pct < 85
 
 
 # --- noise at turn-off --------------------------------------------------------------------

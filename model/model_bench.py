@@ -200,6 +200,23 @@ def slope_through_origin(x, y):
     return float(np.dot(x, y) / np.dot(x, x))
 
 
+def path_fit(current, drop, ohmic):
+    """Least-squares channel law drop = V_ref + n ln(i / 10 uA) (+ i R when ohmic):
+    (V_ref, n, R, worst residual)."""
+    current = np.asarray(current, dtype=float)
+    drop = np.asarray(drop, dtype=float)
+    if current.shape != drop.shape or current.size < 4 or np.any(current <= 0):
+        raise ValueError("a path fit needs four positive currents or more, one drop each")
+    columns = [np.ones_like(current), np.log(current / VOS_CURRENT_A)]
+    if ohmic:
+        columns.append(current)
+    matrix = np.column_stack(columns)
+    coefficients, *_ = np.linalg.lstsq(matrix, drop, rcond=None)
+    residual = float(np.max(np.abs(matrix @ coefficients - drop)))
+    resistance = float(coefficients[2]) if ohmic else 0.0
+    return float(coefficients[0]), float(coefficients[1]), resistance, residual
+
+
 def check_live(draw_a, supply_v, what):
     """A dead reference fails inside the control's range and is taken as measured below it."""
     if in_control_range(supply_v) and draw_a < LIVE_DRAW_A:
@@ -208,9 +225,9 @@ def check_live(draw_a, supply_v, what):
 
 
 def drop_figures(rows, supplies):
-    """Offset, PMOS slope and control draw at each supply from the drop readings
-    (supply, current, V(ACN), V(ACP) - V(VOUT), control draw): {supply: (vos_v, rp_ohm,
-    draw_a)}, the offset and the draw at 10 uA."""
+    """Channel laws and control draw at each supply from the drop readings
+    (supply, current, V(ACN), V(ACP) - V(VOUT), control draw): {supply: (nmos, pmos,
+    draw_a)}, nmos = (V_ref, n) and pmos = (V_ref, n, R) from path_fit, the draw at 10 uA."""
     out = {}
     for v, group in by_supply(rows, supplies, "drop").items():
         current = np.array([r[1] for r in group])
@@ -226,16 +243,21 @@ def drop_figures(rows, supplies):
             raise ValueError(f"drop: {len(span)} of {want} currents at {v:.4f} V")
         for r in group:
             check_live(r[4], v, "drop")
-        vos = -at_vos[0][2]
-        rp = slope_through_origin([r[1] for r in span], [r[3] for r in span])
-        out[v] = (vos, rp, at_vos[0][4])
+        currents = [r[1] for r in span]
+        vos, slope_n, _, _ = path_fit(currents, [-r[2] for r in span], ohmic=False)
+        pmos_drops = [r[3] for r in span]
+        vp, slope_p, rp, _ = path_fit(currents, pmos_drops, ohmic=True)
+        # A negative ohmic part is the bend of a subthreshold channel: the log law alone.
+        if rp < 0:
+            vp, slope_p, rp, _ = path_fit(currents, pmos_drops, ohmic=False)
+        out[v] = ((vos, slope_n), (vp, slope_p, rp), at_vos[0][4])
     return out
 
 
 def turn_off_drain_v(drop):
     """Drain voltage at turn-off, -vos averaged over the supplies whose reference runs;
     None when it runs at none of them."""
-    live = [vos for vos, _, draw in drop.values() if draw >= LIVE_DRAW_A]
+    live = [nmos[0] for nmos, _, draw in drop.values() if draw >= LIVE_DRAW_A]
     if not live:
         return None
     return -float(np.mean(live))
@@ -243,16 +265,18 @@ def turn_off_drain_v(drop):
 
 def ron_figures(rows, supplies):
     """R_on at each supply from (supply, R_on, V(G), supply current): {supply: ohm}.
-    Inside the control's range the op-amp must have driven the gate to VDD; below it R_on
-    is taken as measured, megohms where the gate is short of the threshold."""
+    Inside the control's range the op-amp must have driven the gate to VDD. Below it, where
+    the gate falls short of VDD, the switch has no knee to give, and R_on is 0 (the model's
+    sign for none): the drop run's channel law then holds at every current."""
     out = {}
     for v, (supply, ron, gate, draw) in one_per_supply(rows, supplies, "ron").items():
         if ron <= 0:
             raise ValueError(f"ron: {ron:.4g} ohm at {v:.4f} V is not positive")
         check_live(draw, v, "ron")
-        if in_control_range(v) and gate < supply - GATE_MARGIN_V:
+        driven = gate >= supply - GATE_MARGIN_V
+        if in_control_range(v) and not driven:
             raise ValueError(f"ron: the gate sits at {gate:.3f} V, not at VDD = {supply:.3f} V")
-        out[v] = ron
+        out[v] = ron if driven else 0.0
     return out
 
 
@@ -841,10 +865,11 @@ def measure(env, root):
 
     # model
     try:
-        rows = [Blocks(supply_v=v, vos_v=drop[v][0], ron_ohm=ron[v], rp_ohm=drop[v][1],
-                       iq_a=rest[v][0], ileak_a=rest[v][1], noise_v=noise[v][0],
-                       vbdn_v=diode_n[0], nbdn_v=diode_n[1], vbdp_v=diode_p[0],
-                       nbdp_v=diode_p[1])
+        rows = [Blocks(supply_v=v, vos_v=drop[v][0][0], nchn_v=drop[v][0][1],
+                       ron_ohm=ron[v], vp_v=drop[v][1][0], nchp_v=drop[v][1][1],
+                       rp_ohm=drop[v][1][2], iq_a=rest[v][0], ileak_a=rest[v][1],
+                       noise_v=noise[v][0], vbdn_v=diode_n[0], nbdn_v=diode_n[1],
+                       vbdp_v=diode_p[0], nbdp_v=diode_p[1])
                 for v in supplies]
         source = Source(amplitude_v=amplitude, freq_hz=FREQ_HZ, cp_f=CP_F)
         result = solve(BlockTable(rows), source, rload_ohm=rload)
@@ -889,7 +914,10 @@ def figures(result, harvest):
         ("vout_v", result.vout_v),
         ("vout_sim_v", harvest["vout_avg_v"]),
         ("vos_mv", b.vos_v * 1e3),
+        ("nchn_mv", b.nchn_v * 1e3),
         ("ron_ohm", b.ron_ohm),
+        ("vp_mv", b.vp_v * 1e3),
+        ("nchp_mv", b.nchp_v * 1e3),
         ("rp_ohm", b.rp_ohm),
         ("iq_na", b.iq_a * 1e9),
         ("ileak_na", b.ileak_a * 1e9),

@@ -244,13 +244,16 @@ def drop_figures(rows, supplies):
         for r in group:
             check_live(r[4], v, "drop")
         currents = [r[1] for r in span]
-        vos, slope_n, _, _ = path_fit(currents, [-r[2] for r in span], ohmic=False)
+        nmos_drops = [-r[2] for r in span]
+        vos, slope_n, rn, _ = path_fit(currents, nmos_drops, ohmic=True)
+        if rn < 0:
+            vos, slope_n, rn, _ = path_fit(currents, nmos_drops, ohmic=False)
         pmos_drops = [r[3] for r in span]
         vp, slope_p, rp, _ = path_fit(currents, pmos_drops, ohmic=True)
         # A negative ohmic part is the bend of a subthreshold channel: the log law alone.
         if rp < 0:
             vp, slope_p, rp, _ = path_fit(currents, pmos_drops, ohmic=False)
-        out[v] = ((vos, slope_n), (vp, slope_p, rp), at_vos[0][4])
+        out[v] = ((vos, slope_n, rn), (vp, slope_p, rp), at_vos[0][4])
     return out
 
 
@@ -866,6 +869,7 @@ def measure(env, root):
     # model
     try:
         rows = [Blocks(supply_v=v, vos_v=drop[v][0][0], nchn_v=drop[v][0][1],
+                       rn_ohm=drop[v][0][2], imax_a=DROP_STOP_A,
                        ron_ohm=ron[v], vp_v=drop[v][1][0], nchp_v=drop[v][1][1],
                        rp_ohm=drop[v][1][2], iq_a=rest[v][0], ileak_a=rest[v][1],
                        noise_v=noise[v][0], vbdn_v=diode_n[0], nbdn_v=diode_n[1],
@@ -915,6 +919,7 @@ def figures(result, harvest):
         ("vout_sim_v", harvest["vout_avg_v"]),
         ("vos_mv", b.vos_v * 1e3),
         ("nchn_mv", b.nchn_v * 1e3),
+        ("rn_ohm", b.rn_ohm),
         ("ron_ohm", b.ron_ohm),
         ("vp_mv", b.vp_v * 1e3),
         ("nchp_mv", b.nchp_v * 1e3),

@@ -25,6 +25,8 @@ class Blocks:
     vbdp_v: float       # PMOS drain-to-well diode: drop at I_REF
     nbdp_v: float       # PMOS drain-to-well diode: drop per e-fold of current
     nchn_v: float       # NMOS path: drop per e-fold of current, near 0 while regulated
+    rn_ohm: float       # NMOS path: ohmic part of its drop
+    imax_a: float       # highest current of the drop run that gave the path laws
     vp_v: float         # PMOS path: drop at I_REF beside the ohmic part
     nchp_v: float       # PMOS path: drop per e-fold of current, a subthreshold channel
 
@@ -33,7 +35,8 @@ class Blocks:
             value = getattr(self, item.name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"{item.name} is not a finite number: {value!r}")
-        for name in ("ron_ohm", "rp_ohm", "iq_a", "ileak_a", "noise_v", "nbdn_v", "nbdp_v"):
+        for name in ("ron_ohm", "rp_ohm", "rn_ohm", "iq_a", "ileak_a", "noise_v", "nbdn_v",
+                     "nbdp_v", "imax_a"):
             if getattr(self, name) < 0:
                 raise ValueError(f"{name} is negative: {getattr(self, name)}")
         if self.ron_ohm == 0 and self.vos_v < 0:
@@ -139,10 +142,12 @@ def path_drop(current_a, drop_v, slope_v, resistance_ohm=0.0):
 
 
 def nmos_drop(current_a, blocks):
-    """Regulated channel until its gate reaches VDD, then R_on, with the body diode beside it:
-    min(max(V_ch(i), i R_on), V_bd(i))."""
-    channel = max(path_drop(current_a, blocks.vos_v, blocks.nchn_v),
-                  current_a * blocks.ron_ohm)
+    """Regulated channel as the drop run measured it, beyond that run's currents no less than
+    R_on with the gate at VDD, and the body diode beside it: min(V_ch(i), V_bd(i)), with
+    V_ch = max(V_ch, i R_on) above imax."""
+    channel = path_drop(current_a, blocks.vos_v, blocks.nchn_v, blocks.rn_ohm)
+    if current_a > blocks.imax_a:
+        channel = max(channel, current_a * blocks.ron_ohm)
     return min(channel, body_drop(current_a, blocks.vbdn_v, blocks.nbdn_v))
 
 

@@ -22,7 +22,7 @@ KB = 4 * SOURCE.freq_hz * SOURCE.cp_f * RLOAD
 
 # body diodes far out of reach
 NO_DIODES = dict(vbdn_v=100.0, nbdn_v=0.04, vbdp_v=100.0, nbdp_v=0.04,
-                 nchn_v=0.0, vp_v=0.0, nchp_v=0.0)
+                 nchn_v=0.0, vp_v=0.0, nchp_v=0.0, rn_ohm=0.0, imax_a=0.0)
 
 
 def blocks(supply_v, vos_v, ron_ohm, rp_ohm, iq_a, ileak_a, noise_v, **diodes):
@@ -113,7 +113,8 @@ def test_quiescent_draw_from_the_output():
 # --- paths when the control does not run -------------------------------------------------
 
 # a dead control: subthreshold channels, no knee, body diodes beside them
-DEAD = dict(vos_v=0.24, nchn_v=0.046, ron_ohm=0.0, vp_v=0.15, nchp_v=0.02, rp_ohm=0.0,
+DEAD = dict(vos_v=0.24, nchn_v=0.046, rn_ohm=0.0, imax_a=100e-6, ron_ohm=0.0,
+            vp_v=0.15, nchp_v=0.02, rp_ohm=0.0,
             vbdn_v=0.56, nbdn_v=0.043, vbdp_v=0.84, nbdp_v=0.036)
 
 
@@ -137,9 +138,17 @@ def test_channels_and_diodes_of_a_dead_control():
 
 
 def test_regulated_path_and_its_knee():
-    live = blocks(1.9, 0.02, 130.0, 120.0, 0.0, 0.0, 0.0, vbdn_v=0.56, nbdn_v=0.043)
+    live = blocks(1.9, 0.02, 130.0, 120.0, 0.0, 0.0, 0.0, vbdn_v=0.56, nbdn_v=0.043,
+                  imax_a=100e-6)
     assert model.nmos_drop(50e-6, live) == pytest.approx(0.02)
     assert model.nmos_drop(300e-6, live) == pytest.approx(300e-6 * 130.0)
+    # inside the drop run's currents its law holds, whatever R_on says
+    weak = blocks(0.8, 0.02, 3500.0, 120.0, 0.0, 0.0, 0.0, vbdn_v=0.56, nbdn_v=0.043,
+                  nchn_v=0.035, imax_a=100e-6)
+    assert model.nmos_drop(90e-6, weak) == pytest.approx(0.02 + 0.035 * math.log(9.0))
+    assert model.nmos_drop(150e-6, weak) == pytest.approx(150e-6 * 3500.0)
+    # and the body diode caps the knee
+    assert model.nmos_drop(300e-6, weak) == pytest.approx(0.56 + 0.043 * math.log(30.0))
     assert model.pmos_drop(50e-6, live) == pytest.approx(50e-6 * 120.0)
 
 
@@ -151,7 +160,8 @@ def test_edge_current_and_drop():
     assert current == pytest.approx(11.28e-6, rel=1e-3)
     assert model.edge_drop(dead, SOURCE) == pytest.approx(sum(dead_law(current)), rel=1e-9)
     # the regulated active diode holds vos to the end, the triode PMOS nearly nothing
-    live = blocks(1.9, 0.02, 130.0, 120.0, 0.0, 0.0, 0.0, vbdn_v=0.56, nbdn_v=0.043)
+    live = blocks(1.9, 0.02, 130.0, 120.0, 0.0, 0.0, 0.0, vbdn_v=0.56, nbdn_v=0.043,
+                  imax_a=100e-6)
     assert model.edge_drop(live, SOURCE) == pytest.approx(0.02 + 120.0 * current, rel=1e-9)
 
 

@@ -108,10 +108,10 @@ def sweep_table(grid, **figures):
     return model.BlockTable(rows)
 
 
-PASSIVE = dict(vos_v=0.24, nchn_v=0.046, ron_ohm=0.0, vp_v=0.15, nchp_v=0.02, rp_ohm=0.0,
+PASSIVE = dict(vos_v=0.24, nchn_v=0.046, rn_ohm=0.0, imax_a=100e-6, ron_ohm=0.0, vp_v=0.15, nchp_v=0.02, rp_ohm=0.0,
                iq_a=1e-11, ileak_a=1e-11, noise_v=0.0,
                vbdn_v=0.61, nbdn_v=0.04, vbdp_v=0.9, nbdp_v=0.036)
-ACTIVE = dict(vos_v=0.02, nchn_v=0.0, ron_ohm=110.0, vp_v=0.0, nchp_v=0.0, rp_ohm=115.0,
+ACTIVE = dict(vos_v=0.02, nchn_v=0.0, rn_ohm=0.0, imax_a=100e-6, ron_ohm=110.0, vp_v=0.0, nchp_v=0.0, rp_ohm=115.0,
               iq_a=200e-9, ileak_a=2e-9, noise_v=20e-6,
               vbdn_v=0.49, nbdn_v=0.046, vbdp_v=0.75, nbdp_v=0.041)
 
@@ -157,7 +157,8 @@ def test_drop_readings_give_offset_and_slope_at_each_supply():
     rows = bench.parse_reads(logs.drop_text(), "drop")
     out = bench.drop_figures(rows, list(logs.SUPPLIES))
     for k, v in enumerate(logs.SUPPLIES):
-        (vos, slope_n), (vp, slope_p, rp), draw = out[v]
+        (vos, slope_n, rn), (vp, slope_p, rp), draw = out[v]
+        assert rn == pytest.approx(0.0, abs=1e-6)
         assert vos == pytest.approx(logs.vos_v(k), rel=1e-5)
         assert slope_n == pytest.approx(0.0, abs=1e-9)
         assert rp == pytest.approx(logs.rp_ohm(k), rel=1e-5)
@@ -238,7 +239,7 @@ def test_garbled_reading_fails(line):
 def test_dead_reference_in_the_drop_run_below_1v8_is_measured():
     rows = bench.parse_reads(logs.drop_text(logs.LOW_SUPPLIES, draw_a=logs.DEAD_DRAW_A), "drop")
     out = bench.drop_figures(rows, list(logs.LOW_SUPPLIES))
-    (vos, _), (_, _, rp), draw = out[0.3]
+    (vos, _, _), (_, _, rp), draw = out[0.3]
     assert (vos, rp, draw) == pytest.approx((logs.vos_v(0), logs.rp_ohm(0), logs.DEAD_DRAW_A),
                                             rel=1e-5)
     assert bench.turn_off_drain_v(out) is None
@@ -252,9 +253,9 @@ def test_dead_reference_in_the_drop_run_at_1v8_fails():
 
 
 def test_turn_off_drain_averages_the_live_supplies_only():
-    drop = {0.5: ((0.3, 0.04), (0.1, 0.02, 0.0), 1e-11),
-            1.0: ((0.020, 0.0), (0.0, 0.0, 900.0), 50e-9),
-            2.0: ((0.024, 0.0), (0.0, 0.0, 120.0), 100e-9)}
+    drop = {0.5: ((0.3, 0.04, 0.0), (0.1, 0.02, 0.0), 1e-11),
+            1.0: ((0.020, 0.0, 0.0), (0.0, 0.0, 900.0), 50e-9),
+            2.0: ((0.024, 0.0, 0.0), (0.0, 0.0, 120.0), 100e-9)}
     assert bench.turn_off_drain_v(drop) == pytest.approx(-0.022, rel=1e-12)
 
 
@@ -291,7 +292,7 @@ def test_subthreshold_pmos_takes_the_log_law_alone():
         current = k * 5e-6
         pmos = 0.17 + 0.011 * math.log(current / 10e-6) - 60.0 * current
         rows.append((0.5, current, -0.27, pmos, 1e-11))
-    (_, _), (vp, slope_p, rp), _ = bench.drop_figures(rows, [0.5])[0.5]
+    (_, _, _), (vp, slope_p, rp), _ = bench.drop_figures(rows, [0.5])[0.5]
     assert rp == 0.0 and slope_p > 0 and 0.1 < vp < 0.2
 
 
@@ -558,7 +559,8 @@ def test_error_is_a_magnitude_in_both_orders():
     class Result:
         efficiency_pct = 97.0
         vout_v = 1.9
-        blocks = bench.Blocks(supply_v=1.9, vos_v=0.02, nchn_v=0.0, ron_ohm=120.0, vp_v=0.0,
+        blocks = bench.Blocks(supply_v=1.9, vos_v=0.02, nchn_v=0.0, rn_ohm=0.0, imax_a=100e-6,
+                              ron_ohm=120.0, vp_v=0.0,
                               nchp_v=0.0, rp_ohm=130.0,
                               iq_a=120e-9, ileak_a=70e-12, noise_v=17e-6, vbdn_v=0.558,
                               nbdn_v=0.043, vbdp_v=0.840, nbdp_v=0.036)

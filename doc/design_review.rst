@@ -372,7 +372,64 @@ reach of it in a sample some 3.5 sigma off; the code is one the procedure would 
 that part, but the procedure rightly refuses a part that rings at any code. The 30 samples of
 CI all settle.
 
-7. Checks not made
+7. Findings of the model
+------------------------
+
+The efficiency model, its bench, the model sweep and the planted switch-width fault showed the
+cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - The model bench stopped wherever the output settles below about 1 V (tt, 95 kOhm,
+       3 Vpp: the reference has not started at 0.53 V), so the model had no figure for low
+       amplitudes and loads.
+     - medium
+     - The model describes each path by its channel law from a DC drop run and its body diode,
+       and the bench takes block figures below 1.8 V as measured (design notes, three
+       attempts).
+     - make model-sweep: SWEEP_SUMMARY
+   * - Below the control's range the switch's gate reaches VDD but R_on, measured with 10 mV
+       across, is several times the drop that the switch shows in conduction, where its drain
+       is the source and swings below ground (3.5 kOhm against about 1.1 kOhm at 0.83 V, tt).
+     - medium
+     - The model takes the NMOS path's law from the drop run over that run's currents and
+       i R_on only above them.
+     - make model-sweep: tt, 20 kOhm, 6 Vpp went from -8.95 to ATTEMPT3_20K6 points.
+   * - A switch drawn a tenfold too narrow keeps the efficiency row (its drop stays below the
+       row's loss budget) and only the R_on rows see it.
+     - high
+     - The planted fault switch_width_cut cuts both the schematic and the layout, and the row
+       model_ron holds the R_on that the model takes at 200 Ohm.
+     - FAULT_RESULT
+   * - The model reads 0.25 to 0.31 points high on the specification's bench at every corner:
+       the turn-on, where the body diode conducts while the op-amp slews the gate up, is not
+       in it.
+     - low
+     - None: the row allows 3 points.
+     - CI run: model_agreement MODEL_CI.
+   * - The model bench's noise run puts the loop at its turn-off current (1 uA into C_P) at
+       11 to 14 deg of phase margin near 1.7 kHz, below the 31.6 deg that the loop bench reads
+       at 10 uA.
+     - low
+     - None: the turn-off is a large-signal event, and the harvest bench shows one clean
+       turn-off a cycle (row chatter, 0 at every corner) and the backflow of s = 0 stays at
+       0.0099 nC a cycle at tt.
+     - Model bench, noise run (sim runs, schematic op-amp); harvest (CI run).
+   * - The turn-off plot shows the gate falling through 0.5 V 55 us after the bridge current
+       crosses zero, with up to 126 nA flowing back meanwhile.
+     - low
+     - None: the charge sent back, 0.0099 nC a cycle at tt, is 0.02 % of the 52 nC that a
+       half-cycle delivers; the offset holds the drain near the turn-off point while the
+       current is small, and the gate only drops as the drain passes it.
+     - make plots: doc/turn_off.png (sim run of the harvest bench, tt, extracted).
+
+8. Checks not made
 ------------------
 
 The plan's block budgets that no bench meters on its own are listed here. The op-amp's DC

@@ -18,6 +18,9 @@ from wakrect_model import I_REF_A, Blocks, BlockTable, Source, solve  # noqa: E4
 # --- specification's bench ----------------------------------------------------------------
 FREQ_HZ            = 200.0
 CP_F               = 25e-9
+CL_F               = 1e-6
+SETTLE_CYCLES      = 20
+SETTLE_TIME_CONSTANTS = 3
 RLOAD_DEFAULT      = "95k"
 VPP_DEFAULT        = "6"
 
@@ -760,18 +763,26 @@ def deck_preset_v(params, rload_ohm, amplitude_v):
         / (1.0 + kb)
 
 
+def settle_cycles(rload_ohm, freq_hz=FREQ_HZ, cp_f=CP_F, cl_f=CL_F):
+    """Cycles before the measured ones: 20, or three of the output's time constants
+    C_L R / (1 + 4 f C_P R) where they are longer (light loads)."""
+    tau_s = cl_f * rload_ohm / (1.0 + 4.0 * freq_hz * cp_f * rload_ohm)
+    return max(SETTLE_CYCLES, math.ceil(SETTLE_TIME_CONSTANTS * tau_s * freq_hz))
+
+
 def harvest_deck(template, header, netlist, root, rload_ohm, vpp_v, dv0_v):
-    """benches/harvest.spice with the corner, an absolute include, the load, the amplitude
-    and the preset moved by dv0."""
+    """benches/harvest.spice with the corner, an absolute include, the load, the amplitude,
+    the preset moved by dv0 and the settling cycles of the load."""
     lines = template.splitlines()
     out = [lines[0], f".include {header}", f".include {netlist}"]
-    counts = {"include": 0, "vpp": 0, "rload": 0, "dv0": 0}
+    counts = {"include": 0, "vpp": 0, "rload": 0, "dv0": 0, "nsettle": 0}
     for line in lines[1:]:
         if line.strip() == ".include ip/wakrect.spice":
             line = f".include {os.path.join(root, 'ip', 'wakrect.spice')}"
             counts["include"] += 1
         elif line.lower().startswith(".param"):
-            for name, value in (("vpp", vpp_v), ("rload", rload_ohm), ("dv0", dv0_v)):
+            for name, value in (("vpp", vpp_v), ("rload", rload_ohm), ("dv0", dv0_v),
+                                ("nsettle", settle_cycles(rload_ohm))):
                 line, n = re.subn(rf"(?<![a-z0-9_]){name}=\S+", f"{name}={value:.9g}", line)
                 counts[name] += n
         out.append(line)

@@ -508,7 +508,9 @@ def test_harvest_deck_takes_load_amplitude_and_preset():
     assert ".include /r/ip/wakrect.spice" in lines
     assert ".include ip/wakrect.spice" not in lines
     new = bench.deck_params(deck)
-    assert new["vpp"] == 9.0 and new["rload"] == 20e3
+    assert new["vpp"] == 9.0 and new["rload"] == 20e3 and new["nsettle"] == 20
+    light = bench.deck_params(bench.harvest_deck(template, "/h", "/n", "/r", 1e6, 9.0, 0.0))
+    assert light["nsettle"] == 29
     # the deck's own preset formula, evaluated on the new deck, lands on the model's output
     assert bench.deck_preset_v(new, new["rload"], new["vpp"] / 2) + new["dv0"] == \
         pytest.approx(v_model, abs=1e-9)
@@ -553,6 +555,13 @@ def test_diode_deck_holds_both_channels_off():
     assert "dc IDN 5e-06 0.0001025 5e-06" in deck and "dc IDP 5e-06 0.0001025 5e-06" in deck
     assert "set num_threads=1" in deck and deck[-1] == ".end"
     assert f"echo {bench.DONE_TAG}" in deck
+
+
+def test_settle_cycles_follow_the_output_time_constant():
+    assert bench.settle_cycles(95e3) == 20
+    # 1 MOhm: C_L R / (1 + 4 f C_P R) = 1 s / 21, three of them 28.6 cycles
+    assert bench.settle_cycles(1e6) == 29
+    assert bench.settle_cycles(20e3) == 20
 
 
 def test_error_is_a_magnitude_in_both_orders():

@@ -184,7 +184,33 @@ The table below lists them with the rows they hold.
 
 ### 9.3 Efficiency model
 
-MODEL_SECTION
+The efficiency model, `model/wakrect_model.py`, balances the charge of each half-cycle of
+the source behind C_P against the output. Each half-cycle the bridge swings 2 (V + V_edge)
+before the next pair conducts, so the output current is I = 4 f C_P (A - V - V_edge), where
+V_edge is the drop left across the conducting pair when its current ends: the regulated offset
+vos for an active diode. The losses are the conduction drop of each path integrated over the
+conduction current, the quiescent draw and the reverse current from the output, and the
+charge that the op-amp's input noise sends back at turn-off. The noise term is an estimate from
+`.noise`: the rms input noise integrated from 1 Hz to the loop's unity-gain frequency spreads
+the turn-off point about vos, and only the part of that spread below zero conducts backwards.
+With vos near 20 mV and an rms noise near 17 uV, that term is zero.
+
+Each path's drop is written as its physical parts. The NMOS path is regulated at vos until its
+gate reaches VDD, then follows i R_on, with its body diode beside it. The PMOS path is a channel
+with an ohmic part and a subthreshold part, with its drain-to-well diode beside it. The model
+bench (`model/model_bench.py`) takes every parameter from block runs at the corner: a DC sweep
+of the conduction current through the whole macro, the switch with its gate driven to VDD, the
+body diodes, the macro at rest for its draw and reverse current, and a `.noise` run of the
+op-amp with the switch replaced by its small-signal load. It repeats these runs at a grid of
+supplies around the output, solves the model, and runs the transistor harvest bench at the
+same corner for the comparison.
+
+The table below gives the model against the transistors on the specification's bench (6 Vpp,
+95 kOhm), with the parameters that the model took at its output.
+
+MODEL_TABLE
+
+SWEEP_TEXT
 
 ### 9.4 Planted faults
 

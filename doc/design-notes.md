@@ -352,3 +352,37 @@ only changes which of the two codes is picked, and the gap between the sorted re
 sets the residual error, stays under about 4 mV. The trim bench prints step_min_mv, the least
 step between adjacent codes of each diode at the test condition, which is negative for a
 reversed pair; the yield run counts them.
+
+## The efficiency model below the control's supply range
+
+Seen: the model bench's first cut (commit 35690e4, model of commit 54cca04) held the
+specification's bench to 0.25 to 0.31 points at every corner, but stopped at every point of the
+model sweep whose output settles below about 1 V: "the reference has not started at 0.53 V"
+(tt, 95 kOhm, 3 Vpp). There the reference has not started, the op-amps do not regulate, and the
+rectifier runs as a bridge of partly driven channels and body diodes. The model knew only the
+regulated drop vos, the knee i R_on and a linear PMOS.
+
+Attempts, each a sim run of the model bench on the extracted active diode:
+
+1. Body diodes beside both switches, taken from a DC run of each with its channel off, and the
+   block figures below 1.8 V taken as measured (commits cae2b23, 3b81491). tt, 20 kOhm: 2.74
+   points at 3 Vpp, 18.68 points at 4.5 Vpp. The model put the NMOS path on its body diode
+   (558 mV at 10 uA), though the drop run read 237 mV: the idle op-amp still holds the gate up,
+   and the switch conducts with its drain as the source. R_on, measured with 10 mV across,
+   says megohms there and hides that channel.
+2. Each path's channel law fitted from the drop run, drop = V_ref + n UT ln(i / 10 uA) + i R,
+   and the knee i R_on only where the op-amp drives the gate to VDD (commits 76f06fd, 3ad519c).
+   The whole sweep (make model-sweep) missed at 7 of its 53 points and gave no figures at 3
+   more: tt, 20 kOhm: -9.97, -22.26 and -8.95 points at 3, 4.5 and 6 Vpp; ss_cold, 20 kOhm,
+   6 Vpp: -29.22 points. At 20 kOhm, 6 Vpp the gate reaches VDD = 0.83 V, and R_on, measured
+   with the drain 10 mV above ground, is 3.5 kOhm; in conduction the drain swings 0.1 V below
+   ground, the switch's gate-source voltage grows by as much, and the drop run reads a third
+   of i R_on. The runs without figures drifted because their preset came from this model.
+3. The NMOS path's law from the drop run over the currents that run covers (5 to 100 uA), and
+   i R_on only above them (commit 7f32665). SWEEP_RESULT
+
+Cause of what is left: RESIDUAL_CAUSE
+
+Fix: the model and its bench as in attempt 3. Inside the control's range the model holds the
+sweep to within WITHIN_FIGURE points; the points outside 3 points are listed misses on the
+pending list.

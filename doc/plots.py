@@ -13,6 +13,10 @@ import sys
 import numpy as np
 import matplotlib
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "model"))
+import model_bench  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib import ticker  # noqa: E402
@@ -38,10 +42,6 @@ CORNER_STYLE = {
 }
 CORNER_COLOUR = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-               "p": 1e-12, "f": 1e-15}
-NUMBER_RE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$",
-                       re.IGNORECASE)
 HEADER_RE = re.compile(r"^(\w+)\s+(\w+)((?:\s+\w+=\S+)*)\s*:\s*(.*)$")
 FIGURE_RE = re.compile(r"^(\w+)=(\S+)$")
 LOG_FIGURE_RE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
@@ -62,13 +62,10 @@ class PlotInputError(PlotError, ValueError):
 
 def spice_number(text):
     """A number as the tools print it, with an optional SPICE scale suffix (20k, 1meg)."""
-    m = NUMBER_RE.match(text.strip())
-    if not m:
-        raise PlotInputError(f"not a number: {text!r}")
-    value = float(m.group(1)) * SPICE_SCALE.get((m.group(2) or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise PlotInputError(f"not a finite number: {text!r}")
-    return value
+    try:
+        return model_bench.spice_number(text)
+    except ValueError as exc:
+        raise PlotInputError(str(exc)) from exc
 
 
 def read_text(path, what):

@@ -393,14 +393,17 @@ cases below.
      - The model describes each path by its channel law from a DC drop run and its body diode,
        and the bench takes block figures below 1.8 V as measured (design notes, three
        attempts).
-     - make model-sweep: SWEEP_SUMMARY
+     - make model-sweep (commit 283776c, extracted): all 53 points gave figures, 51 within
+       3 points; the two misses settle below the reference's start and are listed on the
+       pending list.
    * - Below the control's range the switch's gate reaches VDD but R_on, measured with 10 mV
        across, is several times the drop that the switch shows in conduction, where its drain
        is the source and swings below ground (3.5 kOhm against about 1.1 kOhm at 0.83 V, tt).
      - medium
      - The model takes the NMOS path's law from the drop run over that run's currents and
        i R_on only above them.
-     - make model-sweep: tt, 20 kOhm, 6 Vpp went from -8.95 to ATTEMPT3_20K6 points.
+     - make model-sweep: tt, 20 kOhm, 6 Vpp went from -8.95 to +2.73 points, ss_cold,
+       20 kOhm, 6 Vpp from -29.22 to +0.12 points.
    * - A switch drawn a tenfold too narrow keeps the efficiency row (its drop stays below the
        row's loss budget) and only the R_on rows see it.
      - high
@@ -424,8 +427,8 @@ cases below.
    * - The turn-off plot shows the gate falling through 0.5 V 55 us after the bridge current
        crosses zero, with up to 126 nA flowing back meanwhile.
      - low
-     - None: the charge sent back, 0.0099 nC a cycle at tt, is 0.02 % of the 52 nC that a
-       half-cycle delivers; the offset holds the drain near the turn-off point while the
+     - None: the charge sent back, 0.0099 nC a cycle at tt, is 0.01 % of the 103 nC that a
+       cycle delivers; the offset holds the drain near the turn-off point while the
        current is small, and the gate only drops as the drain passes it.
      - make plots: doc/turn_off.png (sim run of the harvest bench, tt, extracted).
 

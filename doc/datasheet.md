@@ -104,14 +104,14 @@ schematics, unless it says it comes from the model.
 
 ![Efficiency against load](efficiency_vs_load.png)
 
-Efficiency against load at each source amplitude, at tt (model sweep, SWEEP_RUN). The lines
+Efficiency against load at each source amplitude, at tt (model sweep, `make model-sweep`, commit 283776c). The lines
 are the model and the markers the transistors. Below about 1 V of output the reference has
 not started and the rectifier runs as a passive bridge of partly driven channels, which is
 where the efficiency falls away.
 
 ![Efficiency against amplitude](efficiency_vs_amplitude.png)
 
-Efficiency against source amplitude at 95 kOhm (model sweep, SWEEP_RUN), at tt with ss_cold
+Efficiency against source amplitude at 95 kOhm (model sweep, `make model-sweep`, commit 283776c), at tt with ss_cold
 and ff_hot where the sweep has them.
 
 ![Built-in offset before and after trim](offset_histogram.png)
@@ -124,12 +124,12 @@ commit 79ad582). One run of 1800 gave no figures (section 9.6). No trimmed offse
 ![Start-up from 0 V](startup.png)
 
 Output from 0 V with a 6 Vpp source into 95 kOhm and 1 uF at each corner (startup bench,
-PLOTS_RUN).
+`make plots` on commit 72827f3).
 
 ![Turn-off](turn_off.png)
 
 Gate, drain and bridge current of the ACN active diode around the end of its conduction at tt
-(harvest bench, PLOTS_RUN). The offset holds the drain about 20 mV below ground while the
+(harvest bench, `make plots` on commit 72827f3). The offset holds the drain about 20 mV below ground while the
 current falls, and the gate drops as the drain passes through ground.
 
 ## 7. Trim procedure
@@ -242,7 +242,23 @@ The table below gives the model against the transistors on the specification's b
 
 MODEL_TABLE
 
-SWEEP_TEXT
+The model was also run against the transistors over load and amplitude by `make model-sweep`
+(commit 283776c, extracted active diode): 7 loads from 20 kOhm to 1 MOhm and 5 amplitudes from
+3 to 9 Vpp at tt, and 3 loads and 3 amplitudes at ss_cold and ff_hot. Each point makes its own
+block runs and one harvest run. The table below summarises it by corner, and `make
+model-sweep` prints every point.
+
+| Corner | Points | Within 3 points | Worst point (model less transistors) | Worst with the output at 1 V or more |
+|---|---|---|---|---|
+| tt | 35 | 34 | -3.06 points at 35 kOhm, 3 Vpp | +0.98 points at 1 MOhm, 3 Vpp (28 points) |
+| ss_cold | 9 | 8 | +17.42 points at 95 kOhm, 3 Vpp | +1.29 points at 1 MOhm, 3 Vpp (6 points) |
+| ff_hot | 9 | 9 | -2.41 points at 20 kOhm, 3 Vpp | +0.64 points at 1 MOhm, 3 Vpp (6 points) |
+
+The two points outside 3 points settle below the output at which the reference starts, outside
+the control's 1.8 to 3.3 V range. At ss_cold, 95 kOhm, 3 Vpp the transistors settle at 0.862 V
+with the reference off, while the model's DC block runs find it partly running at 0.92 V. Both
+are listed misses (section 9.6), and the design notes give their cause and the three attempts
+made.
 
 ### 9.4 Planted faults
 
@@ -272,4 +288,16 @@ Runs too long for CI are make targets, and their results are recorded in
 
 ### 9.6 Open items
 
-OPEN_ITEMS
+The items below stand on `signoff/pending`. Each has its recorded attempts and best figure in
+`doc/design-notes.md`.
+
+| Item | Best figure | Limit or target |
+|---|---|---|
+| backflow_bottom_code: charge back out of the output per cycle with both diodes at s = -4 | 0.38 nC at ff_hot, 1.60 nC at tt, 3.59 nC at ss_cold (CI run, extracted) | at most 0.005 nC |
+| loop crossover at 10 uA of conduction current | 31.6 deg of phase margin at ff_hot, 3.3 V (CI run, extracted) | at least 45 deg |
+| trim settling in the 300-sample yield run | 1 of 1800 runs not settled (ss_cold, 1.8 V, sample 280, at s = -4); two attempts | every run settled |
+| model sweep below the reference's start | 51 of 53 points within 3 points; +17.42 points at ss_cold, 95 kOhm, 3 Vpp | within 3 points |
+
+The backflow row judges the nominal part at its bottom code, an offset of about 11 mV. The trim
+procedure gives that code only to a part whose own offset sits that much higher, and every
+trimmed part of the yield run lies inside 12 to 28 mV.

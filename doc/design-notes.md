@@ -379,10 +379,21 @@ Attempts, each a sim run of the model bench on the extracted active diode:
    ground, the switch's gate-source voltage grows by as much, and the drop run reads a third
    of i R_on. The runs without figures drifted because their preset came from this model.
 3. The NMOS path's law from the drop run over the currents that run covers (5 to 100 uA), and
-   i R_on only above them (commit 7f32665). SWEEP_RESULT
+   i R_on only above them (commit 7f32665), with three of the output's time constants of
+   settling at light loads (commit 283776c). make model-sweep on commit 283776c: all 53
+   points gave figures and 51 lie within 3 points. The misses are ss_cold, 95 kOhm, 3 Vpp
+   (+17.42 points, the model 85.89 % against 68.47 %) and tt, 35 kOhm, 3 Vpp (-3.06 points).
+   The 40 points whose output settles at 1 V or more are within 1.29 points, and the 25 at
+   1.8 V or more within 0.81 points.
 
-Cause of what is left: RESIDUAL_CAUSE
+Cause of what is left: both misses settle where the reference has not started. At ss_cold,
+95 kOhm, 3 Vpp the transistors settle at 0.862 V, just below the 0.9 V at which the reference
+starts at ss_cold in the block runs. Those runs are DC operating points, and at the model's
+0.923 V they find the reference partly running (6.5 nA of draw) and the switches driven, so the
+model settles as an active rectifier. In the transient from the preset the reference stays off.
+A DC block run cannot tell which state a supply that sits at the reference's threshold leaves
+it in. At tt, 35 kOhm, 3 Vpp the output is 0.47 V, where both channels are barely driven and the
+law fitted to the DC drop run is least exact.
 
-Fix: the model and its bench as in attempt 3. Inside the control's range the model holds the
-sweep to within WITHIN_FIGURE points; the points outside 3 points are listed misses on the
-pending list.
+Fix: the model and its bench as in attempt 3. The two points outside 3 points are listed
+misses on the pending list. Both lie below the 1.8 V at which the control's range starts.

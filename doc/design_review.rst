@@ -12,15 +12,20 @@ for the bench's bookkeeping.
 
 The runs named are the following.
 
-- *CI run*: ``.ci/run`` on a clean clone of commit efaaddf with ``../shared`` beside it and
-  an empty HOME (16 min 8 s on 8 cores). Its figures use the extracted active diode
-  (capacitance only) with the PMOS pair and the reference as schematics.
+- *CI run*: ``.ci/run`` on a clean clone of commit 72827f3 with ``../shared`` beside it and
+  an empty HOME (24 min 30 s on 8 cores, with ``make plots`` on three of them for its first
+  12 minutes). Its figures use the extracted active diode
+  (capacitance only) with the PMOS pair and the reference as schematics. The figures of the
+  circuit's rows equal those of the earlier CI run of commit efaaddf (16 min 8 s), whose
+  circuit is the same; the model's rows and fault are new.
 - *sim run*: ``signoff sim signoff/wakrect.toml BENCH --corner C``, one bench outside CI. Each
   says whether the active diode was its schematic or its extraction.
 - *crossings run*: ``make crossings`` (commit 3c41f87, extracted), the corners of
   ``records/crossings.toml``.
 - *yield run*: ``make yield`` (extracted), 300 samples at every corner and both supply ends,
   first on commit 3c41f87 and again on commit 79ad582.
+- *model sweep*: ``make model-sweep`` (commit 283776c, extracted), the model bench at 35
+  points at tt and 9 each at ss_cold and ff_hot.
 
 Commit 3c41f87 differs from the CI run's circuit in one device: its turn-off comparator had six
 sense units, not seven (design notes). Commit 79ad582 has the CI run's circuit.
@@ -409,13 +414,14 @@ cases below.
      - high
      - The planted fault switch_width_cut cuts both the schematic and the layout, and the row
        model_ron holds the R_on that the model takes at 200 Ohm.
-     - FAULT_RESULT
+     - CI run: switch_width_cut caught by model_ron, 1212 to 1267 Ohm; the transistors'
+       efficiency fell only to 94.81 to 94.93 %, and the model followed within 0.35 points.
    * - The model reads 0.25 to 0.31 points high on the specification's bench at every corner:
        the turn-on, where the body diode conducts while the op-amp slews the gate up, is not
        in it.
      - low
      - None: the row allows 3 points.
-     - CI run: model_agreement MODEL_CI.
+     - CI run: model_agreement 0.25 to 0.31 points.
    * - The model bench's noise run puts the loop at its turn-off current (1 uA into C_P) at
        11 to 14 deg of phase margin near 1.7 kHz, below the 31.6 deg that the loop bench reads
        at 10 uA.

@@ -15,7 +15,7 @@ transducer and the gate does not chatter near zero current. A 3-bit array of lik
 the ratio in production, and a nanoamp beta-multiplier reference biases both op-amps. The
 control circuitry is powered from the output and needs no clock.
 
-Main features:
+Main features, from the CI run of commit 72827f3 with the extracted active diode:
 
 - conversion efficiency of 97.4 % or more on the specification's bench at every corner
   (extracted active diode);
@@ -94,7 +94,43 @@ DC benches. Mismatch runs use 30 fixed-seed samples at each corner.
 
 ## 5. Electrical characteristics
 
-ELECTRICAL_TABLE
+The table below gives each characteristic over the three verification corners from the CI
+run of commit 72827f3 (`.ci/run` on a clean clone, 24 min 30 s on 8 cores). In every row the
+active diode is its extracted layout (capacitance only) and the PMOS pair and the reference are
+schematics with junction areas and estimated wire loads, which is why signoff's own table says
+"on the schematic". Typical is the tt figure. Where a row holds several figures at a corner
+(supply ends, samples, diodes, codes), min and max run over all of them. The last two rows
+compare the model with the transistors.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit |
+|---|---|---|---|---|---|---|
+| Conversion efficiency | 6 Vpp, 25 nF, 1 uF, 95 kOhm | 97.41 | 97.70 | 97.85 | at least 80 | % |
+| Conversion efficiency, 50 kOhm load | 6 Vpp | 96.84 | 97.03 | 97.06 | at least 80 (stretch) | % |
+| Conversion efficiency, 4.5 Vpp source | 95 kOhm | 96.51 | 96.82 | 96.93 | at least 75 (stretch) | % |
+| Load power | 6 Vpp, 95 kOhm | | 39.97 | | at least 35 at tt | uW |
+| Lowest output in steady state | 6 Vpp, 95 kOhm | 1.924 | 1.927 | 1.929 | at least 1.8 | V |
+| Load power over the passive bridge's | same bench | 2.28 | 2.73 | 3.20 | at least 1.8 | x |
+| Extra gate turn-ons | per input cycle, both diodes | 0 | 0 | 0 | at most 0 | per cycle |
+| Built-in offset after trim | 30 samples, VDD 1.8 and 3.3 V | 16.61 | | 23.80 | 12 to 28 | mV |
+| Built-in offset before trim, s = 0 | 30 samples, VDD 1.8 and 3.3 V | 15.07 | | 26.43 | reported | mV |
+| Trim reach up from s = 0 | 30 samples, 35 C, 2.8 V | 7.86 | | 9.07 | at least 7 | mV |
+| Trim reach down from s = 0 | 30 samples, 35 C, 2.8 V | 9.27 | | 10.87 | at least 7 | mV |
+| Least step between adjacent codes | 30 samples, 35 C, 2.8 V | 0.35 | | 2.12 | at least 0 (stretch) | mV |
+| Reverse current from VOUT | source stopped, 70 C, 3.3 V, each rest state | 0.12 | 0.42 | 2.31 | at most 5 | nA |
+| Phase margin, macro | every code, 50 uA, VDD 1.8 and 3.3 V | 68.7 | | 89.2 | at least 45 | deg |
+| Phase margin, active diode alone | every code, 50 uA, VDD 1.8 and 3.3 V | 67.4 | | 88.9 | at least 45 | deg |
+| Start-up from 0 V to 90 % | 6 Vpp, 95 kOhm | 15.16 | 15.63 | 16.12 | at most 40 | cycles |
+| Start-up from 0 V to 90 % | 4.5 Vpp, 95 kOhm | 15.66 | 16.63 | 17.66 | at most 40 | cycles |
+| Quiescent current of the control | VOUT = VDD = 2.8 V, source stopped | | 131.3 | | at most 1000 at tt | nA |
+| Reference output current | 500 us after a 10 us or 50 ms ramp, VDD 1.8 and 3.3 V | 16.8 | 20.6 | 30.6 | at least 2 | nA |
+| NMOS switch on-resistance | gate at VDD = 1.8 V, 10 mV across | 126.4 | 128.4 | 136.5 | at most 200 | Ohm |
+| Charge back per cycle at s = -4 | 6 Vpp, 95 kOhm, both diodes | 0.38 | 1.60 | 3.59 | at most 0.005 (open) | nC |
+| Model against transistors | efficiency, 6 Vpp, 95 kOhm | 0.25 | 0.28 | 0.31 | at most 3 | points |
+| NMOS on-resistance that the model takes | VDD = VOUT of the bench | 112.7 | 115.7 | 124.3 | at most 200 | Ohm |
+
+The phase margin of the active diode alone comes from `signoff/wak_active_diode.toml`, whose
+loop bench drives the extracted diode with the reference's highest bias. The on-resistance row
+uses the drawn diode alone.
 
 ## 6. Typical curves
 
@@ -240,7 +276,20 @@ same corner for the comparison.
 The table below gives the model against the transistors on the specification's bench (6 Vpp,
 95 kOhm), with the parameters that the model took at its output.
 
-MODEL_TABLE
+| Corner | Model efficiency (%) | Transistors (%) | Difference (points) | VOUT model / transistors (V) | vos (mV) | R_on (Ohm) | R_p (Ohm) | I_q (nA) | I_leak (nA) | Noise (uV rms) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 97.98 | 97.70 | 0.28 | 1.947 / 1.948 | 20.68 | 115.7 | 121.1 | 119.8 | 0.070 | 17.2 |
+| ss_cold | 98.16 | 97.85 | 0.31 | 1.949 / 1.950 | 18.96 | 112.7 | 124.0 | 97.8 | 0.049 | 16.6 |
+| ff_hot | 97.66 | 97.41 | 0.25 | 1.944 / 1.944 | 23.29 | 124.3 | 121.6 | 157.8 | 0.794 | 18.0 |
+
+These figures come from the model bench in the CI run of commit 72827f3. The model reads 0.25 to
+0.31 points high at every corner. The turn-on, where the body diode conducts while the op-amp
+slews the gate up, is not in the model.
+
+With the NMOS switch cut to a tenth of its width (the planted fault of section 9.4, in the same CI
+run) the transistors' efficiency falls to 94.81 to
+94.93 %, still far above its 80 % row, and the model follows within 0.35 points. The R_on that
+the model takes rises to 1212 to 1267 Ohm, and the row model_ron catches it.
 
 The model was also run against the transistors over load and amplitude by `make model-sweep`
 (commit 283776c, extracted active diode): 7 loads from 20 kOhm to 1 MOhm and 5 amplitudes from

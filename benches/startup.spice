@@ -2,9 +2,6 @@
 * ==========================================================================================
 * startup.spice: start-up from 0 V against a preset copy
 * ==========================================================================================
-* Copy Z starts with 0 V on every node; copy P is preset to the charge balance of harvest. The
-* target is copy P's mean output over the last two cycles, so a part that stalls in its passive
-* phase is held to where it should end. A copy Z that never reaches 90% prints nothing.
 .param vpp=6 rload=95k
 .param fsig=200 cp=25n cl=1u vdn=0.02 vdp=0.02 iq=600n ncyc=60
 .param amp={vpp/2}
@@ -24,6 +21,8 @@ CLZ outz 0 {cl}
 RLZ outz 0 {rload}
 
 * --- copy P: preset to the charge balance ---
+* Copy P's mean output over its last two cycles is the target, so a part that stalls in its
+* passive phase is held to where it should end.
 VSRCP spp acnp SIN(0 {amp} {fsig} 0 0 -90)
 CPP spp acpp {cp}
 XP acpp acnp outp outp 0 tq2 tq1 tq0 tq2 tq1 tq0 wakrect

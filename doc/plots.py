@@ -2,7 +2,6 @@
 # ==========================================================================================
 # plots.py: writes the generated PNGs of the datasheet
 # ==========================================================================================
-"""The datasheet's plots from the model sweep, the yield run, and the start-up and harvest runs."""
 
 import argparse
 import math
@@ -501,7 +500,8 @@ def turn_off_plot(root, out_folder):
 # ==========================================================================================
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="The datasheet's plots from the model sweep, the yield run and two benches")
     parser.add_argument("--summary", default="build/model-sweep/summary.txt")
     parser.add_argument("--yield-runs", default="build/yield/runs/spec/trim")
     parser.add_argument("--startup", default="build/plots/startup")

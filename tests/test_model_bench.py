@@ -221,17 +221,21 @@ def test_repeated_or_off_grid_readings_fail():
         bench.drop_figures(drop + drop[:1], list(logs.SUPPLIES))
 
 
-@pytest.mark.parametrize("line", [
-    "MODELREAD ron 1.5155 100 1.5155",
-    "MODELREAD ron 1.5155 100 1.5155 1e-7 5",
-    "MODELREAD ron 1.5155 1OO 1.5155 1e-7",
-    "MODELREAD ron 1.5155 nan 1.5155 1e-7",
-    "MODELREAD ron 1.5155 inf 1.5155 1e-7",
+@pytest.mark.parametrize("text, kind, line", [
+    (logs.ron_text, "ron", "MODELREAD ron 1.5155 100 1.5155"),
+    (logs.ron_text, "ron", "MODELREAD ron 1.5155 100 1.5155 1e-7 5"),
+    (logs.ron_text, "ron", "MODELREAD ron 1.5155 1OO 1.5155 1e-7"),
+    (logs.ron_text, "ron", "MODELREAD ron 1.5155 nan 1.5155 1e-7"),
+    (logs.ron_text, "ron", "MODELREAD ron 1.5155 inf 1.5155 1e-7"),
+    (logs.diode_text, "ndiode", "MODELREAD ndiode 2.0155 1e-05 0.558"),
+    (logs.diode_text, "ndiode", "MODELREAD ndiode 2.0155 1e-05 0.558 0.003 1"),
+    (logs.diode_text, "ndiode", "MODELREAD ndiode 2.0155 1e-05 O.558 0.003"),
+    (logs.diode_text, "ndiode", "MODELREAD ndiode 2.0155 1e-05 nan 0.003"),
 ])
-def test_garbled_reading_fails(line):
-    text = logs.ron_text().replace("MODELDONE", line + "\nMODELDONE")
+def test_garbled_reading_fails(text, kind, line):
+    garbled = text().replace("MODELDONE", line + "\nMODELDONE")
     with pytest.raises(ValueError):
-        bench.parse_reads(text, "ron")
+        bench.parse_reads(garbled, kind)
 
 
 # --- below the control's range ------------------------------------------------------------
@@ -451,18 +455,6 @@ def test_diode_readings_missing_repeated_or_elsewhere_fail():
         bench.diode_figures(rows, "PMOS", 1.8)
     with pytest.raises(ValueError, match="no ndiode readings"):
         bench.parse_reads(logs.drop_text(), "ndiode")
-
-
-@pytest.mark.parametrize("line", [
-    "MODELREAD ndiode 2.0155 1e-05 0.558",
-    "MODELREAD ndiode 2.0155 1e-05 0.558 0.003 1",
-    "MODELREAD ndiode 2.0155 1e-05 O.558 0.003",
-    "MODELREAD ndiode 2.0155 1e-05 nan 0.003",
-])
-def test_garbled_diode_reading_fails(line):
-    text = logs.diode_text().replace("MODELDONE", line + "\nMODELDONE")
-    with pytest.raises(ValueError):
-        bench.parse_reads(text, "ndiode")
 
 
 # --- harvest output -----------------------------------------------------------------------

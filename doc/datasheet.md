@@ -5,7 +5,8 @@ Active full-bridge rectifier for a 200 Hz piezoelectric harvester, hard macro fo
 ## 1. Description
 
 wakrect rectifies the output of a piezoelectric transducer into a storage capacitor at 97.4 to
-97.9 % conversion efficiency. A cross-coupled pair of g5v0d10v5 PMOS switches forms the high side.
+97.9 % conversion efficiency (specification's bench, every corner, CI run of commit 72827f3,
+extracted active diode). A cross-coupled pair of g5v0d10v5 PMOS switches forms the high side.
 Each low-side leg is an active diode: a ground-input, common-gate, subthreshold op-amp that
 drives a g5v0d10v5 NMOS switch and regulates its drain at a small negative voltage while current
 flows. The op-amp's offset is built in with a fixed positive polarity, set by the width ratio of

@@ -397,3 +397,16 @@ law fitted to the DC drop run is least exact.
 
 Fix: the model and its bench as in attempt 3. The two points outside 3 points are listed
 misses on the pending list. Both lie below the 1.8 V at which the control's range starts.
+
+## The harvest run at 1 MOhm drifted past its settling check
+
+Seen: in the model sweep on commit 7f32665 the transistor harvest at ss_cold, 1 MOhm, 9 Vpp
+printed no efficiency: its output drifted 2.002 mV over the measured cycles, against 2 mV. The
+same run on commit 3ad519c had failed the same way (2.003 mV).
+
+Cause: at 1 MOhm the output's time constant C_L R / (1 + 4 f C_P R) is 48 ms, 9.5 cycles, so the
+bench's 20 settling cycles leave 12 % of the preset's error. The model's preset was 7 mV low.
+
+Fix: the model bench settles for 20 cycles or three of the output's time constants, whichever
+is longer (29 cycles at 1 MOhm), commit 283776c. The specification's bench keeps 20 cycles. In
+the model sweep on 283776c every point printed its efficiency.

@@ -3,11 +3,23 @@
 * ==============================================================================================
 .subckt wak_active_diode D SNS VDD VSS IB T2 T1 T0
 
-* Op-amp, input SNS, output G
-XOA SNS G VDD VSS IB REF X wak_opamp
+* Sense resistor, SNS to SENSE
+* 7 x 0.35 x 13.5 um, 101 kOhm at tt: the sense units' source junctions reach the drain only
+* through it, so the switch's drain diode carries the body-diode current; about 10 nA of sense
+* branch current across it adds 1 mV of offset, which the trim takes out
+XRSa SNS RS1   VSS sky130_fd_pr__res_high_po_0p35 l=13.5
+XRSb RS1 RS2   VSS sky130_fd_pr__res_high_po_0p35 l=13.5
+XRSc RS2 RS3   VSS sky130_fd_pr__res_high_po_0p35 l=13.5
+XRSd RS3 RS4   VSS sky130_fd_pr__res_high_po_0p35 l=13.5
+XRSe RS4 RS5   VSS sky130_fd_pr__res_high_po_0p35 l=13.5
+XRSf RS5 RS6   VSS sky130_fd_pr__res_high_po_0p35 l=13.5
+XRSg RS6 SENSE VSS sky130_fd_pr__res_high_po_0p35 l=13.5
+
+* Op-amp, input SENSE, output G
+XOA SENSE G VDD VSS IB REF X wak_opamp
 
 * Trim array, word T2 T1 T0
-XTR REF SNS X VDD VSS T2 T1 T0 wak_trim
+XTR REF SENSE X VDD VSS T2 T1 T0 wak_trim
 
 * Low-side switch, drain D
 XSW D G VSS wak_nswitch

@@ -10,12 +10,12 @@ set slots {D MZ MZ MZ MZ MZ MZ MZ M1 M2 M1 T1 M1 M2 M1 T2 M1 M2 M1 T0 M2 R M1 M2
 
 # Terminal nets of each unit role
 set role(M1)  {gate REF  source VSS  drain REF}
-set role(M2)  {gate REF  source SNS  drain X}
-set role(R)   {gate REF  source SNS  drain Y}
-set role(MZ)  {gate REF  source SNS  drain Z}
+set role(M2)  {gate REF  source SENSE  drain X}
+set role(R)   {gate REF  source SENSE  drain Y}
+set role(MZ)  {gate REF  source SENSE  drain Z}
 set role(T0)  {gate GA   source VSS  drain REF}
 set role(T1)  {gate GB   source VSS  drain REF}
-set role(T2)  {gate REF  source SNS  drain DC}
+set role(T2)  {gate REF  source SENSE  drain DC}
 set role(D)   {gate VSS  source VSS  drain VSS}
 
 # ---- PMOS load array ---------------------------------------------------------------------------
@@ -59,7 +59,7 @@ set row_misc {
     {device    XZ1    n     0.5   4     1   T1B   VSS     GB}
     {device    XS1    n     0.5   4     1   T1P   REF     GB}
     {device    XS2    n     1     1     1   T2P   DC      X}
-    {device    XNC    n     2     0.5   1   SNS   VSS     G}
+    {device    XNC    n     2     0.5   1   SENSE VSS     G}
     {device    XN3    n     6     1     4   X     VSS     G}
     {gap       2.0}
     {device    XP4    p     8     2     6   Y     VDD     G}
@@ -72,19 +72,22 @@ set switch    {XMN    n     5     0.5   6   G     VSS     D}
 #              name   w     l     top   bottom
 set capacitor {XCC    22    22    G     X}
 
+#              name   l     segments  outer  inner
+set resistor  {XRS    13.5  7         SNS    SENSE}
+
 # ---- Routing channels --------------------------------------------------------------------------
 
 # Each row sends its sources and drains to the channel on one side and its gates to the
 # channel on the other; a net has one metal 2 track a channel, and metal 3 trunks join them.
-set channel(sd_array)    {VSS SNS REF X Y Z DC D}
+set channel(sd_array)    {VSS SENSE REF X Y Z DC D}
 set channel(g_array)     {VSS REF GA GB G}
 set channel(sd_misc)     {VDD VSS T0B T0P T1B T1P T2B T2P GA GB REF X DC G Y}
-set channel(g_misc)      {T0 T1 T2 T0B T1B T2B T0P T1P T2P SNS X Y Z}
+set channel(g_misc)      {T0 T1 T2 T0B T1B T2B T0P T1P T2P SENSE X Y Z}
 set channel(sd_lower)    {VDD IB REF X Z ZS}
 set channel(g_loads)     {IB}
 set channel(sd_upper)    {VDD IB REF X Z ZS}
 
-set left_trunks          {VSS VDD REF SNS Y Z ZS DC GA GB IB T0B T0P T1B T1P T2B T2P}
+set left_trunks          {VSS VDD REF SENSE Y Z ZS DC GA GB IB T0B T0P T1B T1P T2B T2P}
 
 # ---- Drawing rules -----------------------------------------------------------------------------
 
@@ -104,6 +107,8 @@ set well_margin(p) 0.475
 set pad_offset(n)  0.12     ;# gate pad centre beyond the diffusion
 set pad_offset(p)  0.14
 set finger_extra   0.29     ;# finger pitch over L
+set res_head       1.0      ;# resistor contact centre beyond half the body
+set res_pitch      0.83     ;# resistor segment pitch
 
 # Routing geometry
 set track_pitch    0.8
@@ -307,6 +312,44 @@ foreach item $row_misc {
                [dict create gate $gate source $source drain $drain] sd_misc g_misc]
     set x [expr {$x + $width + $ring_gap}]
 }
+
+# Sense resistor at the row's right end, turned so that its segments run along the row
+lassign $resistor name l segments outer inner
+set res_x [expr {$x + 2.0}]
+box [grid $res_x] [grid $misc_base] [grid $res_x] [grid $misc_base]
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l nx $segments guard 1
+select cell $name
+clockwise 90
+lassign [box values] res_x0 res_y0 res_x1 res_y1
+select clear
+set res_cx [expr {($res_x0 + $res_x1) / 2.0}]
+set res_cy [expr {($res_y0 + $res_y1) / 2.0}]
+set head(left)  [expr {$res_cx - $l / 2.0 - $res_head}]
+set head(right) [expr {$res_cx + $l / 2.0 + $res_head}]
+for {set k 0} {$k < $segments} {incr k} {
+    set segment_y($k) [expr {$res_cy + ($k - ($segments - 1) / 2.0) * $res_pitch}]
+}
+
+# Segments in series, joined at alternate ends: the outer end is the lowest segment's right
+# end, the inner end the highest segment's left end (an odd count of segments)
+for {set k 1} {$k < $segments} {incr k} {
+    set hx $head([expr {$k % 2 ? "left" : "right"}])
+    rect metal1 [expr {$hx - 0.5}] [expr {$segment_y([expr {$k - 1}]) - 0.125}] \
+                [expr {$hx + 0.5}] [expr {$segment_y($k) + 0.125}]
+}
+terminal $head(left) $segment_y([expr {$segments - 1}]) 0 $inner g_misc
+set outer_end [list $head(right) $segment_y(0)]
+rect metal1 [expr {$head(right) - 0.3}] [expr {$segment_y(0) - 0.13}] \
+            [expr {$head(right) + 0.3}] [expr {$segment_y(0) + 0.13}]
+square via1 {*}$outer_end 0.26
+rect metal2 [expr {$head(right) - 0.35}] [expr {$segment_y(0) - 0.2}] \
+            [expr {$head(right) + 0.35}] [expr {$segment_y(0) + 0.2}]
+
+# Guard ring tie at the lower left corner
+square locali $res_x $misc_base 0.33
+square mcon   $res_x $misc_base 0.17
+terminal $res_x $misc_base 0.16 VSS sd_misc
+
 set y [expr {$row_top + $row_clearance}]
 set y [channel g_misc $y]
 
@@ -367,22 +410,23 @@ foreach net [array names channels_of] {
 
 draw_tracks
 
-# Ports and probed nets, at the left end of a track
+# Ports and probed nets, at the left end of a track; SNS at the resistor's outer end
 foreach {channel_name net port} {
-    sd_array  VSS  1
-    sd_array  D    1
-    sd_array  SNS  1
-    sd_misc   VDD  1
-    g_loads   IB   1
-    g_misc    T0   1
-    g_misc    T1   1
-    g_misc    T2   1
-    sd_misc   G    0
-    sd_array  REF  0
-    sd_array  X    0
+    sd_array  VSS    1
+    sd_array  D      1
+    sd_misc   VDD    1
+    g_loads   IB     1
+    g_misc    T0     1
+    g_misc    T1     1
+    g_misc    T2     1
+    sd_misc   G      0
+    sd_array  REF    0
+    sd_array  X      0
+    sd_array  SENSE  0
 } {
     pin $net metal2 [track_end $channel_name $net] $track($channel_name,$net) $port
 }
+pin $outer metal2 {*}$outer_end
 
 select top cell
 puts "wak_active_diode: [box values]"

@@ -16,7 +16,7 @@ XRSf RS5 RS6   VSS sky130_fd_pr__res_high_po_0p35 l=13.5
 XRSg RS6 SENSE VSS sky130_fd_pr__res_high_po_0p35 l=13.5
 
 * Op-amp, input SENSE, output G
-XOA SENSE G VDD VSS IB REF X wak_opamp
+XOA SENSE G VDD VSS IB REF X D wak_opamp
 
 * Trim array, word T2 T1 T0
 XTR REF SENSE X VDD VSS T2 T1 T0 wak_trim

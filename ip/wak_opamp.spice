@@ -1,7 +1,7 @@
 * ==========================================================================================
 * wak_opamp.spice: ground-input common-gate subthreshold op-amp
 * ==========================================================================================
-.subckt wak_opamp SNS G VDD VSS IB REF X
+.subckt wak_opamp SNS G VDD VSS IB REF X DRAIN
 
 * ------------------------------------------------------------------------------------------
 * Bias and loads
@@ -49,9 +49,9 @@ XM2R Y   REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2 ad=3    as=3    pd=9.
 XPD  Y   Y   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1  l=2 ad=0.75 as=0.75 pd=3.5  ps=3.5
 XP4  G   Y   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=36   as=36   pd=97.5 ps=97.5
 
-* Miller capacitor, 1 pF. Keep it small: a larger one raises the margin at 10 uA but slows
-* G's fall at turn-off, and 3.2 pF chattered at ff, 70 C.
-XCC  G   X   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Miller capacitor, 0.7 pF: the loop follows the falling current closely enough at the bottom
+* code that the gate reaches the kick's level before the zero (1 pF lagged 60 us at ss, 0 C)
+XCC  G   X   sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * ------------------------------------------------------------------------------------------
 * Turn-off
@@ -60,13 +60,18 @@ XCC  G   X   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * below about 1.1 V, so without it both switches short the transducer during start-up.
 XNC  G   SNS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.5 as=1.5 pd=5.5 ps=5.5
 
-* Pull G down fast once the switch current reverses: near zero current G otherwise falls
-* only at XP2's current over Cc. Half a branch against 7 units trips at SNS = k ln(7/6),
-* +5 to +6.5 mV over 0 to 70 C (M1's 12 units carry a whole branch): 6 units tripped at 0 V,
-* too near -Vos of the bottom code of a low part at 0 C, and the loop and comparator fought.
-* half a branch: two load units in series
-XPZa Z   IB  ZS  VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=3 as=3 pd=9.5 ps=9.5
-XPZb ZS  IB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=3 as=3 pd=9.5 ps=9.5
+* Pull G down fast once the switch current reverses. Its reference is a fixed group of six
+* M1-like units, so the trip point k ln(7/6), +5 to +6.5 mV over 0 to 70 C, does not move with
+* the code; it stays clear of -Vos of the bottom code of a low part at 0 C.
+* fixed reference units, mirrored 1:1 onto Z
+XMRa ZR  REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XMRb ZR  REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XMRc ZR  REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XMRd ZR  REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XMRe ZR  REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XMRf ZR  REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
+XPZR ZR  ZR  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=3 as=3 pd=9.5 ps=9.5
+XPZ  Z   ZR  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=3 as=3 pd=9.5 ps=9.5
 * sense units, like M2's
 XMZa Z   REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 XMZb Z   REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
@@ -77,5 +82,18 @@ XMZf Z   REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.
 XMZg Z   REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.5
 * pull-down, off while Z sits low in conduction
 XNZ  G   Z   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.5 as=1.5 pd=5.5 ps=5.5
+
+* Kick the first stage once the switch current falls to about 1 uA. A replica of the switch,
+* gate G and source on the drain, lets WB rise when it passes less than XPW's 60 nA; XNK then
+* sends XPK's 200 nA into X, which moves the loop's target 140 mV below -Vos, so G falls at
+* 0.3 V/us and the switch is off before the zero. The replica's source is the drain itself, so
+* the state is left at once whenever the drain goes deep (at turn-on, or under a forced current).
+* Keep the trip below 1 uA: at 3 uA the kicked state could hold the trim test's 10 uA.
+XNR  WB  G   DRAIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1   ad=0.375 as=0.375 pd=2.5  ps=2.5
+* 3 x IB, only while the replica conducts
+XPW  WB  IB  VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=12  l=4   ad=9     as=9     pd=25.5 ps=25.5
+* 10 x IB, only while G is low and X can take it
+XPK  KB  IB  VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=16  l=1.6 ad=12    as=12    pd=33.5 ps=33.5
+XNK  X   WB  KB    VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.75  as=0.75  pd=3.5  ps=3.5
 
 .ends wak_opamp

@@ -16,10 +16,10 @@ XRSf RS5 RS6   VSS sky130_fd_pr__res_high_po_0p35 l=13.5
 XRSg RS6 SENSE VSS sky130_fd_pr__res_high_po_0p35 l=13.5
 
 * Op-amp, input SENSE, output G
-XOA SENSE G VDD VSS IB REF X D wak_opamp
+XOA SENSE G VDD VSS IB REF X D T2B T1P wak_opamp
 
 * Trim array, word T2 T1 T0
-XTR REF SENSE X VDD VSS T2 T1 T0 wak_trim
+XTR REF SENSE X VDD VSS T2 T1 T0 T2B T1P wak_trim
 
 * Low-side switch, drain D
 XSW D G VSS wak_nswitch

@@ -5,7 +5,7 @@
 *   s       -4     -3     -2     -1      0      1      2      3
 *   W1/W2  12/9   13/9   14/9   15/9   12/7   13/7   14/7   15/7
 *   Vos    11.1   14.2   17.0   19.7   20.8   23.8   26.7   29.3  mV at 27 C
-.subckt wak_trim REF SNS X VDD VSS T2 T1 T0
+.subckt wak_trim REF SNS X VDD VSS T2 T1 T0 T2B T1P
 
 * --- bit drivers ---------------------------------------------------------------------------
 * static levels, one gate load a pin; minimum inverters, only leakage flows

@@ -65,18 +65,23 @@ set row_misc {
     {device    XN3    n     6     1     4   X     VSS     G}
     {device    XNR    n     0.5   1     1   G     D       WB}
     {device    XNK    n     1     0.5   1   WB    KB      X}
+    {device    XSCA   n     1     0.5   1   T2B   X       CB}
+    {device    XSCB   n     1     0.5   1   T1P   X       CB}
     {gap       2.0}
     {device    XP4    p     8     2     6   Y     VDD     G}
     {device    XPD    p     1     2     1   Y     VDD     Y}
-    {device    XPW    p     4     4     3   IB    VDD     WB}
+    {device    XPW    p     4     4     4   IB    VDD     WB}
     {device    XPK    p     4     1.6   4   IB    VDD     KB}
+    {device    XPW2   p     4     4     2   IB    WS      WB}
+    {device    XPT2   p     1     0.5   1   T2B   VDD     WS}
 }
 
 #              name   type  w     l     nf  gate  source  drain
 set switch    {XMN    n     5     0.5   9   G     VSS     D}
 
 #              name   w     l     top   bottom
-set capacitor {XCC    18.5  18.5  G     X}
+set capacitor {XCCA   12    12    G     X}
+set cap_coded {XCCB   14    14    G     CB}
 
 #              name   l     segments  outer  inner
 set resistor  {XRS    13.5  7         SNS    SENSE}
@@ -87,7 +92,7 @@ set resistor  {XRS    13.5  7         SNS    SENSE}
 # channel on the other; a net has one metal 2 track a channel, and metal 3 trunks join them.
 set channel(sd_array)    {VSS SENSE REF X Y Z ZR DC D}
 set channel(g_array)     {VSS REF GA GB G}
-set channel(sd_misc)     {VDD VSS T0B T0P T1B T1P T2B T2P GA GB REF X DC G Y D WB KB}
+set channel(sd_misc)     {VDD VSS T0B T0P T1B T1P T2B T2P GA GB REF X DC G Y D WB KB CB WS}
 set channel(g_misc)      {T0 T1 T2 T0B T1B T2B T0P T1P T2P SENSE X Y Z G WB IB}
 set channel(sd_lower)    {VDD IB REF X Z ZR}
 set channel(g_loads)     {IB ZR}
@@ -378,8 +383,8 @@ set y [channel sd_upper $y]
 
 strap_terminals
 
-# Miller capacitor above the switch: bottom plate (metal 3) to the X trunk, top plate
-# (metal 4) to the G trunk
+# Miller capacitors above the switch, side by side: the fixed one's bottom plate (metal 3) to the
+# X trunk, the coded one's to a CB trunk at its right; both top plates (metal 4) to the G trunk
 lassign $capacitor name w l top bottom
 set cap_x [expr {$trunk_x + 2.0}]
 set cap_y [expr {$track(g_array,G) + 3.0}]
@@ -394,14 +399,30 @@ rect metal3 $trunk_x [expr {$x_tap_y - 0.5}] [expr {$cap_x0 + 1.0}] [expr {$x_ta
 rect metal4 [expr {$trunk_g - 0.3}] [expr {$g_tap_y - 0.5}] [expr {$cap_x0 + 3.0}] [expr {$g_tap_y + 0.5}]
 square via3 $trunk_g $g_tap_y 0.32
 
+lassign $cap_coded name w l top coded
+set capb_x [expr {$cap_x1 + 3.0}]
+box [grid $capb_x] [grid $cap_y] [grid $capb_x] [grid $cap_y]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+select cell $name
+lassign [box values] capb_x0 capb_y0 capb_x1 capb_y1
+select clear
+set trunk_cb [expr {$capb_x1 + 1.5}]
+set cb_tap_y [expr {$capb_y0 + 2.0}]
+rect metal3 [expr {$capb_x1 - 1.0}] [expr {$cb_tap_y - 0.5}] $trunk_cb [expr {$cb_tap_y + 0.5}]
+# the coded one's top plate joined above the fixed one, clear of its bottom-plate contacts
+set gb_tap_y [expr {$capb_y1 - 1.0}]
+rect metal4 [expr {$trunk_g - 0.3}] [expr {$gb_tap_y - 0.5}] [expr {$capb_x0 + 3.0}] [expr {$gb_tap_y + 0.5}]
+square via3 $trunk_g $gb_tap_y 0.32
+
 # Trunks
 set x -1.0
 foreach net $left_trunks {
     trunk $net $x
     set x [expr {$x - $trunk_pitch}]
 }
-trunk $top    $trunk_g $g_tap_y
+trunk $top    $trunk_g [list $g_tap_y $gb_tap_y]
 trunk $bottom $trunk_x $x_tap_y
+trunk $coded  $trunk_cb $cb_tap_y
 
 # A net on two channels needs a trunk
 foreach key [array names landing] {

@@ -118,6 +118,30 @@ let iback = -istep*(istep lt 0)
 let qback_nc = mean(iback*dt*w)*(n-1)/ncyc*1e9
 let iback_peak_ua = vecmax(iback*w)*1e6
 
+* gates and bridge current for benches/turnoff_lead.py
+* The file starts one period before the measured cycles, so that the first turn-off's gate
+* fall is in it; the window file gives the measured cycles and the period.
+let kwave = floor(n - mean(t ge tm - 1/fs)*n + 0.5)
+let wave_t = t[kwave, n-1]
+let wave_gp = v(xdut.xadp.g)[kwave, n-1]
+let wave_gn = v(xdut.xadn.g)[kwave, n-1]
+let wave_i = -i(vsrc)[kwave, n-1]
+let meas_start_s = tm
+let meas_stop_s = t[n-1]
+let period_s = 1/fs
+print meas_start_s meas_stop_s period_s > turnoff_window.txt
+set simplot = $curplot
+setplot new
+let time = {$simplot}.wave_t
+setscale time
+let gate_p_v = {$simplot}.wave_gp
+let gate_n_v = {$simplot}.wave_gn
+let bridge_a = {$simplot}.wave_i
+set wr_singlescale
+set wr_vecnames
+wrdata turnoff_wave.txt gate_p_v gate_n_v bridge_a
+setplot $simplot
+
 let preset_v = v(pv0)[0]
 echo "preset of VOUT (charge balance): $&preset_v V"
 print pin_uw pload_uw vout_avg_v vout_min_v drift_mv chatter_count qback_nc iback_peak_ua

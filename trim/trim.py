@@ -14,6 +14,7 @@ from scipy import interpolate
 
 # --- test conditions ------------------------------------------------------------------------
 TARGET_MV         = 20.0       # middle of the 12..28 mV row
+WINDOW_MV         = (12.0, 28.0)   # a part needs a usable code whose test offset is inside
 TEST_TEMP_C       = 35.0       # middle of 0..70 C: the ratio term is PTAT, the mismatch is not
 TEST_VDD_V        = 2.8
 TEST_CURRENT_A    = 10e-6
@@ -175,83 +176,124 @@ def parse_readings(text):
     return out
 
 
+def settled(readings, cond, diode, s, settle_mv=SETTLE_MV):
+    """Whether a reading's end and three-quarter values agree within settle_mv."""
+    v_end, v_mid = readings[(cond, diode, s)]
+    return abs(v_end - v_mid) * 1e3 <= settle_mv
+
+
 def offset_at(readings, cond, diode, s, settle_mv=SETTLE_MV):
     """The offset of one diode at code s (mV, positive = turns off before zero current).
 
     The loop regulates the drain at -Vos, so Vos = -V(D). Raises ValueError when the reading has
     not settled (its end and three-quarter values differ by more than settle_mv)."""
     v_end, v_mid = readings[(cond, diode, s)]
-    if abs(v_end - v_mid) * 1e3 > settle_mv:
+    if not settled(readings, cond, diode, s, settle_mv):
         raise ValueError(f"{cond} {diode} code {s}: not settled "
                          f"({v_mid * 1e3:.3f} mV then {v_end * 1e3:.3f} mV)")
     return -1e3 * v_end
 
 
-def offsets_mv(readings, cond, diode, settle_mv=SETTLE_MV):
-    """The offsets of one diode at all 8 codes (mV); every reading must have settled."""
-    return np.array([offset_at(readings, cond, diode, s, settle_mv) for s in CODES])
+def usable_offsets(readings, diode, settle_mv=SETTLE_MV):
+    """{code: test offset (mV)} of the codes of one diode whose test reading settled."""
+    return {s: offset_at(readings, "test", diode, s, settle_mv) for s in CODES
+            if settled(readings, "test", diode, s, settle_mv)}
 
 
-def pick_code(offsets, target_mv=TARGET_MV):
-    """The code whose offset is nearest target_mv. offsets: 8 values for s = -4..+3.
+def _checked(offsets, codes):
+    offs = np.asarray(offsets, dtype=float)
+    codes = tuple(codes)
+    if (offs.shape != (len(codes),) or not codes or not np.all(np.isfinite(offs))
+            or len(set(codes)) != len(codes) or not set(codes) <= set(CODES)):
+        raise ValueError(f"need one finite offset for each of the codes {codes!r}, "
+                         f"got {offsets!r}")
+    return offs, codes
+
+
+def pick_code(offsets, codes=CODES, target_mv=TARGET_MV):
+    """The code whose offset is nearest target_mv; offsets[k] is the offset of codes[k].
 
     A tie goes to the code nearer s = 0 (fewer trim switches on), then to the higher code."""
-    offs = np.asarray(offsets, dtype=float)
-    if offs.shape != (len(CODES),) or not np.all(np.isfinite(offs)):
-        raise ValueError(f"need {len(CODES)} finite offsets, got {offsets!r}")
+    offs, codes = _checked(offsets, codes)
     dist = np.abs(offs - target_mv)
     best = dist.min()
-    ties = [s for s, d in zip(CODES, dist) if np.isclose(d, best, rtol=0, atol=1e-9)]
+    ties = [s for s, d in zip(codes, dist) if np.isclose(d, best, rtol=0, atol=1e-9)]
     return min(ties, key=lambda s: (abs(s), -s))
 
 
-def step_sizes_mv(offsets):
-    """Offset steps between adjacent codes, s = -4..+3 (mV); a negative step is a code that
-    is not monotonic."""
-    offs = np.asarray(offsets, dtype=float)
-    if offs.shape != (len(CODES),) or not np.all(np.isfinite(offs)):
-        raise ValueError(f"need {len(CODES)} finite offsets, got {offsets!r}")
-    return np.diff(offs)
+def step_sizes_mv(offsets, codes=CODES):
+    """Offset steps between consecutive codes, in the order of s (mV); a negative step is a
+    code that is not monotonic. Where a code is left out, the step spans it."""
+    offs, codes = _checked(offsets, codes)
+    order = np.argsort(codes)
+    return np.diff(offs[order])
 
 
-def code_for_offset(offsets, target_mv=TARGET_MV):
+def code_for_offset(offsets, codes=CODES, target_mv=TARGET_MV):
     """The (fractional) code at which the code-offset line crosses target_mv: a measure of
     where the part sits in the trim range (reported on stderr, not a figure)."""
-    offs = np.asarray(offsets, dtype=float)
-    if np.any(np.diff(offs) <= 0):
+    offs, codes = _checked(offsets, codes)
+    order = np.argsort(codes)
+    offs, steps = offs[order], np.array(codes, dtype=float)[order]
+    if len(offs) < 2 or np.any(np.diff(offs) <= 0):
         return float("nan")
-    f = interpolate.interp1d(offs, np.array(CODES, dtype=float), bounds_error=False)
+    f = interpolate.interp1d(offs, steps, bounds_error=False)
     return float(f(target_mv))
 
 
-def reach_mv(offsets):
+def reach_mv(offsets, codes=CODES):
     """How far the trim moves the offset each way from s = 0 (mV): (up, down), where up is
-    offset(+3) - offset(0) and down is offset(0) - offset(-4). offsets: 8 values, s = -4..+3."""
-    offs = np.asarray(offsets, dtype=float)
-    if offs.shape != (len(CODES),) or not np.all(np.isfinite(offs)):
-        raise ValueError(f"need {len(CODES)} finite offsets, got {offsets!r}")
-    at = dict(zip(CODES, offs))
-    return float(at[max(CODES)] - at[0]), float(at[0] - at[min(CODES)])
+    offset(+3) - offset(0) and down is offset(0) - offset(-4); None where a code it needs is
+    not among codes."""
+    offs, codes = _checked(offsets, codes)
+    at = dict(zip(codes, offs))
+    top, bottom = max(CODES), min(CODES)
+    up = float(at[top] - at[0]) if top in at and 0 in at else None
+    down = float(at[0] - at[bottom]) if bottom in at and 0 in at else None
+    return up, down
 
 
 def figures(readings):
-    """The printed figures from a run's readings: [(name, value), ...]."""
-    out_off, out_code, out_up, out_down, out_step = [], [], [], [], []
-    # Every reading of both passes must have settled: a code that rings in use is a fault of
-    # the part even when this part's trim does not take it.
+    """The printed figures from a run's readings and the notes for stderr:
+    ([(name, value), ...], [note, ...]).
+
+    A code whose test reading has not settled is unusable: the part is trimmed from the rest,
+    and a figure that needs that code is left out for that diode with a note. The least step
+    is taken between consecutive usable codes. Raises ValueError when a diode has no usable
+    code inside WINDOW_MV, or when its chosen code's reading in use has not settled."""
+    out_off, out_code, out_up, out_down, out_step, notes = [], [], [], [], [], []
     for diode in DIODES:
-        test = offsets_mv(readings, "test", diode)
-        use = offsets_mv(readings, "use", diode)
-        s = pick_code(test)
-        out_off.append(("offset_mv", float(use[CODES.index(s)])))
+        usable = usable_offsets(readings, diode)
+        codes = sorted(usable)
+        offs = [usable[s] for s in codes]
+        for s in CODES:
+            if s not in usable:
+                v_end, v_mid = readings[("test", diode, s)]
+                notes.append(f"{diode} code {s} unusable, test reading not settled "
+                             f"({v_mid * 1e3:.3f} mV then {v_end * 1e3:.3f} mV)")
+        inside = [s for s in codes if WINDOW_MV[0] <= usable[s] <= WINDOW_MV[1]]
+        if not inside:
+            raise ValueError(f"{diode}: no usable code inside {WINDOW_MV[0]:g} to "
+                             f"{WINDOW_MV[1]:g} mV at the test condition")
+        s = pick_code(offs, codes)
+        out_off.append(("offset_mv", offset_at(readings, "use", diode, s)))
         out_code.append(("code", float(s)))
-        up, down = reach_mv(test)
-        out_up.append(("reach_up_mv", up))
-        out_down.append(("reach_down_mv", down))
-        out_step.append(("step_min_mv", float(step_sizes_mv(test).min())))
-    untrimmed = offset_at(readings, "use", "acn", 0)
-    return (out_off + out_code + [("offset_untrimmed_mv", float(untrimmed))]
-            + out_up + out_down + out_step)
+        up, down = reach_mv(offs, codes)
+        for name, value, out in (("reach_up_mv", up, out_up), ("reach_down_mv", down, out_down)):
+            if value is None:
+                notes.append(f"{diode}: no {name}, a code it needs is unusable")
+            else:
+                out.append((name, value))
+        if len(codes) < 2:
+            notes.append(f"{diode}: no step_min_mv, fewer than two usable codes")
+        else:
+            out_step.append(("step_min_mv", float(step_sizes_mv(offs, codes).min())))
+    untrimmed = []
+    if settled(readings, "use", "acn", 0):
+        untrimmed.append(("offset_untrimmed_mv", offset_at(readings, "use", "acn", 0)))
+    else:
+        notes.append("acn: no offset_untrimmed_mv, its reading in use at s = 0 not settled")
+    return (out_off + out_code + untrimmed + out_up + out_down + out_step), notes
 
 
 def run(env=os.environ, root=None):
@@ -287,15 +329,20 @@ def run(env=os.environ, root=None):
             applied = readings[(cond, "vdd", 0)][0]
             if abs(applied - vdd) > 0.01:
                 raise ValueError(f"{cond}: VDD is {applied} V, not {vdd} V")
-        figs = figures(readings)
+        figs, notes = figures(readings)
     except ValueError as exc:
         raise SystemExit(f"trim.py: {exc}; see {log}")
+
+    # No '=' on these lines: every 'name = number' line of a bench's output is a figure.
     for diode in DIODES:
-        test = offsets_mv(readings, "test", diode)
-        # No '=' on these lines: every 'name = number' line of a bench's output is a figure.
+        usable = usable_offsets(readings, diode)
+        codes = sorted(usable)
+        crossing = code_for_offset([usable[s] for s in codes], codes)
         print(f"trim.py: {diode} test offsets in mV, codes -4 to +3: "
-              + " ".join(f"{v:.2f}" for v in test)
-              + f"; 20 mV falls at code {code_for_offset(test):.2f}", file=sys.stderr)
+              + " ".join(f"{usable[s]:.2f}" if s in usable else "unsettled" for s in CODES)
+              + f"; 20 mV falls at code {crossing:.2f}", file=sys.stderr)
+    for note in notes:
+        print(f"trim.py: {note}", file=sys.stderr)
     for name, value in figs:
         print(f"{name} = {value:.4f}")
 

@@ -11,7 +11,8 @@ CODES = range(-4, 4)
 
 # Offset law UT ln(W1/W2) of a 9:4 pair with trim units 1 and 2 beside M1 and 2 beside M2,
 # at 35 C (test) and 70 C (use). The ACN diode sits 4 mV high and the ACP diode 3 mV low, so
-# the two take different codes. Every reading is settled.
+# the two take different codes. Every reading is settled, except those listed in unsettled
+# as (cond, diode, code), whose three-quarter value is 1 mV off.
 def law_mv(s, temp_c):
     t2, t1, t0 = ((s & 7) >> 2) & 1, ((s & 7) >> 1) & 1, s & 1
     w1 = 9 + t0 + 2 * t1
@@ -19,7 +20,7 @@ def law_mv(s, temp_c):
     return 1e3 * K_OVER_Q * (temp_c + 273.15) * math.log(w1 / w2)
 
 
-def text():
+def text(unsettled=()):
     lines = ["Circuit: * wakrect production trim, test configuration (made-up log for tests)",
              "Doing analysis at TEMP = 35.000000 and TNOM = 27.000000"]
     for cond, temp, vdd in (("test", 35.0, 2.8), ("use", 70.0, 3.3)):
@@ -27,7 +28,8 @@ def text():
         for diode, shift in (("acn", +4.0), ("acp", -3.0)):
             for s in CODES:
                 v = -(law_mv(s, temp) + shift) * 1e-3
-                lines.append(f"TRIMREAD {cond} {diode} {s} {v:.6e} {v:.6e}")
+                v_mid = v + 1e-3 if (cond, diode, s) in unsettled else v
+                lines.append(f"TRIMREAD {cond} {diode} {s} {v:.6e} {v_mid:.6e}")
     lines.append("TRIMDONE")
     return "\n".join(lines) + "\n"
 

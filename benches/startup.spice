@@ -3,10 +3,16 @@
 * startup.spice: start-up from 0 V against a preset copy
 * ==========================================================================================
 .param vpp=6 rload=95k
-.param fsig=200 cp=25n cl=1u vdn=0.02 vdp=0.02 iq=600n ncyc=60
+.param fsig=200 cp=25n cl=1u vdn=0.02 vdp=0.02 iq=600n
 .param amp={vpp/2}
 .param kb={4*fsig*cp*rload}
 .param v0={(kb*(amp-vdn-vdp)-iq*rload)/(1+kb)}
+
+* checkpoint and end of the run, in input cycles
+.param ncheck=20 nmax=40
+.csparam fsig={fsig}
+.csparam tcheck={ncheck/fsig}
+.csparam tmax={nmax/fsig}
 
 .include ip/wakrect.spice
 
@@ -31,46 +37,79 @@ RTQ1 tq1 0 10k
 RTQ0 tq0 0 10k
 CLP outp 0 {cl}
 RLP outp 0 {rload}
-* parameter probe for the control block
-VPF pf 0 {fsig}
 
 .ic v(outz)=0 v(acpz)=0 v(acnz)=0
 .ic v(outp)={v0} v(acpp)={-vdn} v(acnp)={v0+vdp}
 
 .control
 set num_threads=1
-save v(outz) v(outp) v(pf)
-tran 1u 300m 0 2u
-let fs = v(pf)[0]
-let t = time
-let n = length(t)
-let dt = t[1,n-1] - t[0,n-2]
-let tlast = t[n-1] - 2/fs
-let w = t[1,n-1] ge tlast
-let twin = mean(dt*w)*(n-1)
-let vp = v(outp)
-let target = mean((vp[1,n-1]+vp[0,n-2])/2*dt*w)*(n-1)/twin
-let vz = v(outz)
-let above = vz ge 0.9*target
-let tfirst = vecmin(t*above + 1e3*(1-above))
-let vz_end = mean((vz[1,n-1]+vz[0,n-2])/2*dt*w)*(n-1)/twin
+save v(outz) v(outp)
+let fs = fsig
+let t_check = tcheck
+let t_max = tmax
+
+* The run halts at the checkpoint and stops there when copy P has settled (its last cycle
+* within 0.5 mV of the one before) and copy Z's whole last cycle lies above 90% of a bound
+* on P's steady output: P's remaining settling is under ten times its last cycle's change
+* (output time constant 6.6 cycles). Otherwise the run resumes to the end.
+stop when time > $&t_check
+tran 1u $&t_max 0 2u
+delete all
+let pass = 0
+while pass lt 2
+  let t = time
+  let n = length(t)
+  let tend = t[n-1]
+  let dt = t[1,n-1] - t[0,n-2]
+  let wlast = t[1,n-1] ge tend - 1/fs
+  let wprev = (t[1,n-1] ge tend - 2/fs) * (1 - wlast)
+  let vp = v(outp)
+  let vpstep = (vp[1,n-1]+vp[0,n-2])/2*dt
+  let vlast = mean(vpstep*wlast)/mean(dt*wlast)
+  let vprev = mean(vpstep*wprev)/mean(dt*wprev)
+  let target = (vlast + vprev)/2
+  let settle_mv = (vlast - vprev)*1000
+  let vz = v(outz)
+  let above = vz ge 0.9*target
+  let tfirst = vecmin(t*above + 1e3*(1-above))
+  let steady = abs(settle_mv) le 0.5
+  let reached = tfirst lt 1e2
+  let vz_low = vecmin(vz[1,n-1]*wlast + 1e3*(1-wlast))
+  let clear = vz_low ge 0.9*(target + 10*abs(vlast - vprev))
+  let pass = pass + 1
+  if (steady and reached and clear) or (tend ge t_max - 1e-6)
+    break
+  end
+  resume
+end
+
+let wend = t[1,n-1] ge tend - 2/fs
+let vz_end = mean((vz[1,n-1]+vz[0,n-2])/2*dt*wend)/mean(dt*wend)
+let cycles_run = tend*fs
+echo "run ended after $&cycles_run cycles"
 echo "copy Z (from 0 V) over the last two cycles: $&vz_end V"
+echo "copy P over its last cycle against the one before: $&settle_mv mV"
 let vout_final_v = target
 print vout_final_v
-if tfirst lt 1e2
+if steady and reached
   let cycles_to_90 = tfirst*fs
   print cycles_to_90
 else
-  echo "copy Z never reached 90% of the target"
+  if steady
+    echo "copy Z did not reach 90% of the target"
+  else
+    echo "no target: copy P did not settle"
+  end
 end
 
 * start-up waveform for doc/plots.py
 * Copy Z's output is resampled at 100 us (20 points a cycle), so that the file stays small.
-let tend = t[n-1]
+let npoints = floor(tend*fs*20 + 0.5) + 1
 set simplot = $curplot
 set tend = "$&tend"
+set npoints = "$&npoints"
 setplot new
-compose time start=0 stop=$tend lin=3001
+compose time start=0 stop=$tend lin=$npoints
 setscale time
 let cycles = time*{$simplot}.fs
 let vout_v = interpolate({$simplot}.vz)

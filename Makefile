@@ -11,8 +11,14 @@ PYTHON    ?= python3
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-# The trim bench and the tests need numpy and scipy: build/venv comes first on PATH.
+# The trim, model and harvest benches and the tests need numpy and scipy: build/venv comes
+# first on PATH.
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+VENV      := build/venv/requirements.txt
+LAYOUTS   := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+# every target that simulates
+SIM_NEEDS := $(LAYOUTS) $(VENV)
 
 .PHONY: all harvest sim test pytest signoff pending clean venv layout layout-png \
         records crossings yield model-sweep plots
@@ -21,15 +27,13 @@ all: harvest
 
 # --- while designing ------------------------------------------------------------------------
 
-harvest:
+harvest: $(SIM_NEEDS)
 	signoff sim $(CONFIG) harvest --corner tt
 
-sim:
+sim: $(SIM_NEEDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # --- layout ---------------------------------------------------------------------------------
-
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 layout: $(LAYOUTS)
 
@@ -45,11 +49,11 @@ layout-png: layout
 
 # --- what CI runs ---------------------------------------------------------------------------
 
-pytest:
+pytest: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole, even when one before it failed; the status is kept.
-signoff: layout
+signoff: $(SIM_NEEDS)
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=$$?; done; exit $$rc
 
 pending:
@@ -60,8 +64,14 @@ test:
 	$(MAKE) --no-print-directory signoff || rc=1; \
 	$(MAKE) --no-print-directory pending; exit $$rc
 
-venv:
-	python3 -m venv build/venv && build/venv/bin/pip install -q -r requirements.txt
+venv: $(VENV)
+
+# The copy of requirements.txt marks an installed venv; .ci/run makes the venv itself, and
+# pip then finds every package installed.
+$(VENV): requirements.txt
+	test -x build/venv/bin/python3 || python3 -m venv build/venv
+	build/venv/bin/pip install -q -r requirements.txt
+	cp requirements.txt $@
 
 clean:
 	rm -rf build
@@ -69,19 +79,19 @@ clean:
 # --- recorded runs outside CI ---------------------------------------------------------------
 
 # Harvest with its preset moved by +/-100 mV; start-up at ss, 0 C from 4.5 Vpp.
-records: layout
+records: $(SIM_NEEDS)
 	signoff sim $(CONFIG) harvest --corner tt --at dv0=0.1,-0.1 --out build/records/preset
 	signoff sim $(CONFIG) startup --corner ss_cold --at vpp=4.5 --out build/records/startup
 
 # Each block's shortest bench at the crossings of the ranges (corners in records/crossings.toml).
-crossings: layout
+crossings: $(SIM_NEEDS)
 	@mkdir -p build/crossings
 	signoff sim $(CROSSINGS) bias_start switch_ron loop harvest startup trim --samples 0 -j 6 \
 	    --corner ff_hot_low,ss_hot_low,ff_cold_high,ss_cold_rclow,ff_hot_rchigh \
 	    --out build/crossings/runs 2>&1 | tee build/crossings/summary.txt
 
 # Trim yield: 300 mismatch samples at every corner and both supply ends.
-yield: layout
+yield: $(SIM_NEEDS)
 	@mkdir -p build/yield
 	signoff sim $(CONFIG) trim --samples 300 --at vdd=1.8,3.3 -j 8 --out build/yield/runs 2>&1 \
 	    | tee build/yield/summary.txt
@@ -91,7 +101,7 @@ yield: layout
 SWEEP_LOADS   := 20000,35000,50000,95000,200000,500000,1000000
 SWEEP_VPP     := 3,4.5,6,7.5,9
 SWEEP_CORNERS := ss_cold,ff_hot
-model-sweep: layout
+model-sweep: $(SIM_NEEDS)
 	@mkdir -p build/model-sweep
 	signoff sim $(CONFIG) model --corner tt --at rload=$(SWEEP_LOADS) --at vpp=$(SWEEP_VPP) \
 	    -j 8 --out build/model-sweep/tt 2>&1 | tee build/model-sweep/tt.txt
@@ -104,12 +114,12 @@ model-sweep: layout
 
 # The efficiency plots read the model sweep (make model-sweep) and the histogram the yield run
 # (make yield); neither is rerun here. signoff sim exits 1 when any row of the bench is missed
-# (the backflow row at the bottom code is), so its status is ignored and doc/plots.py checks
-# that each run it reads printed its figures.
+# (the backflow and turn-off rows are), so its status is ignored and doc/plots.py checks that
+# each run it reads printed its figures.
 SWEEP      ?= build/model-sweep/summary.txt
 YIELD_RUNS ?= build/yield/runs/spec/trim
 
-plots: layout-png
+plots: layout-png $(VENV)
 	@test -s $(SWEEP) || { echo "plots: no model sweep $(SWEEP) (make model-sweep)"; exit 1; }
 	@test -d $(YIELD_RUNS) || { echo "plots: no yield run $(YIELD_RUNS) (make yield)"; exit 1; }
 	-signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot -j 3 --out build/plots/startup

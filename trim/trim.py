@@ -234,10 +234,10 @@ def code_for_offset(offsets, codes=CODES, target_mv=TARGET_MV):
     where the part sits in the trim range (reported on stderr, not a figure)."""
     offs, codes = _checked(offsets, codes)
     order = np.argsort(codes)
-    offs, steps = offs[order], np.array(codes, dtype=float)[order]
+    offs, levels = offs[order], np.array(codes, dtype=float)[order]
     if len(offs) < 2 or np.any(np.diff(offs) <= 0):
         return float("nan")
-    f = interpolate.interp1d(offs, steps, bounds_error=False)
+    f = interpolate.interp1d(offs, levels, bounds_error=False)
     return float(f(target_mv))
 
 

@@ -48,15 +48,17 @@ let fs = fsig
 let t_check = tcheck
 let t_max = tmax
 
-* The run halts at the checkpoint and stops there when copy P has settled (its last cycle
-* within 0.5 mV of the one before) and copy Z's whole last cycle lies above 90% of a bound
-* on P's steady output: P's remaining settling is under ten times its last cycle's change
-* (output time constant 6.6 cycles). Otherwise the run resumes to the end.
+* The run halts at the checkpoint and at each cycle after it. It stops once copy P has settled
+* (its last cycle within 0.5 mV of the one before) and the crossing can no longer move: copy Z
+* reaches 90% of P's output within 0.05 cycle for any steady output within ten times P's last
+* change of its present one (that bound holds for output time constants up to 10 cycles; this
+* bench's is 6.6). Otherwise it runs to the end.
 stop when time > $&t_check
 tran 1u $&t_max 0 2u
-delete all
-let pass = 0
-while pass lt 2
+let decided = 0
+let halts = 0
+while decided eq 0
+  delete all
   let t = time
   let n = length(t)
   let tend = t[n-1]
@@ -69,26 +71,34 @@ while pass lt 2
   let vprev = mean(vpstep*wprev)/mean(dt*wprev)
   let target = (vlast + vprev)/2
   let settle_mv = (vlast - vprev)*1000
+  let band = 10*abs(vlast - vprev)
   let vz = v(outz)
   let above = vz ge 0.9*target
+  let above_low = vz ge 0.9*(target - band)
+  let above_high = vz ge 0.9*(target + band)
   let tfirst = vecmin(t*above + 1e3*(1-above))
+  let tfirst_low = vecmin(t*above_low + 1e3*(1-above_low))
+  let tfirst_high = vecmin(t*above_high + 1e3*(1-above_high))
   let steady = abs(settle_mv) le 0.5
   let reached = tfirst lt 1e2
-  let vz_low = vecmin(vz[1,n-1]*wlast + 1e3*(1-wlast))
-  let clear = vz_low ge 0.9*(target + 10*abs(vlast - vprev))
-  let pass = pass + 1
-  if (steady and reached and clear) or (tend ge t_max - 1e-6)
-    break
+  let firm = (tfirst_high lt 1e2) and (tfirst_high - tfirst_low le 0.05/fs)
+  let cycles_run = tend*fs
+  let cycles_low = tfirst_low*fs
+  let cycles_high = tfirst_high*fs
+  echo "after $&cycles_run cycles: copy P moved $&settle_mv mV over its last cycle, and copy Z reaches 90% of it between $&cycles_low and $&cycles_high cycles"
+  let halts = halts + 1
+  if (steady and firm) or (tend ge t_max - 1e-6) or (halts gt 100)
+    let decided = 1
+  else
+    let t_check = tend + 1/fs
+    stop when time > $&t_check
+    resume
   end
-  resume
 end
 
 let wend = t[1,n-1] ge tend - 2/fs
 let vz_end = mean((vz[1,n-1]+vz[0,n-2])/2*dt*wend)/mean(dt*wend)
-let cycles_run = tend*fs
-echo "run ended after $&cycles_run cycles"
 echo "copy Z (from 0 V) over the last two cycles: $&vz_end V"
-echo "copy P over its last cycle against the one before: $&settle_mv mV"
 let vout_final_v = target
 print vout_final_v
 if steady and reached

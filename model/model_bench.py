@@ -23,6 +23,8 @@ SETTLE_CYCLES      = 20
 SETTLE_TIME_CONSTANTS = 3
 RLOAD_DEFAULT      = "95k"
 VPP_DEFAULT        = "6"
+TRIM_DEFAULT       = "0"
+TRIM_CODES         = range(-4, 4)
 
 # --- supply grid (V) ----------------------------------------------------------------------
 # The grid runs from the output of a bridge losing 1.1 V and drawing 1 uA, more than the
@@ -57,6 +59,8 @@ REST_FROM_S        = 10e-3
 TURN_OFF_CURRENT_A = 1e-6
 NOISE_FROM_HZ      = 1.0
 LIVE_DRAW_A        = 2e-9       # a reference that has not started draws picoamps
+GATE_ON_V          = 0.5        # the gate level that counts as the switch's edge
+TURN_OFF_TAIL_S    = 100e-6     # the gate's fall must leave this much of the run after it
 BODY_SENSE_V       = 0.2
 DIODE_MIN_POINTS   = 3
 DIODE_RESIDUAL_V   = 0.01
@@ -66,7 +70,7 @@ NGSPICE_TIMEOUT_S  = 600
 READ_TAG           = "MODELREAD"
 DONE_TAG           = "MODELDONE"
 READ_WIDTHS        = {"drop": 5, "ron": 4, "rest": 4, "switch": 5, "noise": 7,
-                      "ndiode": 4, "pdiode": 3}
+                      "ndiode": 4, "pdiode": 3, "turnoff": 11}
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -99,6 +103,21 @@ def positive_setting(env, name, default):
     if value <= 0:
         raise ValueError(f"{name} must be positive, not {text!r}")
     return value
+
+
+def trim_setting(env):
+    """Trim code s of both diodes, -4 to +3, from SIGNOFF_TRIM (signoff's --at trim=)."""
+    text = env.get("SIGNOFF_TRIM", TRIM_DEFAULT)
+    value = spice_number(text)
+    if value != int(value) or int(value) not in TRIM_CODES:
+        raise ValueError(f"trim must be a code from -4 to +3, not {text!r}")
+    return int(value)
+
+
+def trim_pins(code, high):
+    """Trim pins T2 T1 T0 of a code, s = -4 T2 + 2 T1 + T0: node high for a 1, 0 for a 0."""
+    word = code % 8
+    return " ".join(high if word >> bit & 1 else "0" for bit in (2, 1, 0))
 
 
 def ideal_output_v(rload_ohm, amplitude_v, freq_hz=FREQ_HZ, cp_f=CP_F):
@@ -334,6 +353,49 @@ def switch_figures(rows):
     return {"vg": vg, "current": current, "gm": gm, "gd": gd, "cgg": cgg}
 
 
+def turn_off_figures(rows, supplies, tafter_s):
+    """Turn-off at each supply from (supply, draw, gate's highest, falls and rises through
+    0.5 V, lead, V(D) at the source's peak, Q_late, Q_back, Q_tail, back current's peak):
+    ({supply: figures}, [notes]), with the drain's drop vpeak = -V(D).
+
+    A gate that stays below 0.5 V leaves a diode-like path and no lead. Inside the control's
+    range the gate must fall, early enough that the run holds what flows after it; below it a
+    gate left on is taken as measured over the run, with a note."""
+    out = {}
+    notes = []
+    for v, row in one_per_supply(rows, supplies, "turnoff").items():
+        _, draw, gate_max, falls, rises, lead, drain, qlate, qback, qtail, back_peak = row
+        check_live(draw, v, "turnoff")
+        if min(falls, rises, qlate, qback, qtail, back_peak) < 0:
+            raise ValueError(f"turnoff: a count or charge is negative at {v:.4f} V: {row}")
+        where = f"turn-off at {v:.4f} V"
+        if gate_max <= GATE_ON_V:
+            if falls or rises:
+                raise ValueError(f"turnoff: edges through {GATE_ON_V} V counted at {v:.4f} V "
+                                 f"with the gate no higher than {gate_max:.3f} V")
+            notes.append(f"{where}: the gate stays below {GATE_ON_V} V, the path is diode-like")
+            lead = 0.0
+        elif falls == 0:
+            if in_control_range(v):
+                raise ValueError(f"turnoff: the gate stays on to the end of the run at "
+                                 f"{v:.4f} V")
+            notes.append(f"{where}: the gate stays on to the end of the run, charge counted "
+                         f"over {tafter_s * 1e6:.0f} us after the peak")
+            lead = -tafter_s
+        elif -lead > tafter_s - TURN_OFF_TAIL_S:
+            if in_control_range(v):
+                raise ValueError(f"turnoff: the gate falls {-lead * 1e6:.0f} us after the peak "
+                                 f"at {v:.4f} V, less than {TURN_OFF_TAIL_S * 1e6:.0f} us "
+                                 "before the run ends")
+            notes.append(f"{where}: the gate falls {-lead * 1e6:.0f} us after the peak, near "
+                         "the end of the run")
+        if rises > 1:
+            notes.append(f"{where}: the gate turns on {rises:.0f} times")
+        out[v] = {"lead": lead, "vpeak": -drain, "qlate": qlate, "qback": qback,
+                  "qtail": qtail + 0.0, "back_peak": back_peak}
+    return out, notes
+
+
 def diode_fit(currents_a, drops_v):
     """Least-squares fit of drop = V_ref + n ln(i / I_REF) in ln(i):
     (V_ref, n, worst residual as a magnitude)."""
@@ -387,8 +449,11 @@ def diode_figures(rows, what, supply_v):
 FIGURE_RE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
+HARVEST_FIGURES = ("efficiency_pct", "vout_avg_v", "pload_uw", "qback_nc")
+
+
 def read_harvest(text):
-    """efficiency_pct and vout_avg_v from the harvest deck's output.
+    """efficiency_pct, vout_avg_v, pload_uw and qback_nc from the harvest deck's output.
 
     Raises ValueError when the output drifted (the deck prints no efficiency), or when a
     figure is missing, given twice, garbled or not finite."""
@@ -398,7 +463,7 @@ def read_harvest(text):
     found = {}
     for line in text.splitlines():
         m = FIGURE_RE.match(line)
-        if not m or m.group(1) not in ("efficiency_pct", "vout_avg_v"):
+        if not m or m.group(1) not in HARVEST_FIGURES:
             continue
         name = m.group(1)
         try:
@@ -410,7 +475,7 @@ def read_harvest(text):
         if name in found:
             raise ValueError(f"harvest: {name} given twice")
         found[name] = value
-    for name in ("efficiency_pct", "vout_avg_v"):
+    for name in HARVEST_FIGURES:
         if name not in found:
             raise ValueError(f"harvest: no {name} in the output")
     preset = re.findall(r"^preset of VOUT \(charge balance\):\s*(\S+) V\s*$", text, re.MULTILINE)
@@ -433,19 +498,20 @@ def deck_head(title, header, netlist, *includes):
     return lines
 
 
-def drop_deck(header, netlist, root, supplies):
+def drop_deck(header, netlist, root, supplies, trim=0):
     """Conduction drop of the whole macro: VOUT and VDD forced, current from ACN to ACP."""
+    pins = trim_pins(trim, "vdd")
     lines = deck_head("model bench: conduction drop of the macro", header, netlist,
                       os.path.join(root, "ip", "wakrect.spice"))
     lines += [
         "",
         "* The forced current leaves ACN and enters ACP: the ACN active diode and the ACP-side",
-        "* PMOS conduct it. Trim pins low, s = 0.",
+        f"* PMOS conduct it. Both diodes at s = {trim}.",
         f"VSUP  out  0    {supplies[-1]}",
         "VDDM  out  vdd  0",
         "VIM   acn  acm  0",
         f"ITST  acm  acp  {VOS_CURRENT_A:g}",
-        "Xdut  acp  acn  out vdd 0 0 0 0 0 0 0 wakrect",
+        f"Xdut  acp  acn  out vdd 0 {pins} {pins} wakrect",
         "",
         ".control",
         "set num_threads=1",
@@ -475,8 +541,9 @@ def drop_deck(header, netlist, root, supplies):
     return "\n".join(lines)
 
 
-def ron_deck(header, netlist, supplies):
+def ron_deck(header, netlist, supplies, trim=0):
     """R_on of the drawn active diode, biased by the reference, gate driven to VDD."""
+    pins = trim_pins(trim, "vdd")
     lines = deck_head("model bench: on-resistance of the NMOS switch", header, netlist)
     lines += [
         "",
@@ -485,9 +552,9 @@ def ron_deck(header, netlist, supplies):
         f"VSNS  sns  0    {RON_SENSE_V}",
         f"VD    d    0    {RON_DRAIN_V}",
         "XB    vdd  0    ib1 ib2 wak_bias",
-        "XDUT  d    sns  vdd 0 ib1 0 0 0 wak_active_diode",
+        f"XDUT  d    sns  vdd 0 ib1 {pins} wak_active_diode",
         "* IB2 loaded as in the macro: the other diode, blocking",
-        "XIDLE vdd  vdd  vdd 0 ib2 0 0 0 wak_active_diode",
+        f"XIDLE vdd  vdd  vdd 0 ib2 {pins} wak_active_diode",
         "",
         ".control",
         "set num_threads=1",
@@ -507,8 +574,10 @@ def ron_deck(header, netlist, supplies):
     return "\n".join(lines)
 
 
-def rest_deck(header, netlist, root, supplies):
+def rest_deck(header, netlist, root, supplies, trim=0):
     """The macro at rest: control draw (terminals on C_P) and reverse current (held)."""
+    q_pins = trim_pins(trim, "qvdd")
+    l_pins = trim_pins(trim, "lvdd")
     lines = deck_head("model bench: draw and reverse current at rest", header, netlist,
                       os.path.join(root, "ip", "wakrect.spice"))
     lines += [
@@ -519,7 +588,7 @@ def rest_deck(header, netlist, root, supplies):
         "VQ    q    0     {vsup}",
         "VQDM  q    qvdd  0",
         "CPQ   qap  qan   {cp}",
-        "XQ    qap  qan   q qvdd 0 0 0 0 0 0 0 wakrect",
+        f"XQ    qap  qan   q qvdd 0 {q_pins} {q_pins} wakrect",
         ".ic v(qap)={vsup+vdrop} v(qan)={-vdrop}",
         "",
         "* Copy L: the same state held, ACP at VOUT and ACN at ground. Counted as reverse current:",
@@ -530,7 +599,7 @@ def rest_deck(header, netlist, root, supplies):
         "VLDM  l    lvdd  0",
         "VHP   l    lap   0",
         "VHN   lan  0     0",
-        "XL    lap  lan   l lvdd 0 0 0 0 0 0 0 wakrect",
+        f"XL    lap  lan   l lvdd 0 {l_pins} {l_pins} wakrect",
         "",
         ".control",
         "set num_threads=1",
@@ -559,8 +628,9 @@ def rest_deck(header, netlist, root, supplies):
     return "\n".join(lines)
 
 
-def diode_deck(header, netlist, supply_v):
+def diode_deck(header, netlist, supply_v, trim=0):
     """Body diodes of both switches, their channels held off."""
+    pins = trim_pins(trim, "vdd")
     sweep = f"{DROP_START_A:g} {DROP_STOP_A + DROP_STEP_A / 2:g} {DROP_STEP_A:g}"
     lines = deck_head("model bench: body diodes of the switches", header, netlist)
     lines += [
@@ -570,9 +640,9 @@ def diode_deck(header, netlist, supply_v):
         "* NMOS: sense input 0.2 V above ground drives G to VSS; current pulled out of D",
         f"VSNS  sns  0    {BODY_SENSE_V}",
         "XB    vdd  0    ib1 ib2 wak_bias",
-        "XDUT  dn   sns  vdd 0 ib1 0 0 0 wak_active_diode",
+        f"XDUT  dn   sns  vdd 0 ib1 {pins} wak_active_diode",
         "* IB2 loaded as in the macro: the other diode, blocking",
-        "XIDLE vdd  vdd  vdd 0 ib2 0 0 0 wak_active_diode",
+        f"XIDLE vdd  vdd  vdd 0 ib2 {pins} wak_active_diode",
         "VMN   dn   dm   0",
         f"IDN   dm   0    {VOS_CURRENT_A:g}",
         "",
@@ -625,8 +695,9 @@ def diode_deck(header, netlist, supply_v):
     return "\n".join(lines)
 
 
-def noise_deck(header, netlist, root, supplies, drain_v):
+def noise_deck(header, netlist, root, supplies, drain_v, trim=0):
     """Op-amp input noise at turn-off, the switch replaced by its small-signal model."""
+    pins = trim_pins(trim, "vdd")
     ip = os.path.join(root, "ip")
     lines = deck_head("model bench: op-amp noise at turn-off", header, netlist,
                       os.path.join(ip, "wak_opamp.spice"), os.path.join(ip, "wak_trim.spice"),
@@ -653,10 +724,10 @@ def noise_deck(header, netlist, root, supplies, drain_v):
         "VSUP  vdd  0    0",
         "XB    vdd  0    ib1 ib2 wak_bias",
         "XOA   sns  g    vdd 0 ib1 ref x wak_opamp",
-        "XTR   ref  sns  x vdd 0 0 0 0 wak_trim",
+        f"XTR   ref  sns  x vdd 0 {pins} wak_trim",
         "* IB2 loaded as in the macro: the other op-amp, blocking",
         "XOI   vdd  gi   vdd 0 ib2 refi xi wak_opamp",
-        "XTI   refi vdd  xi vdd 0 0 0 0 wak_trim",
+        f"XTI   refi vdd  xi vdd 0 {pins} wak_trim",
         "* input noise and loop gain referred to VIN, in series with the sense input",
         "VIN   sns  d    dc 0 ac 1",
         "* switch: gate capacitance, current from ground into D linear in V(G) and V(D)",
@@ -770,25 +841,47 @@ def settle_cycles(rload_ohm, freq_hz=FREQ_HZ, cp_f=CP_F, cl_f=CL_F):
     return max(SETTLE_CYCLES, math.ceil(SETTLE_TIME_CONSTANTS * tau_s * freq_hz))
 
 
-def harvest_deck(template, header, netlist, root, rload_ohm, vpp_v, dv0_v):
+def harvest_deck(template, header, netlist, root, rload_ohm, vpp_v, dv0_v, trim=0):
     """benches/harvest.spice with the corner, an absolute include, the load, the amplitude,
-    the preset moved by dv0 and the settling cycles of the load."""
+    the preset moved by dv0, the settling cycles of the load and the trim code."""
     lines = template.splitlines()
     out = [lines[0], f".include {header}", f".include {netlist}"]
-    counts = {"include": 0, "vpp": 0, "rload": 0, "dv0": 0, "nsettle": 0}
+    counts = {"include": 0, "vpp": 0, "rload": 0, "dv0": 0, "nsettle": 0, "trim": 0}
     for line in lines[1:]:
         if line.strip() == ".include ip/wakrect.spice":
             line = f".include {os.path.join(root, 'ip', 'wakrect.spice')}"
             counts["include"] += 1
         elif line.lower().startswith(".param"):
             for name, value in (("vpp", vpp_v), ("rload", rload_ohm), ("dv0", dv0_v),
-                                ("nsettle", settle_cycles(rload_ohm))):
+                                ("nsettle", settle_cycles(rload_ohm)), ("trim", trim)):
                 line, n = re.subn(rf"(?<![a-z0-9_]){name}=\S+", f"{name}={value:.9g}", line)
                 counts[name] += n
         out.append(line)
     wrong = [k for k, n in counts.items() if n != 1]
     if wrong:
         raise ValueError(f"harvest deck: {wrong[0]} is not set once in benches/harvest.spice")
+    return "\n".join(out) + "\n"
+
+
+def turn_off_deck(template, header, netlist, supplies, rload_ohm, vpp_v, trim):
+    """benches/turn_off.spice with the corner, the load, the amplitude, the trim code and one
+    run at each supply of the grid, the first also the deck's own."""
+    lines = template.splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    counts = {"vsup": 0, "rload": 0, "vpp": 0, "trim": 0, "supplies": 0}
+    for line in lines[1:]:
+        if line.lower().startswith(".param"):
+            for name, value in (("vsup", supplies[0]), ("rload", rload_ohm), ("vpp", vpp_v),
+                                ("trim", trim)):
+                line, n = re.subn(rf"(?<![a-z0-9_]){name}=\S+", f"{name}={value:.9g}", line)
+                counts[name] += n
+        elif re.match(r"^\s*set supplies\s*=", line):
+            line = "set supplies = ( " + " ".join(f"{v:.9g}" for v in supplies) + " )"
+            counts["supplies"] += 1
+        out.append(line)
+    wrong = [k for k, n in counts.items() if n != 1]
+    if wrong:
+        raise ValueError(f"turn-off deck: {wrong[0]} is not set once in benches/turn_off.spice")
     return "\n".join(out) + "\n"
 
 
@@ -830,6 +923,7 @@ def measure(env, root):
     try:
         rload = positive_setting(env, "SIGNOFF_RLOAD", RLOAD_DEFAULT)
         vpp = positive_setting(env, "SIGNOFF_VPP", VPP_DEFAULT)
+        trim = trim_setting(env)
         amplitude = vpp / 2.0
         supplies = supply_grid(rload, amplitude)
     except ValueError as exc:
@@ -846,7 +940,7 @@ def measure(env, root):
     # Run at 1.8 V at least: below that the op-amp lets the NMOS gate rise (65 mV at 0.48 V,
     # ss_cold) and its channel joins the junction, which no supply changes.
     diode_v = max(supplies[-1], CONTROL_FROM_V)
-    text, log = run_ngspice(diode_deck(header, netlist, diode_v), "diode", work)
+    text, log = run_ngspice(diode_deck(header, netlist, diode_v, trim), "diode", work)
     try:
         diode_n = diode_figures(gate_at_vss(parse_reads(text, "ndiode")), "NMOS body diode",
                                 diode_v)
@@ -855,11 +949,11 @@ def measure(env, root):
         raise BenchError(f"{exc}; see {log}")
 
     # blocks at each supply
-    drop = reads(drop_deck(header, netlist, root, supplies), "drop", "drop", drop_figures,
-                 supplies)
-    ron = reads(ron_deck(header, netlist, supplies), "ron", "ron", ron_figures, supplies)
-    rest = reads(rest_deck(header, netlist, root, supplies), "rest", "rest", rest_figures,
-                 supplies)
+    drop = reads(drop_deck(header, netlist, root, supplies, trim), "drop", "drop",
+                 drop_figures, supplies)
+    ron = reads(ron_deck(header, netlist, supplies, trim), "ron", "ron", ron_figures, supplies)
+    rest = reads(rest_deck(header, netlist, root, supplies, trim), "rest", "rest",
+                 rest_figures, supplies)
 
     # op-amp noise, none where no supply of the grid starts the reference
     drain_v = turn_off_drain_v(drop)
@@ -869,13 +963,32 @@ def measure(env, root):
         notes = [f"noise taken as 0 from {supplies[0]:.4f} to {supplies[-1]:.4f} V: the "
                  "reference has not started at any supply of the grid (drop run)"]
     else:
-        text, log = run_ngspice(noise_deck(header, netlist, root, supplies, drain_v), "noise",
-                                work)
+        text, log = run_ngspice(noise_deck(header, netlist, root, supplies, drain_v, trim),
+                                "noise", work)
         try:
             switch = switch_figures(parse_reads(text, "switch"))
             noise, notes = noise_figures(parse_reads(text, "noise"), supplies)
         except ValueError as exc:
             raise BenchError(f"{exc}; see {log}")
+
+    # turn-off at the source's peak, the active diode alone
+    with open(os.path.join(root, "benches", "turn_off.spice")) as f:
+        turn_template = f.read()
+    turn_params = deck_params(turn_template)
+    try:
+        for name, want in (("fsig", FREQ_HZ), ("cp", CP_F), ("cl", CL_F)):
+            if not math.isclose(turn_params[name], want, rel_tol=1e-9):
+                raise ValueError(f"turn-off deck's {name} is {turn_params[name]:g}, the "
+                                 f"model's {want:g}")
+        if supplies[-1] >= amplitude:
+            raise ValueError(f"the grid reaches {supplies[-1]:.4f} V, at or above the source's "
+                             f"amplitude {amplitude:g} V, where no pair conducts")
+        turn_deck = turn_off_deck(turn_template, header, netlist, supplies, rload, vpp, trim)
+    except (KeyError, ValueError) as exc:
+        raise BenchError(f"turn-off deck: {exc}")
+    turn_off, turn_notes = reads(turn_deck, "turn_off", "turnoff", turn_off_figures, supplies,
+                                 turn_params["tafter"])
+    notes = notes + turn_notes
 
     # model
     try:
@@ -884,10 +997,12 @@ def measure(env, root):
                        ron_ohm=ron[v], vp_v=drop[v][1][0], nchp_v=drop[v][1][1],
                        rp_ohm=drop[v][1][2], iq_a=rest[v][0], ileak_a=rest[v][1],
                        noise_v=noise[v][0], vbdn_v=diode_n[0], nbdn_v=diode_n[1],
-                       vbdp_v=diode_p[0], nbdp_v=diode_p[1])
+                       vbdp_v=diode_p[0], nbdp_v=diode_p[1], vpeak_v=turn_off[v]["vpeak"],
+                       qlate_c=turn_off[v]["qlate"], qback_c=turn_off[v]["qback"],
+                       lead_s=turn_off[v]["lead"], qtail_c=turn_off[v]["qtail"])
                 for v in supplies]
         source = Source(amplitude_v=amplitude, freq_hz=FREQ_HZ, cp_f=CP_F)
-        result = solve(BlockTable(rows), source, rload_ohm=rload)
+        result = solve(BlockTable(rows), source, rload_ohm=rload, cload_f=CL_F)
     except ValueError as exc:
         raise BenchError(f"model: {exc}")
     if not supplies[0] <= result.vout_v <= supplies[-1]:
@@ -899,11 +1014,11 @@ def measure(env, root):
         template = f.read()
     params = deck_params(template)
     try:
-        for name, want in (("fsig", FREQ_HZ), ("cp", CP_F)):
+        for name, want in (("fsig", FREQ_HZ), ("cp", CP_F), ("cl", CL_F)):
             if not math.isclose(params[name], want, rel_tol=1e-9):
                 raise ValueError(f"harvest deck's {name} is {params[name]:g}, the model's {want:g}")
         dv0 = result.vout_v - deck_preset_v(params, rload, amplitude)
-        deck = harvest_deck(template, header, netlist, root, rload, vpp, dv0)
+        deck = harvest_deck(template, header, netlist, root, rload, vpp, dv0, trim)
     except (KeyError, ValueError) as exc:
         raise BenchError(f"harvest deck: {exc}")
     text, log = run_ngspice(deck, "harvest", work)
@@ -914,13 +1029,14 @@ def measure(env, root):
     if abs(harvest["preset_v"] - result.vout_v) > PRESET_TOL_V:
         raise BenchError(f"harvest: preset {harvest['preset_v']:.4f} V, not the model's "
                          f"{result.vout_v:.4f} V; see {log}")
-    return {"rows": rows, "switch": switch, "noise": noise, "notes": notes,
-            "diode_v": diode_v, "diodes": (diode_n, diode_p), "result": result,
+    return {"rows": rows, "switch": switch, "noise": noise, "turn_off": turn_off,
+            "notes": notes, "diode_v": diode_v, "diodes": (diode_n, diode_p), "result": result,
             "harvest": harvest}
 
 
 def figures(result, harvest):
-    """The printed figures: [(name, value), ...]."""
+    """The printed figures: [(name, value), ...]. Charge back is per input cycle, two
+    turn-offs, as the harvest bench counts it."""
     b = result.blocks
     return [
         ("efficiency_error_pts", abs(result.efficiency_pct - harvest["efficiency_pct"])),
@@ -928,6 +1044,15 @@ def figures(result, harvest):
         ("efficiency_sim_pct", harvest["efficiency_pct"]),
         ("vout_v", result.vout_v),
         ("vout_sim_v", harvest["vout_avg_v"]),
+        ("pload_uw", result.pload_w * 1e6),
+        ("pload_sim_uw", harvest["pload_uw"]),
+        ("qback_nc", 2.0 * result.qback_c * 1e9),
+        ("qback_sim_nc", harvest["qback_nc"]),
+        ("ripple_mv", (result.vend_v - result.vout_v) * 1e3),
+        ("lead_us", b.lead_s * 1e6),
+        ("lead_uw", result.lead_w * 1e6),
+        ("vpeak_mv", b.vpeak_v * 1e3),
+        ("qlate_nc", b.qlate_c * 1e9),
         ("vos_mv", b.vos_v * 1e3),
         ("nchn_mv", b.nchn_v * 1e3),
         ("rn_ohm", b.rn_ohm),
@@ -959,6 +1084,13 @@ def report(bench):
         lines.append(f"{name} body diode at {bench['diode_v']:.4f} V: {v_ref * 1e3:.1f} mV at "
                      f"{I_REF_A * 1e6:g} uA, {slope * 1e3:.2f} mV an e-fold, worst residual "
                      f"{worst * 1e3:.2f} mV")
+    lines.append("turn-off, supply V, lead us, drop at the peak mV, Q_late nC, Q_back nC, "
+                 "Q_tail nC, back peak uA")
+    for row in bench["rows"]:
+        turn = bench["turn_off"][row.supply_v]
+        lines.append(f"  {row.supply_v:.4f} {turn['lead'] * 1e6:.1f} {turn['vpeak'] * 1e3:.3f} "
+                     f"{turn['qlate'] * 1e9:.4f} {turn['qback'] * 1e9:.4f} "
+                     f"{turn['qtail'] * 1e9:.4f} {turn['back_peak'] * 1e6:.3f}")
     switch = bench["switch"]
     if switch is not None:
         lines.append(f"switch at turn-off, V(G) {switch['vg']:.4f} V, g_G "

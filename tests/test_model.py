@@ -20,13 +20,15 @@ RLOAD = 95e3
 KB = 4 * SOURCE.freq_hz * SOURCE.cp_f * RLOAD
 
 
-# body diodes far out of reach
+# body diodes far out of reach; a turn-off exactly at the source's peak
 NO_DIODES = dict(vbdn_v=100.0, nbdn_v=0.04, vbdp_v=100.0, nbdp_v=0.04,
                  nchn_v=0.0, vp_v=0.0, nchp_v=0.0, rn_ohm=0.0, imax_a=0.0)
+AT_PEAK = dict(qlate_c=0.0, qback_c=0.0, lead_s=0.0, qtail_c=0.0)
 
 
 def blocks(supply_v, vos_v, ron_ohm, rp_ohm, iq_a, ileak_a, noise_v, **diodes):
-    figures = dict(NO_DIODES)
+    """Block figures whose drain holds -vos at the peak unless vpeak_v is given."""
+    figures = dict(NO_DIODES, vpeak_v=vos_v, **AT_PEAK)
     figures.update(diodes)
     return model.Blocks(supply_v, vos_v, ron_ohm, rp_ohm, iq_a, ileak_a, noise_v, **figures)
 
@@ -35,7 +37,9 @@ def flat_table(**figures):
     """The same block figures at every supply from 0.1 to 5 V."""
     base = dict(vos_v=0.0, ron_ohm=0.0, rp_ohm=0.0, iq_a=0.0, ileak_a=0.0, noise_v=0.0)
     base.update(NO_DIODES)
+    base.update(AT_PEAK)
     base.update(figures)
+    base.setdefault("vpeak_v", base["vos_v"])
     return model.BlockTable([model.Blocks(supply_v=v, **base) for v in (0.1, 5.0)])
 
 
@@ -112,10 +116,12 @@ def test_quiescent_draw_from_the_output():
 
 # --- paths when the control does not run -------------------------------------------------
 
-# a dead control: subthreshold channels, no knee, body diodes beside them
+# a dead control: subthreshold channels, no knee, body diodes beside them, and a drain that
+# relaxes from 0.34 V at the peak as 0.9 nC flows on
 DEAD = dict(vos_v=0.24, nchn_v=0.046, rn_ohm=0.0, imax_a=100e-6, ron_ohm=0.0,
             vp_v=0.15, nchp_v=0.02, rp_ohm=0.0,
-            vbdn_v=0.56, nbdn_v=0.043, vbdp_v=0.84, nbdp_v=0.036)
+            vbdn_v=0.56, nbdn_v=0.043, vbdp_v=0.84, nbdp_v=0.036,
+            vpeak_v=0.34, qlate_c=0.9e-9, qback_c=0.0, lead_s=0.0, qtail_c=0.0)
 
 
 def dead_law(current):
@@ -158,8 +164,11 @@ def test_edge_current_and_drop():
     dead = model.Blocks(supply_v=0.5, iq_a=0.0, ileak_a=0.0, noise_v=0.0, **DEAD)
     assert model.edge_current(dead, SOURCE) == pytest.approx(current, rel=1e-9)
     assert current == pytest.approx(11.28e-6, rel=1e-3)
-    assert model.edge_drop(dead, SOURCE) == pytest.approx(sum(dead_law(current)), rel=1e-9)
-    # the regulated active diode holds vos to the end, the triode PMOS nearly nothing
+    # NMOS: 0.34 V at the peak less 0.9 nC / 25 nF that flows on; PMOS: its law at the edge
+    assert model.nmos_edge_drop(dead, SOURCE) == pytest.approx(0.34 - 0.036, rel=1e-9)
+    assert model.edge_drop(dead, SOURCE) == pytest.approx(0.304 + dead_law(current)[1],
+                                                          rel=1e-9)
+    # a drain held at -vos to the peak, the triode PMOS nearly nothing
     live = blocks(1.9, 0.02, 130.0, 120.0, 0.0, 0.0, 0.0, vbdn_v=0.56, nbdn_v=0.043,
                   imax_a=100e-6)
     assert model.edge_drop(live, SOURCE) == pytest.approx(0.02 + 120.0 * current, rel=1e-9)
@@ -193,14 +202,14 @@ def test_passive_bridge_against_its_integral():
 
 def test_no_backflow_with_positive_offset_and_no_noise():
     row = blocks(1.9, 0.02, 130.0, 0.0, 0.0, 0.0, 0.0)
-    assert model.backflow_charge(row, SOURCE) == 0.0
+    assert model.noise_back_charge(row, SOURCE) == 0.0
 
 
 def test_negative_offset_backflow_closed_form():
     row = blocks(1.9, -0.002, 130.0, 0.0, 0.0, 0.0, 0.0)
     omega = 2 * math.pi * SOURCE.freq_hz
     charge = 0.002 ** 2 / (2 * 130.0 ** 2 * SOURCE.cp_f * SOURCE.amplitude_v * omega ** 2)
-    assert model.backflow_charge(row, SOURCE) == pytest.approx(charge, rel=1e-9)
+    assert model.noise_back_charge(row, SOURCE) == pytest.approx(charge, rel=1e-9)
 
 
 def test_noise_backflow_against_integral():
@@ -214,14 +223,110 @@ def test_noise_backflow_against_integral():
 
     mean_square, _ = integrate.quad(weighted, -12 * sigma, -vos)
     charge = mean_square / (2 * ron ** 2 * SOURCE.cp_f * SOURCE.amplitude_v * omega ** 2)
-    assert model.backflow_charge(row, SOURCE) == pytest.approx(charge, rel=1e-6)
+    assert model.noise_back_charge(row, SOURCE) == pytest.approx(charge, rel=1e-6)
 
 
 def test_noise_costs_efficiency():
     quiet = model.solve(flat_table(vos_v=0.001, ron_ohm=130.0), SOURCE, RLOAD)
     noisy = model.solve(flat_table(vos_v=0.001, ron_ohm=130.0, noise_v=0.002), SOURCE, RLOAD)
-    assert noisy.backflow_w > 0
+    assert noisy.qback_c > 0 and quiet.qback_c == 0.0
     assert noisy.vout_v < quiet.vout_v
+
+
+# --- turn-off at the source's peak -------------------------------------------------------
+
+def test_charge_back_costs_twice():
+    vos, back = 0.02, 1e-9
+    sent = model.solve(flat_table(vos_v=vos, qback_c=back), SOURCE, RLOAD)
+    held = model.solve(flat_table(vos_v=vos), SOURCE, RLOAD)
+    # Q = C_P (2A - 2 (V + vos)) - 2 Q_back: once out of VOUT, once from the next conduction
+    vout = KB * (SOURCE.amplitude_v - vos - back / SOURCE.cp_f) / (1 + KB)
+    assert sent.vout_v == pytest.approx(vout, rel=1e-6)
+    assert held.vout_v - sent.vout_v == pytest.approx(KB / (1 + KB) * 0.04, rel=1e-6)
+    assert sent.qback_c == pytest.approx(back, rel=1e-12)
+
+
+def test_charge_after_the_peak_relaxes_the_edge():
+    # a drain 20 mV down at the peak that relaxes fully ends like an ideal diode
+    relaxed = model.solve(flat_table(vos_v=0.02, vpeak_v=0.02, qlate_c=0.02 * SOURCE.cp_f),
+                          SOURCE, RLOAD)
+    assert relaxed.vout_v == pytest.approx(model.solve(flat_table(), SOURCE, RLOAD).vout_v,
+                                           rel=1e-6)
+    half = model.Blocks(supply_v=1.9, iq_a=0.0, ileak_a=0.0, noise_v=0.0,
+                        **dict(DEAD, vpeak_v=0.02, qlate_c=0.01 * SOURCE.cp_f))
+    assert model.nmos_edge_drop(half, SOURCE) == pytest.approx(0.01, rel=1e-9)
+
+
+def test_charge_back_returns_to_the_source():
+    figures = dict(vos_v=0.02, iq_a=100e-9, ileak_a=1e-9, rp_ohm=100.0)
+    held = model.solve(flat_table(**figures), SOURCE, RLOAD)
+    sent = model.solve(flat_table(qback_c=1e-9, **figures), SOURCE, RLOAD)
+    for r in (held, sent):
+        assert r.psrc_w == pytest.approx(r.pload_w + r.quiescent_w + r.leakage_w
+                                         + r.conduction_n_w + r.conduction_p_w + r.lead_w,
+                                         rel=1e-12)
+    # the load loses 2.7 % while the efficiency barely moves, as on the transistors
+    assert sent.pload_w < 0.975 * held.pload_w
+    assert sent.efficiency_pct == pytest.approx(held.efficiency_pct, abs=0.05)
+
+
+def test_lead_moves_the_last_charge_onto_the_body_diode():
+    lead, tail = 20e-6, 15e-12
+    # a body diode of 0.5 V at 10 uA, 40 mV an e-fold, beside a channel regulated at 20 mV
+    row = blocks(1.9, 0.02, 130.0, 0.0, 0.0, 0.0, 0.0, vbdn_v=0.5, nbdn_v=0.04,
+                 imax_a=100e-6, lead_s=lead, qtail_c=tail)
+    omega = 2 * math.pi * SOURCE.freq_hz
+    # the gate falls at i_off = I_pk sin(omega t_lead), near k t = 2.37 uA
+    current = omega * SOURCE.cp_f * SOURCE.amplitude_v * math.sin(omega * lead)
+    assert current == pytest.approx(SOURCE.cp_f * SOURCE.amplitude_v * omega ** 2 * lead,
+                                    rel=1e-3)
+    diode = 0.5 + 0.04 * math.log(current / 10e-6)
+    assert model.lead_energy(row, SOURCE) == pytest.approx(tail * (diode - 0.02), rel=1e-9)
+    late = model.Blocks(**dict(vars(row), lead_s=-lead))
+    assert model.lead_energy(late, SOURCE) == 0.0
+
+
+def test_lead_costs_efficiency():
+    figures = dict(vos_v=0.02, vbdn_v=0.5, qtail_c=0.5e-9)
+    on_time = model.solve(flat_table(**figures), SOURCE, RLOAD)
+    early = model.solve(flat_table(lead_s=100e-6, **figures), SOURCE, RLOAD)
+    assert on_time.lead_w == 0.0 and early.lead_w > 0.0
+    assert early.psrc_w == pytest.approx(early.pload_w + early.conduction_n_w + early.lead_w,
+                                         rel=1e-12)
+    assert early.efficiency_pct < on_time.efficiency_pct
+
+
+# --- output ripple ------------------------------------------------------------------------
+
+def test_ripple_top_against_the_sawtooth():
+    row = blocks(1.9, 0.02, 130.0, 0.0, 0.0, 0.0, 0.0)
+    vout, draw, cload = 1.9, 20e-6, 1e-6
+    start = model.conduction_start(vout, row, SOURCE)
+    omega = 2 * math.pi * SOURCE.freq_hz
+    peak = omega * SOURCE.cp_f * SOURCE.amplitude_v
+
+    # V_e - V(theta), times omega C_L: the draw since the peak less what the pair brought in
+    def droop(theta):
+        brought = peak * (math.cos(start) - math.cos(theta)) if theta > start else 0.0
+        return draw * theta - brought
+
+    area, _ = integrate.quad(droop, 0.0, math.pi, points=[start])
+    expected = area / math.pi / (omega * cload)
+    assert model.ripple_top(vout, draw, row, SOURCE, cload) == pytest.approx(expected, rel=1e-7)
+    assert 0.005 < expected < 0.02
+    assert model.ripple_top(vout, draw, row, SOURCE, cload / 2) == pytest.approx(2 * expected)
+    assert model.ripple_top(vout, draw, row, SOURCE, math.inf) == 0.0
+
+
+def test_ripple_lowers_the_output():
+    vos = 0.02
+    stiff = model.solve(flat_table(vos_v=vos), SOURCE, RLOAD)
+    rippled = model.solve(flat_table(vos_v=vos), SOURCE, RLOAD, cload_f=1e-6)
+    top = rippled.vend_v - rippled.vout_v
+    assert stiff.vend_v == stiff.vout_v
+    assert rippled.vout_v == pytest.approx(KB * (SOURCE.amplitude_v - vos - top) / (1 + KB),
+                                           rel=1e-6)
+    assert rippled.vout_v < stiff.vout_v - 0.005
 
 
 # --- the block table ----------------------------------------------------------------------
@@ -246,6 +351,19 @@ def test_solution_outside_table_fails():
 def test_garbled_block_figure_fails(bad):
     with pytest.raises(ValueError):
         blocks(1.9, bad, 130.0, 300.0, 100e-9, 1e-9, 0.0)
+    with pytest.raises(ValueError):
+        blocks(1.9, 0.02, 130.0, 300.0, 100e-9, 1e-9, 0.0, lead_s=bad)
+
+
+@pytest.mark.parametrize("name", ["qback_c", "qlate_c", "qtail_c"])
+def test_negative_turn_off_charge_fails(name):
+    with pytest.raises(ValueError, match=name):
+        blocks(1.9, 0.02, 130.0, 300.0, 100e-9, 1e-9, 0.0, **{name: -1e-12})
+
+
+def test_load_capacitor_must_be_positive():
+    with pytest.raises(ValueError):
+        model.solve(flat_table(vos_v=0.02), SOURCE, RLOAD, cload_f=0.0)
 
 
 def test_table_needs_two_supplies():

@@ -46,6 +46,35 @@ def test_spice_number_garbage_fails(text):
         bench.spice_number(text)
 
 
+def test_trim_setting_known_codes():
+    assert bench.trim_setting({}) == 0
+    assert bench.trim_setting({"SIGNOFF_TRIM": "-4"}) == -4
+    assert bench.trim_setting({"SIGNOFF_TRIM": "-4.0"}) == -4
+    assert bench.trim_setting({"SIGNOFF_TRIM": "3"}) == 3
+
+
+@pytest.mark.parametrize("text", ["4", "-5", "1.5", "minus4", ""])
+def test_trim_setting_off_the_codes_fails(text):
+    with pytest.raises(ValueError):
+        bench.trim_setting({"SIGNOFF_TRIM": text})
+
+
+def test_trim_pins_match_the_decks_own_decode():
+    assert bench.trim_pins(0, "vdd") == "0 0 0"
+    assert bench.trim_pins(-4, "vdd") == "vdd 0 0"
+    assert bench.trim_pins(-1, "vdd") == "vdd vdd vdd"
+    assert bench.trim_pins(1, "v") == "0 0 v"
+    assert bench.trim_pins(2, "v") == "0 v 0"
+    for code in bench.TRIM_CODES:
+        # benches/harvest.spice and benches/turn_off.spice: t2, t1 and t0 from trim
+        t2 = 1 if code < 0 else 0
+        t1 = math.floor((code + 4 * t2) / 2)
+        t0 = code + 4 * t2 - 2 * t1
+        bits = [1 if pin == "vdd" else 0 for pin in bench.trim_pins(code, "vdd").split()]
+        assert bits == [t2, t1, t0]
+        assert -4 * bits[0] + 2 * bits[1] + bits[2] == code
+
+
 def test_settings_default_to_the_specification_bench():
     assert bench.positive_setting({}, "SIGNOFF_RLOAD", bench.RLOAD_DEFAULT) == 95e3
     assert bench.positive_setting({}, "SIGNOFF_VPP", bench.VPP_DEFAULT) == 6.0
@@ -110,10 +139,12 @@ def sweep_table(grid, **figures):
 
 PASSIVE = dict(vos_v=0.24, nchn_v=0.046, rn_ohm=0.0, imax_a=100e-6, ron_ohm=0.0, vp_v=0.15, nchp_v=0.02, rp_ohm=0.0,
                iq_a=1e-11, ileak_a=1e-11, noise_v=0.0,
-               vbdn_v=0.61, nbdn_v=0.04, vbdp_v=0.9, nbdp_v=0.036)
+               vbdn_v=0.61, nbdn_v=0.04, vbdp_v=0.9, nbdp_v=0.036,
+               vpeak_v=0.34, qlate_c=0.9e-9, qback_c=0.0, lead_s=0.0, qtail_c=0.0)
 ACTIVE = dict(vos_v=0.02, nchn_v=0.0, rn_ohm=0.0, imax_a=100e-6, ron_ohm=110.0, vp_v=0.0, nchp_v=0.0, rp_ohm=115.0,
               iq_a=200e-9, ileak_a=2e-9, noise_v=20e-6,
-              vbdn_v=0.49, nbdn_v=0.046, vbdp_v=0.75, nbdp_v=0.041)
+              vbdn_v=0.49, nbdn_v=0.046, vbdp_v=0.75, nbdp_v=0.041,
+              vpeak_v=0.0095, qlate_c=50e-12, qback_c=5e-12, lead_s=-113e-6, qtail_c=0.0)
 
 
 @pytest.mark.parametrize("figures", [PASSIVE, ACTIVE])
@@ -190,6 +221,134 @@ def test_rest_and_noise_readings():
     assert switch["cgg"] == pytest.approx(29.04e-15, rel=1e-3)
 
 
+# --- turn-off run -------------------------------------------------------------------------
+
+def test_turn_off_readings_known_answer_in_either_order():
+    rows = bench.parse_reads(logs.turn_off_text(), "turnoff")
+    up, notes = bench.turn_off_figures(rows, list(logs.SUPPLIES), 500e-6)
+    down, _ = bench.turn_off_figures(rows[::-1], list(logs.SUPPLIES), 500e-6)
+    assert up == down and notes == []
+    first, last = up[logs.SUPPLIES[0]], up[logs.SUPPLIES[-1]]
+    assert first["lead"] == pytest.approx(-100e-6) and last["lead"] == pytest.approx(-50e-6)
+    # the drop is the drain's depth below ground, positive
+    assert first["vpeak"] == pytest.approx(0.010) and last["vpeak"] == pytest.approx(0.015)
+    assert first["qlate"] == pytest.approx(50e-12) and last["qlate"] == pytest.approx(75e-12)
+    assert first["qback"] == pytest.approx(5e-12) and last["qback"] == pytest.approx(7.5e-12)
+
+
+def test_turn_off_leading_gate_keeps_its_tail():
+    rows = bench.parse_reads(logs.turn_off_text(lead_s=20e-6, qtail_c=15e-12), "turnoff")
+    out, notes = bench.turn_off_figures(rows, list(logs.SUPPLIES), 500e-6)
+    assert notes == []
+    assert out[logs.SUPPLIES[2]]["lead"] == pytest.approx(20e-6)
+    assert out[logs.SUPPLIES[2]]["qtail"] == pytest.approx(15e-12)
+    rows = bench.parse_reads(logs.turn_off_text(lead_s=20e-6, qtail_c=-15e-12), "turnoff")
+    with pytest.raises(ValueError, match="negative"):
+        bench.turn_off_figures(rows, list(logs.SUPPLIES), 500e-6)
+
+
+def test_turn_off_gate_left_on_fails_in_the_control_range():
+    rows = bench.parse_reads(logs.turn_off_text(logs.EDGE_SUPPLIES, falls=0), "turnoff")
+    with pytest.raises(ValueError, match="stays on to the end of the run at 1.8000 V"):
+        bench.turn_off_figures(rows, list(logs.EDGE_SUPPLIES), 500e-6)
+
+
+def test_turn_off_gate_left_on_below_1v8_is_measured():
+    rows = bench.parse_reads(logs.turn_off_text(logs.LOW_SUPPLIES, falls=0), "turnoff")
+    out, notes = bench.turn_off_figures(rows, list(logs.LOW_SUPPLIES), 500e-6)
+    assert out[0.3]["lead"] == pytest.approx(-500e-6)
+    assert out[0.3]["qback"] == pytest.approx(5e-12)
+    assert len(notes) == 4 and "stays on to the end of the run" in notes[0]
+
+
+def test_turn_off_late_fall_fails_in_the_control_range_only():
+    rows = bench.parse_reads(logs.turn_off_text(logs.EDGE_SUPPLIES, lead_s=-450e-6),
+                             "turnoff")
+    with pytest.raises(ValueError, match="falls 450 us after the peak at 1.8000 V"):
+        bench.turn_off_figures(rows, list(logs.EDGE_SUPPLIES), 500e-6)
+    # with a longer run the same fall leaves room
+    out, _ = bench.turn_off_figures(rows, list(logs.EDGE_SUPPLIES), 600e-6)
+    assert out[1.8]["lead"] == pytest.approx(-450e-6)
+    low = bench.parse_reads(logs.turn_off_text(logs.LOW_SUPPLIES, lead_s=-450e-6), "turnoff")
+    _, notes = bench.turn_off_figures(low, list(logs.LOW_SUPPLIES), 500e-6)
+    assert "near the end of the run" in notes[0]
+
+
+def test_turn_off_undriven_gate_has_no_lead():
+    text = logs.turn_off_text(logs.LOW_SUPPLIES, gate_max_v=0.4, falls=0, rises=0,
+                              lead_s=0.0)
+    out, notes = bench.turn_off_figures(bench.parse_reads(text, "turnoff"),
+                                        list(logs.LOW_SUPPLIES), 500e-6)
+    assert all(out[v]["lead"] == 0.0 for v in logs.LOW_SUPPLIES)
+    assert "diode-like" in notes[0]
+    # edges counted on a gate that never reached 0.5 V are a garbled run
+    text = logs.turn_off_text(logs.LOW_SUPPLIES, gate_max_v=0.4)
+    with pytest.raises(ValueError, match="edges"):
+        bench.turn_off_figures(bench.parse_reads(text, "turnoff"), list(logs.LOW_SUPPLIES),
+                               500e-6)
+
+
+def test_turn_off_extra_turn_on_is_noted():
+    rows = bench.parse_reads(logs.turn_off_text(rises=2), "turnoff")
+    _, notes = bench.turn_off_figures(rows, list(logs.SUPPLIES), 500e-6)
+    assert len(notes) == len(logs.SUPPLIES) and "turns on 2 times" in notes[0]
+
+
+def test_turn_off_dead_reference_at_1v8_fails():
+    rows = bench.parse_reads(logs.turn_off_text(logs.EDGE_SUPPLIES, draw_a=logs.DEAD_DRAW_A),
+                             "turnoff")
+    with pytest.raises(ValueError, match="reference has not started at 1.8000 V"):
+        bench.turn_off_figures(rows, list(logs.EDGE_SUPPLIES), 500e-6)
+
+
+def test_turn_off_negative_charge_fails():
+    line = "MODELREAD turnoff 1.5155 1.1e-07 1.4 1 1 -0.0001 -0.01 -5e-11 5e-12 0 1.2e-07"
+    text = logs.turn_off_text().replace(
+        [x for x in logs.turn_off_text().splitlines() if " 1.5155 " in x][0], line)
+    with pytest.raises(ValueError, match="negative"):
+        bench.turn_off_figures(bench.parse_reads(text, "turnoff"), list(logs.SUPPLIES),
+                               500e-6)
+
+
+def test_turn_off_readings_missing_or_off_grid_fail():
+    rows = bench.parse_reads(logs.turn_off_text(), "turnoff")
+    with pytest.raises(ValueError, match="no reading at"):
+        bench.turn_off_figures(rows[1:], list(logs.SUPPLIES), 500e-6)
+    with pytest.raises(ValueError, match="two readings"):
+        bench.turn_off_figures(rows + rows[:1], list(logs.SUPPLIES), 500e-6)
+    with pytest.raises(ValueError, match="no turnoff readings"):
+        bench.parse_reads(logs.drop_text(), "turnoff")
+
+
+def turn_off_template():
+    with open(os.path.join(ROOT, "benches", "turn_off.spice")) as f:
+        return f.read()
+
+
+def test_turn_off_deck_takes_supplies_load_amplitude_and_code():
+    template = turn_off_template()
+    params = bench.deck_params(template)
+    assert params["fsig"] == 200.0 and params["cp"] == pytest.approx(25e-9)
+    assert params["cl"] == pytest.approx(1e-6) and params["tafter"] == pytest.approx(500e-6)
+    deck = bench.turn_off_deck(template, "/h.spice", "/n.spice", [1.5155, 1.6155], 20e3, 9.0,
+                               -4)
+    lines = deck.splitlines()
+    assert lines[0] == template.splitlines()[0]
+    assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
+    assert "set supplies = ( 1.5155 1.6155 )" in lines
+    new = bench.deck_params(deck)
+    assert (new["vsup"], new["rload"], new["vpp"], new["trim"]) == (1.5155, 20e3, 9.0, -4)
+
+
+@pytest.mark.parametrize("cut", [".param vsup=2.8 trim=0\n", "set supplies = ( 2.8 )\n",
+                                 ".param rload=95k cl=1u\n"])
+def test_turn_off_deck_without_a_setting_fails(cut):
+    template = turn_off_template()
+    assert cut in template
+    with pytest.raises(ValueError, match="not set once"):
+        bench.turn_off_deck(template.replace(cut, ""), "/h", "/n", [1.8], 95e3, 6.0, 0)
+
+
 def test_unfinished_run_fails():
     text = logs.drop_text().replace("MODELDONE", "")
     with pytest.raises(ValueError, match="did not finish"):
@@ -231,6 +390,13 @@ def test_repeated_or_off_grid_readings_fail():
     (logs.diode_text, "ndiode", "MODELREAD ndiode 2.0155 1e-05 0.558 0.003 1"),
     (logs.diode_text, "ndiode", "MODELREAD ndiode 2.0155 1e-05 O.558 0.003"),
     (logs.diode_text, "ndiode", "MODELREAD ndiode 2.0155 1e-05 nan 0.003"),
+    (logs.turn_off_text, "turnoff", "MODELREAD turnoff 1.5155 1.1e-07 1.4 1 1 -1e-4 -0.01"),
+    (logs.turn_off_text, "turnoff",
+     "MODELREAD turnoff 1.5155 1.1e-07 1.4 1 1 -1e-4 -0.01 5e-11 5e-12 0 1.2e-07 7"),
+    (logs.turn_off_text, "turnoff",
+     "MODELREAD turnoff 1.5155 1.1e-07 1.4 1 1 -1e-4 -0.01 5e-11 5e-l2 0 1.2e-07"),
+    (logs.turn_off_text, "turnoff",
+     "MODELREAD turnoff 1.5155 1.1e-07 1.4 1 1 nan -0.01 5e-11 5e-12 0 1.2e-07"),
 ])
 def test_garbled_reading_fails(text, kind, line):
     garbled = text().replace("MODELDONE", line + "\nMODELDONE")
@@ -463,6 +629,8 @@ def test_harvest_reader_known_answer():
     out = bench.read_harvest(case_text("model_harvest_steady.txt"))
     assert out["efficiency_pct"] == pytest.approx(97.70310)
     assert out["vout_avg_v"] == pytest.approx(1.947650)
+    assert out["pload_uw"] == pytest.approx(39.97806)
+    assert out["qback_nc"] == pytest.approx(0.01124618)
     assert out["preset_v"] == pytest.approx(1.94804)
 
 
@@ -474,6 +642,8 @@ def test_harvest_drift_fails_with_its_message():
 @pytest.mark.parametrize("edit", [
     lambda t: re.sub(r"^efficiency_pct.*\n", "", t, flags=re.MULTILINE),
     lambda t: re.sub(r"^vout_avg_v.*\n", "", t, flags=re.MULTILINE),
+    lambda t: re.sub(r"^qback_nc.*\n", "", t, flags=re.MULTILINE),
+    lambda t: t.replace("pload_uw = 3.997806e+01", "pload_uw = 3.99780Ge+01"),
     lambda t: re.sub(r"^preset of VOUT.*\n", "", t, flags=re.MULTILINE),
     lambda t: t.replace("efficiency_pct = 9.770310e+01", "efficiency_pct = 9.77O310e+01"),
     lambda t: t.replace("efficiency_pct = 9.770310e+01", "efficiency_pct = nan"),
@@ -502,7 +672,9 @@ def test_harvest_deck_takes_load_amplitude_and_preset():
     new = bench.deck_params(deck)
     assert new["vpp"] == 9.0 and new["rload"] == 20e3 and new["nsettle"] == 20
     light = bench.deck_params(bench.harvest_deck(template, "/h", "/n", "/r", 1e6, 9.0, 0.0))
-    assert light["nsettle"] == 29
+    assert light["nsettle"] == 29 and light["trim"] == 0
+    bottom = bench.harvest_deck(template, "/h", "/n", "/r", 95e3, 6.0, 0.0, trim=-4)
+    assert bench.deck_params(bottom)["trim"] == -4
     # the deck's own preset formula, evaluated on the new deck, lands on the model's output
     assert bench.deck_preset_v(new, new["rload"], new["vpp"] / 2) + new["dv0"] == \
         pytest.approx(v_model, abs=1e-9)
@@ -529,11 +701,27 @@ def test_block_decks_cover_every_supply_and_finish():
             assert f"={v}" in deck
     # the drop deck pulls the current out of ACN
     assert "ITST  acm  acp" in decks[0] and "VIM   acn  acm  0" in decks[0]
+    assert "Xdut  acp  acn  out vdd 0 0 0 0 0 0 0 wakrect" in decks[0]
     # the noise deck reports a loop with no crossing as 0 Hz, its supply off for the switch
     noise = decks[3].splitlines()
     assert "VSUP  vdd  0    0" in noise
     assert "if tpeak > 0" in noise and "else" in noise
     assert f'  echo "{bench.READ_TAG} noise $vst 0 0 0 $vgt $vdt $iddt"' in noise
+
+
+def test_block_decks_take_the_trim_code():
+    grid = [1.8, 1.9]
+    drop = bench.drop_deck("/h", "/n", "/r", grid, trim=-4)
+    assert "Xdut  acp  acn  out vdd 0 vdd 0 0 vdd 0 0 wakrect" in drop
+    rest = bench.rest_deck("/h", "/n", "/r", grid, trim=3)
+    assert "XQ    qap  qan   q qvdd 0 0 qvdd qvdd 0 qvdd qvdd wakrect" in rest
+    assert "XL    lap  lan   l lvdd 0 0 lvdd lvdd 0 lvdd lvdd wakrect" in rest
+    ron = bench.ron_deck("/h", "/n", grid, trim=-1)
+    assert "XDUT  d    sns  vdd 0 ib1 vdd vdd vdd wak_active_diode" in ron
+    noise = bench.noise_deck("/h", "/n", "/r", grid, -0.011, trim=-4)
+    assert "XTR   ref  sns  x vdd 0 vdd 0 0 wak_trim" in noise
+    diode = bench.diode_deck("/h", "/n", 1.9, trim=2)
+    assert "XDUT  dn   sns  vdd 0 ib1 0 vdd 0 wak_active_diode" in diode
 
 
 def test_diode_deck_holds_both_channels_off():
@@ -560,14 +748,20 @@ def test_error_is_a_magnitude_in_both_orders():
     class Result:
         efficiency_pct = 97.0
         vout_v = 1.9
+        vend_v = 1.912
+        pload_w = 38.0e-6
+        qback_c = 0.8e-9
+        lead_w = 0.0
         blocks = bench.Blocks(supply_v=1.9, vos_v=0.02, nchn_v=0.0, rn_ohm=0.0, imax_a=100e-6,
                               ron_ohm=120.0, vp_v=0.0,
                               nchp_v=0.0, rp_ohm=130.0,
                               iq_a=120e-9, ileak_a=70e-12, noise_v=17e-6, vbdn_v=0.558,
-                              nbdn_v=0.043, vbdp_v=0.840, nbdp_v=0.036)
+                              nbdn_v=0.043, vbdp_v=0.840, nbdp_v=0.036, vpeak_v=0.0095,
+                              qlate_c=50e-12, qback_c=0.8e-9, lead_s=-160e-6, qtail_c=0.0)
 
-    below = dict(bench.figures(Result, {"efficiency_pct": 95.5, "vout_avg_v": 1.89}))
-    above = dict(bench.figures(Result, {"efficiency_pct": 98.5, "vout_avg_v": 1.91}))
+    harvest = {"pload_uw": 39.3, "qback_nc": 1.6}
+    below = dict(bench.figures(Result, dict(harvest, efficiency_pct=95.5, vout_avg_v=1.89)))
+    above = dict(bench.figures(Result, dict(harvest, efficiency_pct=98.5, vout_avg_v=1.91)))
     assert below["efficiency_error_pts"] == pytest.approx(1.5)
     assert above["efficiency_error_pts"] == pytest.approx(1.5)
     assert below["vos_mv"] == pytest.approx(20.0)
@@ -578,17 +772,27 @@ def test_error_is_a_magnitude_in_both_orders():
     assert below["nbdn_mv"] == pytest.approx(43.0)
     assert below["vbdp_mv"] == pytest.approx(840.0)
     assert below["nbdp_mv"] == pytest.approx(36.0)
+    # charge back a cycle is two turn-offs' worth
+    assert below["qback_nc"] == pytest.approx(1.6) and below["qback_sim_nc"] == 1.6
+    assert below["pload_uw"] == pytest.approx(38.0) and below["pload_sim_uw"] == 39.3
+    assert below["ripple_mv"] == pytest.approx(12.0)
+    assert below["lead_us"] == pytest.approx(-160.0)
+    assert below["vpeak_mv"] == pytest.approx(9.5) and below["qlate_nc"] == pytest.approx(0.05)
     assert all(math.isfinite(v) for v in below.values())
 
 
 def test_report_holds_no_figure_lines():
     rows = [bench.Blocks(supply_v=v, **PASSIVE) for v in (0.3, 0.4)]
+    turn = {"lead": 0.0, "vpeak": 0.34, "qlate": 0.9e-9, "qback": 0.0, "qtail": 0.0,
+            "back_peak": 0.0}
     lines = bench.report({"rows": rows, "noise": {0.3: (0.0, 0.0, 0.0, 0.0),
                                                   0.4: (0.0, 0.0, 0.0, 0.0)},
+                          "turn_off": {0.3: turn, 0.4: turn},
                           "diodes": ((0.558, 0.043, 0.002), (0.840, 0.036, 0.001)),
                           "diode_v": 1.8, "switch": None,
                           "notes": ["noise taken as 0 at 0.3000 V: the loop has no crossing"]})
     assert not any("=" in line for line in lines)
     assert "model_bench.py: NMOS body diode at 1.8000 V: 558.0 mV at 10 uA, 43.00 mV an " \
            "e-fold, worst residual 2.00 mV" in lines
+    assert "model_bench.py:   0.3000 0.0 340.000 0.9000 0.0000 0.0000 0.000" in lines
     assert lines[-1] == "model_bench.py: noise taken as 0 at 0.3000 V: the loop has no crossing"

@@ -73,3 +73,17 @@ def diode_text(supply_v=2.0155, n=(0.558, 0.043), p=(0.840, 0.036), gate_v=0.003
     lines += [f"MODELREAD pdiode {supply_v:.6g} {i:.6g} {diode_drop(i, *p):.6g}"
               for i in CURRENTS]
     return done(lines)
+
+
+# Gate falls 100 us after the peak at 1.5155 V and 10 us sooner a step; the drain 10 mV down at
+# the peak and 1 mV more a step; 50 pC on after the peak and 5 pC back, 10% more a step.
+def turn_off_text(supplies=SUPPLIES, draw_a=110e-9, gate_max_v=1.4, falls=1, rises=1,
+                  lead_s=None, qtail_c=0.0):
+    lines = []
+    for k, v in reversed(list(enumerate(supplies))):
+        lead = -(100 - 10 * k) * 1e-6 if lead_s is None else lead_s
+        lines.append(f"MODELREAD turnoff {v:.6g} {draw_a:.6g} {gate_max_v:.6g} {falls} "
+                     f"{rises} {lead:.6g} {-(0.010 + 0.001 * k):.6g} "
+                     f"{50e-12 * (1 + 0.1 * k):.6g} {5e-12 * (1 + 0.1 * k):.6g} "
+                     f"{qtail_c:.6g} 1.2e-07")
+    return done(lines)

@@ -87,18 +87,22 @@ yield: layout
 	    | tee build/yield/summary.txt
 
 # The model against the transistors over load and amplitude: all of them at tt, a shorter set
-# at ss_cold and ff_hot. Each run makes its own block runs and one harvest run.
+# at ss_cold and ff_hot, and the bottom and top trim codes on the specification's bench at tt.
+# Each run makes its own block runs and one harvest run.
 SWEEP_LOADS   := 20000,35000,50000,95000,200000,500000,1000000
 SWEEP_VPP     := 3,4.5,6,7.5,9
 SWEEP_CORNERS := ss_cold,ff_hot
+SWEEP_TRIMS   := -4,3
 model-sweep: layout
 	@mkdir -p build/model-sweep
 	signoff sim $(CONFIG) model --corner tt --at rload=$(SWEEP_LOADS) --at vpp=$(SWEEP_VPP) \
 	    -j 8 --out build/model-sweep/tt 2>&1 | tee build/model-sweep/tt.txt
 	signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) --at rload=20000,95000,1000000 \
 	    --at vpp=3,6,9 -j 8 --out build/model-sweep/corners 2>&1 | tee build/model-sweep/corners.txt
+	signoff sim $(CONFIG) model --corner tt --at rload=95000 --at vpp=6 --at trim=$(SWEEP_TRIMS) \
+	    -j 2 --out build/model-sweep/trim 2>&1 | tee build/model-sweep/trim.txt
 	cat build/model-sweep/tt.txt build/model-sweep/corners.txt >build/model-sweep/summary.txt
-	$(PYTHON) model/sweep_report.py build/model-sweep/summary.txt
+	$(PYTHON) model/sweep_report.py build/model-sweep/summary.txt --trim build/model-sweep/trim.txt
 
 # --- datasheet plots ------------------------------------------------------------------------
 

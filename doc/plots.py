@@ -76,13 +76,14 @@ def read_text(path, what):
 
 # --- model sweep summary ------------------------------------------------------------------
 
-def parse_summary(text, bench="model"):
+def parse_summary(text, bench="model", by=("rload", "vpp")):
     """Points of a model sweep's summary.
 
-    Returns (points, failures): points maps (corner, rload, vpp) to the line's figures, and
-    failures maps the same key to the text of a line without figures (a failed run). Lines of
-    other benches and signoff's own lines are skipped; a line of this bench that can't be read
-    raises PlotInputError, as does a summary with no line of this bench."""
+    Returns (points, failures): points maps the corner and the values of the settings in by,
+    (corner, rload, vpp) by default, to the line's figures, and failures maps the same key to
+    the text of a line without figures (a failed run). Lines of other benches and signoff's
+    own lines are skipped; a line of this bench that can't be read, or whose settings are not
+    those of by, raises PlotInputError, as does a summary with no line of this bench."""
     points, failures = {}, {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.startswith(bench + " "):
@@ -96,9 +97,10 @@ def parse_summary(text, bench="model"):
         for item in settings:
             name, value = item.split("=", 1)
             at[name] = spice_number(value)
-        if "rload" not in at or "vpp" not in at:
-            raise PlotInputError(f"{where}: needs rload= and vpp=: {line!r}")
-        key = (corner, at["rload"], at["vpp"])
+        if sorted(at) != sorted(by):
+            wanted = " and ".join(f"{name}=" for name in by)
+            raise PlotInputError(f"{where}: needs {wanted} alone: {line!r}")
+        key = (corner,) + tuple(at[name] for name in by)
         if key in points or key in failures:
             raise PlotInputError(f"{where}: point given twice: {line!r}")
 
@@ -135,8 +137,8 @@ def absent_points(points, failures, corner="tt"):
                   if (corner, r, v) not in points and (corner, r, v) not in failures)
 
 
-def read_summary(path):
-    return parse_summary(read_text(path, "model sweep summary"))
+def read_summary(path, by=("rload", "vpp")):
+    return parse_summary(read_text(path, "model sweep summary"), by=by)
 
 
 # --- trim yield run -----------------------------------------------------------------------

@@ -83,6 +83,18 @@ def test_summary_garbled_fails(line):
         plots.parse_summary(line)
 
 
+def test_summary_keyed_by_other_settings():
+    text = "\n".join([
+        "model tt rload=95000 vpp=6 trim=-4.0: efficiency_pct=98.4, efficiency_sim_pct=98.0",
+        "model tt rload=95000 vpp=6 trim=3.0: efficiency_pct=97.5, efficiency_sim_pct=97.4",
+    ])
+    points, _ = plots.parse_summary(text, by=("rload", "vpp", "trim"))
+    assert sorted(points) == [("tt", 95000.0, 6.0, -4.0), ("tt", 95000.0, 6.0, 3.0)]
+    # in the sweep's own summary a point at another code is not taken for its nominal one
+    with pytest.raises(plots.PlotInputError, match="alone"):
+        plots.parse_summary(text)
+
+
 def test_summary_missing_file_fails(tmp_path):
     with pytest.raises(plots.PlotInputError, match="missing"):
         plots.read_summary(str(tmp_path / "summary.txt"))

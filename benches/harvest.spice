@@ -70,7 +70,7 @@ VPF   pf   0   {fsig}
 * ------------------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(ld) v(sp) v(acn) i(vsrc) i(vnet) i(voutm) v(xdut.xadp.g) v(xdut.xadn.g) v(pv0) v(ptm) v(pf)
+save v(ld) v(sp) v(acp) v(acn) i(vsrc) i(vnet) i(voutm) v(xdut.xadp.g) v(xdut.xadn.g) v(pv0) v(ptm) v(pf)
 run
 
 * measured window
@@ -118,14 +118,15 @@ let iback = -istep*(istep lt 0)
 let qback_nc = mean(iback*dt*w)*(n-1)/ncyc*1e9
 let iback_peak_ua = vecmax(iback*w)*1e6
 
-* gates and bridge current for benches/turnoff_lead.py
+* gates and drains for benches/turnoff_lead.py
 * The file starts one period before the measured cycles, so that the first turn-off's gate
 * fall is in it; the window file gives the measured cycles and the period.
 let kwave = floor(n - mean(t ge tm - 1/fs)*n + 0.5)
 let wave_t = t[kwave, n-1]
 let wave_gp = v(xdut.xadp.g)[kwave, n-1]
 let wave_gn = v(xdut.xadn.g)[kwave, n-1]
-let wave_i = -i(vsrc)[kwave, n-1]
+let wave_dp = v(acp)[kwave, n-1]
+let wave_dn = v(acn)[kwave, n-1]
 let meas_start_s = tm
 let meas_stop_s = t[n-1]
 let period_s = 1/fs
@@ -136,10 +137,11 @@ let time = {$simplot}.wave_t
 setscale time
 let gate_p_v = {$simplot}.wave_gp
 let gate_n_v = {$simplot}.wave_gn
-let bridge_a = {$simplot}.wave_i
+let drain_p_v = {$simplot}.wave_dp
+let drain_n_v = {$simplot}.wave_dn
 set wr_singlescale
 set wr_vecnames
-wrdata turnoff_wave.txt gate_p_v gate_n_v bridge_a
+wrdata turnoff_wave.txt gate_p_v gate_n_v drain_p_v drain_n_v
 setplot $simplot
 
 let preset_v = v(pv0)[0]

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==========================================================================================
-# turnoff_lead.py: gate fall ahead of the current's zero
+# turnoff_lead.py: gate fall ahead of the drain's zero
 # ==========================================================================================
 
 import math
@@ -10,18 +10,18 @@ import sys
 import numpy as np
 
 GATE_OFF_V    = 0.5
-LOBE_SHARE    = 0.5        # a conduction lobe carries at least half the largest lobe's charge
+DRAIN_CLEAR_V = 0.05       # a drain that rises this far has ended its conduction
 MIN_POINTS    = 100
 PERIOD_SLACK  = 0.01       # the measured window is a whole number of periods within 1%
 
 WAVE_FILE     = "turnoff_wave.txt"
 WINDOW_FILE   = "turnoff_window.txt"
-WAVE_COLUMNS  = ("time", "gate_p_v", "gate_n_v", "bridge_a")
+WAVE_COLUMNS  = ("time", "gate_p_v", "gate_n_v", "drain_p_v", "drain_n_v")
 WINDOW_NAMES  = ("meas_start_s", "meas_stop_s", "period_s")
 
-# diode, its gate, sign of the bridge current while it conducts
-DIODES = (("acp", "gate_p_v", -1.0),
-          ("acn", "gate_n_v", +1.0))
+# diode, its gate, its drain
+DIODES = (("acp", "gate_p_v", "drain_p_v"),
+          ("acn", "gate_n_v", "drain_n_v"))
 
 
 class NotFound(Exception):
@@ -103,34 +103,19 @@ def crossings(time, gate, rising, level=GATE_OFF_V):
     return time[k] + (a[k] - level) / (a[k] - b[k]) * (time[k + 1] - time[k])
 
 
-def conduction_ends(time, forward):
-    """Zeros of a diode's forward current that end its conduction lobes (s).
+def conduction_ends(time, drain):
+    """Times at which a diode's drain rises through 0 V to end its conduction (s).
 
-    The current is averaged over each solver step first: the trapezoidal solver rings from
-    step to step. A lobe is a run of positive current carrying at least LOBE_SHARE of the
-    largest run's charge; its zero is where the current first falls to zero or below. A lobe
-    still running at the end of the record has no zero."""
-    mid = (time[1:] + time[:-1]) / 2
-    step = (forward[1:] + forward[:-1]) / 2
-    dt = np.diff(time)
-    positive = step > 0
-    edges = np.diff(positive.astype(int))
-    starts = list(np.nonzero(edges == 1)[0] + 1)
-    ends = list(np.nonzero(edges == -1)[0])
-    if positive[0]:
-        starts.insert(0, 0)
-    if positive[-1]:
-        ends.append(len(step) - 1)
-    runs = [(a, b, float(np.sum(step[a:b + 1] * dt[a:b + 1]))) for a, b in zip(starts, ends)]
-    if not runs:
-        return []
-    largest = max(q for _, _, q in runs)
+    While the switch conducts its drain sits at -I R_on, so the drain's zero is the current's
+    zero; once the switch is off it is the instant at which a switch still on would start to
+    pass charge back. Each rise through DRAIN_CLEAR_V counts once, at the last rise through
+    0 V before it, so that noise about 0 V does not move the zero."""
     zeros = []
-    for _, b, q in runs:
-        if q < LOBE_SHARE * largest or b == len(step) - 1:
-            continue
-        f0, f1 = step[b], step[b + 1]
-        zeros.append(float(mid[b] + f0 / (f0 - f1) * (mid[b + 1] - mid[b])))
+    for clear in crossings(time, drain, rising=True, level=DRAIN_CLEAR_V):
+        before = crossings(time, drain, rising=True, level=0.0)
+        before = before[before <= clear]
+        if len(before):
+            zeros.append(float(before[-1]))
     return zeros
 
 
@@ -139,7 +124,7 @@ def conduction_ends(time, forward):
 # ------------------------------------------------------------------------------------------
 
 def leads_us(wave, start, stop, period):
-    """{diode: [lead of each turn-off, us]}: the current's zero minus the gate's fall through
+    """{diode: [lead of each turn-off, us]}: the drain's zero minus the gate's fall through
     GATE_OFF_V; positive when the gate falls first. Raises NotFound.
 
     The turn-offs counted are the zeros in the whole periods from a quarter period before
@@ -154,11 +139,11 @@ def leads_us(wave, start, stop, period):
                          f"turn-offs from {first:.6g} to {last:.6g} s")
     cycles = int(round((stop - start) / period))
     out = {}
-    for diode, gate_name, sign in DIODES:
+    for diode, gate_name, drain_name in DIODES:
         gate = wave[gate_name]
         rises = crossings(time, gate, rising=True)
         falls = crossings(time, gate, rising=False)
-        zeros = [z for z in conduction_ends(time, sign * wave["bridge_a"]) if first <= z < last]
+        zeros = [z for z in conduction_ends(time, wave[drain_name]) if first <= z < last]
         if len(zeros) != cycles:
             raise NotFound(f"{diode}: {len(zeros)} ends of conduction in {cycles} periods")
         leads = []

@@ -719,7 +719,7 @@ def test_block_decks_take_the_trim_code():
     ron = bench.ron_deck("/h", "/n", grid, trim=-1)
     assert "XDUT  d    sns  vdd 0 ib1 vdd vdd vdd wak_active_diode" in ron
     noise = bench.noise_deck("/h", "/n", "/r", grid, -0.011, trim=-4)
-    assert "XTR   ref  sns  x vdd 0 vdd 0 0 wak_trim" in noise
+    assert "XTR   ref  sns  x vdd 0 vdd 0 0 t2b t1p wak_trim" in noise
     diode = bench.diode_deck("/h", "/n", 1.9, trim=2)
     assert "XDUT  dn   sns  vdd 0 ib1 0 vdd 0 wak_active_diode" in diode
 

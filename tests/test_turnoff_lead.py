@@ -55,11 +55,11 @@ def test_early_gates_read_positive():
     assert min(out["acn"]) == pytest.approx(35.0, abs=0.05)
 
 
-def test_solver_ringing_does_not_move_the_zero():
-    """20 nA of step-to-step ringing against a residual of picoamps after an early gate."""
-    out = leads({"acp": case.same(12.0), "acn": case.same(30.0)}, ringing_a=20e-9)
-    assert out["acp"] == pytest.approx([12.0] * 5, abs=0.05)
-    assert out["acn"] == pytest.approx([30.0] * 5, abs=0.05)
+def test_drain_noise_does_not_move_the_zero():
+    """0.2 mV of step-to-step noise on the drains, which cross 0 V at 1 mV/us."""
+    out = leads({"acp": case.same(12.0), "acn": case.same(30.0)}, noise_v=0.2e-3)
+    assert out["acp"] == pytest.approx([12.0] * 5, abs=0.3)
+    assert out["acn"] == pytest.approx([30.0] * 5, abs=0.3)
 
 
 def test_gate_on_again_after_the_zero_counts_from_its_last_fall():
@@ -124,7 +124,7 @@ def good_wave():
 
 @pytest.mark.parametrize("garble", [
     lambda t: "",
-    lambda t: t.replace("bridge_a", "bridge", 1),
+    lambda t: t.replace("drain_n_v", "drain_n", 1),
     lambda t: t.replace(t.splitlines()[500].split()[3], "abc", 1),
     lambda t: t.replace(t.splitlines()[500].split()[3], "nan", 1),
     lambda t: t.replace(t.splitlines()[500], " ".join(t.splitlines()[500].split()[:3]), 1),
@@ -170,6 +170,6 @@ def test_missing_files_fail(tmp_path, capsys):
 
 
 def test_garbled_file_fails_the_run(tmp_path, capsys):
-    env = run_folder(tmp_path, good_wave().replace("bridge_a", "bridge", 1))
+    env = run_folder(tmp_path, good_wave().replace("drain_n_v", "drain_n", 1))
     assert turnoff_lead.main(env) == 1
     assert printed_figures(capsys.readouterr().out) == []

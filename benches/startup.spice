@@ -43,7 +43,7 @@ RLP outp 0 {rload}
 
 .control
 set num_threads=1
-save v(outz) v(outp)
+save v(outz) v(outp) v(acnz) v(xz.xadn.sense) i(vsrcz)
 let fs = fsig
 let t_check = tcheck
 let t_max = tmax
@@ -99,6 +99,15 @@ end
 let wend = t[1,n-1] ge tend - 2/fs
 let vz_end = mean((vz[1,n-1]+vz[0,n-2])/2*dt*wend)/mean(dt*wend)
 echo "copy Z (from 0 V) over the last two cycles: $&vz_end V"
+
+* share of copy Z's ACN terminal charge that its sense units' junctions carry, through the
+* sense resistor (its 101 kOhm at tt, 27 C; the corners move it by about 10%)
+let isense = (v(acnz) - v(xz.xadn.sense))/101k
+let iterm = i(vsrcz)
+let qsense = mean(abs(isense[1,n-1] + isense[0,n-2])/2*dt)
+let qterm = mean(abs(iterm[1,n-1] + iterm[0,n-2])/2*dt)
+let sense_charge_pct = 100*qsense/qterm
+print sense_charge_pct
 let vout_final_v = target
 print vout_final_v
 if steady and reached

@@ -49,11 +49,11 @@ XM2R Y   REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2 ad=3    as=3    pd=9.
 XPD  Y   Y   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1  l=2 ad=0.75 as=0.75 pd=3.5  ps=3.5
 XP4  G   Y   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=36   as=36   pd=97.5 ps=97.5
 
-* Miller capacitor by code: 0.7 pF, and 0.3 pF at s = -4 and -3. The drain pole I/(2 pi Vos C_P)
+* Miller capacitor by code: 0.7 pF, and 0.22 pF at s = -4 and -3. The drain pole I/(2 pi Vos C_P)
 * sits highest at the low codes, so they keep their margin with the faster loop that lets the
 * gate follow the falling current there; 0.7 pF everywhere lagged the zero by 88 us at ss, 0 C.
-XCCA G   X   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCCB G   CB  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCCA G   X   sky130_fd_pr__cap_mim_m3_1 w=10.5  l=10.5
+XCCB G   CB  sky130_fd_pr__cap_mim_m3_1 w=15.25 l=15.25
 * CB joined to X unless s = -4 or -3 (T2 high, T1 low); W 1 / L 0.5 puts its zero far above
 XSCA CB  T2B X   VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.75 as=0.75 pd=3.5 ps=3.5
 XSCB CB  T1P X   VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.75 as=0.75 pd=3.5 ps=3.5
@@ -92,14 +92,18 @@ XNZ  G   Z   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.5 as=1.5 pd=5.5
 * less than XPW's current, WB rises and XNK sends 200 nA into X, which moves the loop's target
 * 140 mV below -Vos. The replica's source is the drain, so a deep drain (turn-on) ends the kick.
 XNR  WB  G   DRAIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1   ad=0.375 as=0.375 pd=2.5  ps=2.5
-* 4 x IB while the replica conducts, 2 x IB more at s < 0 (T2B low), where the smaller Vos
-* leaves G higher for the same current. Above about 170 nA a kicked state could carry the trim
-* test's 10 uA, so XPW stays small.
+* 4 x IB, only while the replica conducts; 5 x IB let the trim test's 10 uA trip it at s < 0
+* in a sample at ff, 70 C, 3.3 V
 XPW  WB  IB  VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=16  l=4   ad=12    as=12    pd=33.5 ps=33.5
-XPW2 WB  IB  WS    VDD sky130_fd_pr__pfet_g5v0d10v5 w=8   l=4   ad=6     as=6     pd=17.5 ps=17.5
-XPT2 WS  T2B VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.75  as=0.75  pd=3.5  ps=3.5
 * 10 x IB, only while G is low and X can take it
 XPK  KB  IB  VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=16  l=1.6 ad=12    as=12    pd=33.5 ps=33.5
-XNK  X   WB  KB    VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.75  as=0.75  pd=3.5  ps=3.5
+XND  KD  ZD  KB    VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.75  as=0.75  pd=3.5  ps=3.5
+XNK  X   WB  KD    VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.75  as=0.75  pd=3.5  ps=3.5
+
+* The kick holds only while the drain stays above k ln(1/6), -63 to -79 mV over 0 to 70 C: one
+* sense unit against the comparator's mirror. A forced current (the trim test's 10 uA) could
+* otherwise hold a kicked state with the switch saturated at the kicked target.
+XPZD ZD  ZR  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=3 as=3 pd=9.5 ps=9.5
+XMD  ZD  REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2  ad=3 as=3 pd=9.5 ps=9.5
 
 .ends wak_opamp

@@ -7,7 +7,7 @@
 # Input pair and trim units interdigitated and symmetric about M2's centre unit; the
 # comparator's reference (MR) and sense units (MZ) grouped at the left end, near its other
 # devices, to keep Z short.
-set slots {D MR MR MR MR MR MR MZ MZ MZ MZ MZ MZ MZ M1 M2 M1 T1 M1 M2 M1 T2 M1 M2 M1 T0 M2 R M1 M2 M1 T2 M1 M2 M1 T1 M1 M2 M1 D}
+set slots {D MD MR MR MR MR MR MR MZ MZ MZ MZ MZ MZ MZ M1 M2 M1 T1 M1 M2 M1 T2 M1 M2 M1 T0 M2 R M1 M2 M1 T2 M1 M2 M1 T1 M1 M2 M1 D}
 
 # Terminal nets of each unit role
 set role(M1)  {gate REF  source VSS  drain REF}
@@ -15,6 +15,7 @@ set role(M2)  {gate REF  source SENSE  drain X}
 set role(R)   {gate REF  source SENSE  drain Y}
 set role(MZ)  {gate REF  source SENSE  drain Z}
 set role(MR)  {gate REF  source VSS  drain ZR}
+set role(MD)  {gate REF  source SENSE  drain ZD}
 set role(T0)  {gate GA   source VSS  drain REF}
 set role(T1)  {gate GB   source VSS  drain REF}
 set role(T2)  {gate REF  source SENSE  drain DC}
@@ -24,19 +25,20 @@ set role(D)   {gate VSS  source VSS  drain VSS}
 
 # Loads as w 2 units in a cross quad, the bias diode's units around them; the upper row is
 # flipped so that both rows share one gate line.
-set loads_lower {ZR ZM PB PB P1 P2 PB PB}
-set loads_upper {ZR ZM PB PB P2 P1 PB PB}
+set loads_lower {ZD ZR ZM PB PB P1 P2 PB PB}
+set loads_upper {ZD ZR ZM PB PB P2 P1 PB PB}
 
 set role(PB)  {gate IB  source VDD  drain IB}
 set role(P1)  {gate IB  source VDD  drain REF}
 set role(P2)  {gate IB  source VDD  drain X}
 set role(ZR)  {gate ZR  source VDD  drain ZR}
 set role(ZM)  {gate ZR  source VDD  drain Z}
+set role(ZD)  {gate ZR  source VDD  drain ZD}
 
 
 # Instance names: the role's prefix and a letter in slot order
-array set prefix {M1 XM1  M2 XM2  R XM2R  MZ XMZ  MR XMR  T0 XU0  T1 XU1  T2 XU2  D XD
-                  PB XPB  P1 XP1  P2 XP2  ZR XPZR  ZM XPZ}
+array set prefix {M1 XM1  M2 XM2  R XM2R  MZ XMZ  MR XMR  MD XMD  T0 XU0  T1 XU1  T2 XU2  D XD
+                  PB XPB  P1 XP1  P2 XP2  ZR XPZR  ZM XPZ  ZD XPZD}
 
 # ---- Other devices -----------------------------------------------------------------------------
 
@@ -64,7 +66,8 @@ set row_misc {
     {device    XNC    n     2     0.5   1   SENSE VSS     G}
     {device    XN3    n     6     1     4   X     VSS     G}
     {device    XNR    n     0.5   1     1   G     D       WB}
-    {device    XNK    n     1     0.5   1   WB    KB      X}
+    {device    XND    n     1     0.5   1   ZD    KB      KD}
+    {device    XNK    n     1     0.5   1   WB    KD      X}
     {device    XSCA   n     1     0.5   1   T2B   X       CB}
     {device    XSCB   n     1     0.5   1   T1P   X       CB}
     {gap       2.0}
@@ -72,16 +75,14 @@ set row_misc {
     {device    XPD    p     1     2     1   Y     VDD     Y}
     {device    XPW    p     4     4     4   IB    VDD     WB}
     {device    XPK    p     4     1.6   4   IB    VDD     KB}
-    {device    XPW2   p     4     4     2   IB    WS      WB}
-    {device    XPT2   p     1     0.5   1   T2B   VDD     WS}
 }
 
 #              name   type  w     l     nf  gate  source  drain
 set switch    {XMN    n     5     0.5   9   G     VSS     D}
 
 #              name   w     l     top   bottom
-set capacitor {XCCA   12    12    G     X}
-set cap_coded {XCCB   14    14    G     CB}
+set capacitor {XCCA   10.5  10.5  G     X}
+set cap_coded {XCCB   15.25 15.25 G     CB}
 
 #              name   l     segments  outer  inner
 set resistor  {XRS    13.5  7         SNS    SENSE}
@@ -90,15 +91,15 @@ set resistor  {XRS    13.5  7         SNS    SENSE}
 
 # Each row sends its sources and drains to the channel on one side and its gates to the
 # channel on the other; a net has one metal 2 track a channel, and metal 3 trunks join them.
-set channel(sd_array)    {VSS SENSE REF X Y Z ZR DC D}
+set channel(sd_array)    {VSS SENSE REF X Y Z ZR ZD DC D}
 set channel(g_array)     {VSS REF GA GB G}
-set channel(sd_misc)     {VDD VSS T0B T0P T1B T1P T2B T2P GA GB REF X DC G Y D WB KB CB WS}
-set channel(g_misc)      {T0 T1 T2 T0B T1B T2B T0P T1P T2P SENSE X Y Z G WB IB}
-set channel(sd_lower)    {VDD IB REF X Z ZR}
+set channel(sd_misc)     {VDD VSS T0B T0P T1B T1P T2B T2P GA GB REF X DC G Y D WB KB KD CB}
+set channel(g_misc)      {T0 T1 T2 T0B T1B T2B T0P T1P T2P SENSE X Y Z G WB IB ZD}
+set channel(sd_lower)    {VDD IB REF X Z ZR ZD}
 set channel(g_loads)     {IB ZR}
-set channel(sd_upper)    {VDD IB REF X Z ZR}
+set channel(sd_upper)    {VDD IB REF X Z ZR ZD}
 
-set left_trunks          {VSS VDD REF SENSE Y Z ZR DC GA GB IB T0B T0P T1B T1P T2B T2P D WB}
+set left_trunks          {VSS VDD REF SENSE Y Z ZR DC GA GB IB T0B T0P T1B T1P T2B T2P D WB ZD}
 
 # ---- Drawing rules -----------------------------------------------------------------------------
 

@@ -82,6 +82,10 @@ clean:
 records: $(SIM_NEEDS)
 	signoff sim $(CONFIG) harvest --corner tt --at dv0=0.1,-0.1 --out build/records/preset
 	signoff sim $(CONFIG) startup --corner ss_cold --at vpp=4.5 --out build/records/startup
+	signoff sim $(CONFIG) harvest --corner tt,ss_cold,ff_hot --at fsig=400 -j 8 \
+	    --out build/records/harvest_400hz
+	signoff sim $(CONFIG) harvest --corner tt,ss_cold,ff_hot --at vpp=3 -j 8 \
+	    --out build/records/harvest_3vpp
 
 # Each block's shortest bench at the crossings of the ranges (corners in records/crossings.toml).
 crossings: $(SIM_NEEDS)
@@ -90,11 +94,12 @@ crossings: $(SIM_NEEDS)
 	    --corner ff_hot_low,ss_hot_low,ff_cold_high,ss_cold_rclow,ff_hot_rchigh \
 	    --out build/crossings/runs 2>&1 | tee build/crossings/summary.txt
 
-# Trim yield: 300 mismatch samples at every corner and both supply ends.
+# Trim yield: 300 mismatch samples at every corner and both supply ends (YIELD_SAMPLES).
+YIELD_SAMPLES ?= 300
 yield: $(SIM_NEEDS)
 	@mkdir -p build/yield
-	signoff sim $(CONFIG) trim --samples 300 --at vdd=1.8,3.3 -j 8 --out build/yield/runs 2>&1 \
-	    | tee build/yield/summary.txt
+	signoff sim $(CONFIG) trim --samples $(YIELD_SAMPLES) --at vdd=1.8,3.3 -j 8 \
+	    --out build/yield/runs 2>&1 | tee build/yield/summary.txt
 
 # The model against the transistors over load and amplitude: all of them at tt, a shorter set
 # at ss_cold and ff_hot, and the bottom and top trim codes on the specification's bench at tt.

@@ -410,3 +410,147 @@ bench's 20 settling cycles leave 12 % of the preset's error. The model's preset 
 Fix: the model bench settles for 20 cycles or three of the output's time constants, whichever
 is longer (29 cycles at 1 MOhm), commit 283776c. The specification's bench keeps 20 cycles. In
 the model sweep on 283776c every point printed its efficiency.
+
+## The switch turned off after the current's zero
+
+Seen: in the harvest waveforms of the CI run of commit e026c49 (extracted) the ACN gate was
+still at 0.71, 0.87 and 0.52 V (tt, ss_cold, ff_hot) when the bridge current crossed zero at
+s = 0, and fell through 0.5 V 55, 76 and 5 us after it; at s = -4 it fell 141, 196 and 85 us
+late and 0.38 to 3.59 nC a cycle went back.
+
+Cause: near the zero the switch current falls faster than the loop can follow. The gate has to
+fall by n UT for every e-fold of current, its rate is set by the first stage's few nanoamps
+over the Miller capacitor, and the loop's crossover has to stay below the drain pole
+I/(2 pi Vos C_P), which itself falls with the current. At s = -4 the 11 mV offset also let the
+gate saturate at the current's peak, so the fall started late. The DC offset is what the drain
+holds at 10 uA, not what the diode has at turn-off.
+
+Attempts, each read with a shortened harvest deck outside signoff (3 settling and 2 measured
+cycles, lead taken to the drain's zero as in the bench) unless a signoff run is named:
+
+1. A replica of the switch (gate G) that pulls G down through a 100 nA sink once it passes
+   less than 20 nA (schematic with the extraction's wire loads). tt, s = 0: the gate fell 1 to
+   2 us late; tt, s = -4: 137 us late, 1.46 nC; ss_cold, s = -4: 225 us late. A gate-level
+   trip cannot help a gate that lags: at s = -4 the gate was still at 1.12 V at the zero. With
+   a 60 um switch the loop bench's operating points at 10 uA came out with the gate held at
+   0.60 V by the kick, a second stable state.
+2. The replica's source moved onto the drain, so a deep drain always ends the kick, and the
+   kick sent into X rather than onto G (200 nA, which moves the loop's target 140 mV down);
+   switch 45 um, Miller capacitor 0.7 pF, kick at 3 x IB. The macro's loop bench read no
+   second state. Schematic with wire loads: ss_cold, s = -4, 21 us late; on the extraction
+   (signoff sim harvest at ss_cold, s = -4) 0.253 nC back and 88 us late, tt, s = -4, 35 us
+   late. The extraction lagged far more than the schematic with estimated loads.
+3. A lag comparator on the drain with M2's structure and two more units (9 + 2 switched with
+   T2), tripping 8 to 10 mV above -Vos at every code, driving the same kick. Schematic with
+   wire loads: ss_cold, s = -4, 50 us late; tt, s = 0, 14 us late; its nanoamp node swung too
+   slowly, and the extra units on REF cut the 50 uA margin to 47.6 deg at ff_hot. Rejected.
+4. Compensation by code, kept: the low codes have the highest drain pole and the most margin,
+   so the Miller capacitor is 0.22 pF at s = -4 and -3 and 0.7 pF at the other codes (a second
+   MIM joined to X by two switches on T2B and T1P). Extracted, s = -4 at ss_cold then led by
+   12 to 16 us. A kick current of 5 or 6 x IB at s < 0 (a switched source on T2B) also brought
+   s = -2 ahead of the zero, but let the trim test's 10 uA trip the kick: in a 12-sample trim
+   run at ff_hot, sample 3 read "use acp code -2: not settled (-44.778 mV then -56.976 mV)".
+   The switched source was removed (4 x IB at every code), and the kick now holds only while
+   the drain stays above about -70 mV (one sense unit against the comparator's mirror), so no
+   forced current can keep a kicked state. The same 12-sample trim run at ff_hot then gave
+   every reading, 20.19 to 23.36 mV after trim.
+
+Fix, as kept: signoff sim harvest at every corner on commit 256aab4 (extracted): the gate leads
+the drain's zero by 11.9 to 128 us at s = -4, 0 and +3, the charge back is 0.0014 to 0.0045 nC
+a cycle at s = -4, -1, 0 and +3 (at ff_hot it is the switches' off leakage, about the same at
+every code), no extra turn-on, and the load power is 39.29 to 40.05 uW. At ss_cold s = -2 still
+falls about 10 us after the zero (shortened deck, 0.0021 nC back) and s = -1 about 5.5 us ahead.
+The kick turns the switch off with about 1 uA still flowing; C_P takes that last charge with
+a drain shift of a few millivolts, so the body diode does not conduct.
+
+## The turn-off lead read to the bridge current's zero counted the sense branches
+
+Seen: the first cut of benches/turnoff_lead.py took the zero as the end of the bridge current's
+last forward lobe; on the mended circuit it read 179 to 198 us at tt (signoff sim harvest on
+commit 0211303, extracted) where the shortened deck, reading the drain, gave 36 to 38 us.
+
+Cause: once the switch is off, the sense branches' few nanoamps still flow from VDD into the
+drain and keep the bridge current just above zero until the drain has risen some 50 mV.
+
+Fix: the lead is taken to the drain's rise through 0 V. While the switch conducts its drain is
+at -I R_on, so this is the current's zero; once it is off, it is the instant at which a switch
+still on would start to pass charge back. Next run at tt (commit e4af426, extracted): 36.6 to
+82.7 us.
+
+## The turn-off comparator's trip point moved with the code
+
+Seen: the comparator's sense units took their gate from REF, which the T0 and T1 groups widen,
+so its trip point was +5.9, +2.9, 0 and -2.7 mV for W1 = 12 to 15 units (review of the third
+landing).
+
+Fix: Z's pull-up is a PMOS mirror of six fixed units like M1's (gate REF, source VSS), so the
+trip is k ln(7/6) at every code: the unit current of both sides scales with 1/W1(s).
+
+## The sense units carried most of the body-diode current
+
+Seen: with the 17 sense-side units' sources on the drain, a DC run of the extracted diode with
+current pulled out of the drain (VDD 0 V, tt) put 20, 36, 49 and 54 % of 1, 10, 50 and 100 uA
+through the sense side.
+
+Fix: the op-amp's sense node SENSE is fed from the drain through 101 kOhm of res_high_po (7 x
+13.5 um, 0.35 um wide). The same run then read 14, 6.5, 2.3 and 1.4 %; the startup bench now
+prints the sense side's share of the terminal's charge from 0 V, 0.085 % at 6 Vpp and 0.14 % at
+4.5 Vpp (tt, extracted). The resistor adds 1.05 to 1.10 mV to every code's offset (trim bench,
+nominal part, tt), which the trim takes out. The first cut of 5 x 17.5 um gave 91.9 kOhm: the
+models that signoff loads give about 997 ohm/um plus about 680 ohm of contacts a segment, not the
+per-width figure of the kit's documentation. A via on the resistor's contact head first failed
+via.5a and via.4a; a metal-1 pad under it mended that.
+
+## A kicked state could hold a forced current
+
+Seen: the macro's loop bench at 10 uA, ff_hot, s < 0, found operating points with the gate at
+0.33 to 0.37 V and the drain near the kicked target, and the trim run at ff_hot (nominal part)
+read 248 mV for one diode in use.
+
+Cause: with the kick on, the loop's target sits 140 mV below -Vos, where the switch is
+saturated; a forced current up to about three times the trip current can then flow through a
+switch whose gate is still below the replica's trip. At 6 x IB at ff, 70 C that reached 10 uA.
+
+Fix: the kick passes through XND, whose gate ZD falls once the drain is below about -70 mV, and
+the kick current is 4 x IB. The loop bench at ff_hot still finds such operating points at
+10 uA and s < 0 at 3.3 V (its pm_10ua_deg there is not a margin); the trim bench's transient
+does not enter them (12 samples at ff_hot above).
+
+## Start-up bench: stopping once the crossing is fixed
+
+Seen: the startup bench ran 60 cycles of two copies and took 5 min 58 s at tt. A first cut that
+stopped at cycle 20 once copy P had settled gave 15.702 cycles at ss_cold, 6 Vpp, against
+16.118 from a 40-cycle run: the target was 2.7 mV low and the first crossing moved half a cycle
+with the ripple. A single checkpoint also ran on to 40 cycles at ss_cold, where P moved
+0.501 mV over its 20th cycle.
+
+Fix: the run halts at cycle 20 and at each cycle after it, and stops once P has settled and the
+90 % crossing is fixed to within 0.05 cycle for any steady output within ten times P's last
+change; otherwise it runs to 40 cycles, the row's limit. tt: 2 min 23 s, 15.62 and 16.62 cycles
+at 6 and 4.5 Vpp (15.63 and 16.63 before); ss_cold: 16.115 cycles, against 16.118 from 40
+cycles (signoff sim startup, extracted, on the circuit of commit c914af0).
+
+## The efficiency model's turn-off
+
+Seen: the model took the diode's DC offset as the drop at turn-off and so predicted no charge
+back; at tt, s = -4 the transistors sent back 1.60 nC a cycle.
+
+The turn-off block run (benches/turn_off.spice) drives the diode alone with the transducer's own
+sinusoidal current through its zero at the source's peak, C_P on the drain returning to an
+output with C_L and R_L, and prints the gate's lead, the drain's drop at the peak and the
+charges after it. Failures met on the way, each at tt, s = -4 (circuit of commit c914af0):
+
+1. A linear ramp from a DC state: the charge back depended on where the ramp began (0.07, 0.35
+   and 1.52 nC from 10, 40 and 80 uA), because the gate at the zero is set by its slew since
+   conduction began. Fixed by the sinusoidal current.
+2. A start from a DC point at the start of conduction put the gate at its regulated 1.84 V,
+   where the transistors turn on from 0 through the body diode (1.79 nC against 0.97 nC once the
+   run starts with the drain 0.1 V up and the switch off).
+3. At 3 Vpp the drain never reached ground before the peak; the start phase now follows the
+   output.
+4. C_P returned to an ideal output put the zero 7 us after the peak against 14 us on the
+   harvest; C_L and R_L on the output mended it (1.00 to 0.93 nC).
+5. The run's drop at the peak (9.5 mV at s = 0) against the DC vos of 20.7 mV put the model's
+   output 8 mV high until the output's ripple at the peak was added.
+6. Charge back is counted twice: once out of VOUT, and once more from the next conduction,
+   which starts Q_back/C_P later.

@@ -33,7 +33,7 @@
 * ------------------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------------------
-* transducer, starting at its negative peak where the ACN half-cycle ends
+* transducer, starting at its negative peak, where the ACP diode's conduction ends
 VSRC  sp   acn SIN(0 {amp} {fsig} 0 0 -90)
 CP    sp   acp {cp}
 

@@ -12,8 +12,8 @@ for the bench's bookkeeping.
 
 The runs named are the following.
 
-- *CI run*: ``.ci/run`` on a clean clone of commit 72827f3 with ``../shared`` beside it and
-  an empty HOME (24 min 30 s on 8 cores, with ``make plots`` on three of them for its first
+- *CI run* (sections 1 to 8): ``.ci/run`` on a clean clone of commit 72827f3 with ``../shared``
+  beside it and an empty HOME (24 min 30 s on 8 cores, with ``make plots`` on three of them for its first
   12 minutes). Its figures use the extracted active diode
   (capacitance only) with the PMOS pair and the reference as schematics. The figures of the
   circuit's rows equal those of the earlier CI run of commit efaaddf (16 min 8 s), whose
@@ -26,6 +26,12 @@ The runs named are the following.
   first on commit 3c41f87 and again on commit 79ad582.
 - *model sweep*: ``make model-sweep`` (commit 283776c, extracted), the model bench at 35
   points at tt and 9 each at ss_cold and ff_hot.
+- *turn-off CI run* (section 9): ``.ci/run`` on a clean clone of commit CICOMMIT, as above,
+  CITIME on 8 cores. Its figures use the extracted active diode as redrawn for the turn-off
+  circuit, with the PMOS pair and the reference as schematics.
+- *short deck*: a copy of the harvest deck outside signoff with 3 settling and 2 measured
+  cycles, run on the extracted active diode while the turn-off was designed; its lead is taken
+  to the drain's zero, as in the bench.
 
 Commit 3c41f87 differs from the CI run's circuit in one device: its turn-off comparator had six
 sense units, not seven (design notes). Commit 79ad582 has the CI run's circuit.
@@ -300,8 +306,9 @@ make their own output.
      - 23.21
 
 Every binding row holds at every crossing; nothing had to be mended there. The backflow at the
-bottom code misses its row at every crossing but ff_hot_rchigh, as at the CI corners (R5), and
-is on the pending list.
+bottom code missed its row at every crossing, ff_hot_rchigh included (0.0055 nC against
+0.005), as at the CI corners (R5). The crossings were not rerun on the turn-off circuit of
+section 9.
 
 6. Trim yield
 -------------
@@ -447,3 +454,84 @@ efficiency rows judge the loop they belong to. The switches' off leakage is not 
 apart from the reverse current, whose row holds the sum. The PMOS pair's drop comes from DC
 runs of the first landing outside CI (13.6 mV at 94 uA, ss, 0 C, 1.8 V) and is inside the
 efficiency row.
+
+9. Review of the third landing
+------------------------------
+
+T1 to T13 come from a review of the drawn active diode, the model and the datasheet (commit
+e026c49). The circuit findings are closed or listed here; the layout findings T6 to T10 and the
+plan review of the whole macro drawn (P1 to P4) belong to the redraw of the cell and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - T1. The switch turns off after the current's zero: at s = 0 the gate falls through
+       0.5 V 55, 76 and 5 us late (tt, ss_cold, ff_hot), at s = -4 141, 196 and 85 us late,
+       0.38 to 3.59 nC back a cycle.
+     - high
+     - A replica of the switch kicks the first stage once the current falls to about 1 uA;
+       Miller capacitor 0.22 pF at s = -4 and -3 and 0.7 pF at the other codes; switch 45 um
+       (four attempts, design notes).
+     - Rows turnoff_lead (s = -4, 0, +3) and backflow (s = -4, -1, 0, +3) at every corner
+       (turn-off CI run): TOFFLEAD; BACKFLOW. 400 Hz (make records, commit 256aab4): the gate
+       still lags at tt (24 us at s = 0) and ss_cold (55 us), 0.045 and 0.40 nC back against
+       1.92 and 3.70 nC before; listed on the pending list.
+   * - T2. Efficiency rises as backflow grows, so it hides a load-power loss at the bottom code.
+     - medium
+     - Load power held at three codes.
+     - Row load_power_codes, at least 39 uW at s = -4, 0 and +3 (turn-off CI run): LOADCODES.
+   * - T3. The comparator's trip point moves with the code (+5.9 to -2.7 mV).
+     - medium
+     - Z's reference is a mirror of six fixed M1-like units: k ln(7/6) at every code.
+     - The backflow and chatter rows include s = -1 (turn-off CI run): CHATTER chatter.
+   * - T4. The sense units' junctions carry most of the body-diode current.
+     - medium
+     - SNS feeds the sense units through 101 kOhm of res_high_po (about 1.1 mV of offset,
+       trimmed out).
+     - DC run of the extracted diode at tt: 54 % of 100 uA before, 1.4 % after. Startup bench
+       (sim run, tt, commit 256aab4): sense_charge_pct 0.085 % at 6 Vpp, 0.14 % at 4.5 Vpp.
+       Loop rows rerun (turn-off CI run): PMARGIN.
+   * - T5. bias_start passes a latched reference (962 nA would pass).
+     - medium
+     - Row reference_max, at most 40 nA: the law (3/4)(n/m) UT ln 4 / RS scaled from tt to
+       70 C and the low resistor corner gives 32.2 nA, and 40 nA is a quarter above it.
+     - Row reference_max (turn-off CI run): REFMAX.
+   * - T6 to T10. The switch's current returns through the op-amp's ground track; no collector
+       ring; REF beside SNS; the comparator off the centroid; pins inside the cell.
+     - high to medium
+     - The redraw of the cell, next.
+     - Open. The devices that this landing adds are drawn in today's script; LVS and DRC pass
+       and both faults of the diode's configuration fail as they should (turn-off CI run).
+   * - T11. Below the control's range the gates still rise: at 3 Vpp, ss_cold, 7.9 nC back.
+     - medium
+     - None yet.
+     - Harvest at 3 Vpp, every corner (make records, commit 256aab4): 9.96 nC at ss_cold
+       (0.84 V, 64.3 %), 0.0126 nC at tt, 0.0024 nC at ff_hot, against 0.00086, 0.0010 and
+       0.0034 nC at 4.5 Vpp. Not met; listed on the pending list.
+   * - T12. No output limit: 4.27 V at 1 MOhm and 9 Vpp.
+     - medium
+     - The datasheet states the absolute maximum and its condition; a shunt limit is a later
+       block.
+     - Datasheet, section 4.
+   * - T13. A 10 nF unbalanced terminal costs 4 to 5 points.
+     - low
+     - None: a parasitic of that size is not expected.
+     - Recorded only.
+
+The review also found statements of this record untrue, which are corrected here. The bottom
+code's backflow row missed at ff_hot too (0.38 nC), not only at tt and ss_cold. The s = 0 figure
+itself exceeded the 0.005 nC bound on the extraction, 0.0099 nC at tt and 0.039 nC at ss_cold.
+The 3.59 nC at ss_cold was 3.5 % of the forward charge, not under 2 %. In the crossings table
+the bottom code's 0.0055 nC at ff_hot_rchigh missed its row as well, so the backflow missed at
+every crossing. The trim procedure then stopped at the first unsettled code, so the yield run's
+miss could not be called a code that the procedure would not pick; it now treats an unsettled
+code as unusable and goes on with the rest.
+
+The trim procedure was rerun over mismatch as a yield run; its figures are below.
+
+YIELD

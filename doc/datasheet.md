@@ -49,11 +49,11 @@ Each block is one SPICE file in `ip/`. The table below lists them.
 | Block | Function | Main devices |
 |---|---|---|
 | `wak_pswitch` | high-side switches, each gated by the other terminal | two pfet_g5v0d10v5, W 100 um, L 0.5 um |
-| `wak_nswitch` | low-side switch of one active diode | nfet_g5v0d10v5, W 30 um (6 fingers), L 0.5 um |
-| `wak_opamp` | ground-input common-gate op-amp with a 48:1 second stage and a turn-off comparator | input pair of 12 and 7 like units, W 4 um, L 2 um |
+| `wak_nswitch` | low-side switch of one active diode | nfet_g5v0d10v5, W 45 um (9 fingers), L 0.5 um |
+| `wak_opamp` | ground-input common-gate op-amp with a 48:1 second stage, a turn-off comparator and a turn-off kick | input pair of 12 and 7 like units, W 4 um, L 2 um; Miller capacitor 0.7 pF, 0.22 pF at s = -4 and -3 |
 | `wak_trim` | trim units beside each side of the input pair and their switch drivers | groups of 1 and 2 units beside M1, 2 units beside M2 |
 | `wak_bias` | beta-multiplier current reference with start-up, two outputs | 2.23 MOhm of res_high_po (4 x 0.35 um x 500 um) |
-| `wak_active_diode` | op-amp, trim array and switch: the drawn core | |
+| `wak_active_diode` | op-amp, trim array, sense resistor and switch: the drawn core | 101 kOhm of res_high_po from the switch's drain to the sense units |
 | `wakrect` | top level: the PMOS pair, two active diodes, the reference | |
 
 ## 3. Pins
@@ -87,6 +87,17 @@ The macro is specified and verified under the conditions below.
 | Source amplitude (bench) | 4.5 | 6 | | V peak to peak |
 | Storage capacitor (bench) | | 1 | | uF |
 | Load (bench) | 50 | 95 | | kOhm |
+
+Nothing in the macro limits its output. With a light load and a strong source the output rises
+above the 3.3 V that the control is specified to: a review run of the third landing read
+4.27 V at every corner with 1 MOhm and 9 Vpp, where the PMOS switches see 4.43 V from source to
+gate. The table below gives the absolute maximum ratings.
+
+| Parameter | Max | Unit | Condition |
+|---|---|---|---|
+| VOUT = VDD | 3.3 | V | the control's specified range; the load or a shunt outside must keep the output below it |
+| ACP, ACN | VOUT + 0.6 | V | the PMOS drains' junctions to their well |
+| ACP, ACN, below VSS | -0.6 | V | the NMOS drains' junctions to the substrate |
 
 The verification corners are tt (27 C, 2.8 V, typical resistors and capacitors), ss_cold (ss,
 0 C, 1.8 V, resistors and capacitors high) and ff_hot (ff, 70 C, 3.3 V, low). The rectifier
@@ -184,18 +195,20 @@ tested drain at minus the offset.
 The procedure takes the following steps for each active diode:
 
 1. Apply each of the 8 codes in turn, s = -4 to +3, for 1.5 ms.
-2. Read the drain voltage at three quarters of each step and at its end. The two readings must
-   agree within 0.2 mV, or the part is rejected.
-3. Take the offset of each code as minus the drain voltage, and pick the code whose offset is
-   nearest 20 mV. A tie goes to the code nearer s = 0.
+2. Read the drain voltage at three quarters of each step and at its end. A code whose two
+   readings differ by more than 0.2 mV is unusable and is left out.
+3. Take the offset of each usable code as minus the drain voltage, and pick the code whose
+   offset is nearest 20 mV. A tie goes to the code nearer s = 0. The part is rejected only when
+   no usable code lies inside 12 to 28 mV.
 4. Write the code to the trim pins (in the product, to the fuses or register that drive them).
 
 The nominal offsets of the eight codes at the test condition are given below (trim bench,
-nominal part, tt, extracted active diode, `signoff sim` run of commit efaaddf).
+nominal part, tt, extracted active diode, `signoff sim` run of commit c47ed19). The sense
+resistor adds about 1.1 mV to every code.
 
 | Code s | -4 | -3 | -2 | -1 | 0 | +1 | +2 | +3 |
 |---|---|---|---|---|---|---|---|---|
-| Offset (mV) | 11.31 | 14.44 | 17.33 | 20.02 | 21.16 | 24.28 | 27.17 | 29.87 |
+| Offset (mV) | 12.51 | 15.61 | 18.47 | 21.14 | 22.40 | 25.50 | 28.36 | 31.03 |
 
 The smallest step, between s = -1 and s = 0, is the sign bit's: the two trim units beside M2
 and the groups beside M1 do not step evenly there. The step stays positive in every sample of
@@ -205,7 +218,7 @@ the yield run.
 
 The active diode (op-amp, trim array and NMOS switch) is drawn in Magic from the kit's device
 generators by `layout/wak_active_diode.tcl`, and `make layout` writes its GDS. The cell is
-11 857 um2 (CI run of commit efaaddf). It is clean in Magic's and KLayout's DRC and matches its
+16 888 um2 (turn-off CI run, section 9). It is clean in Magic's and KLayout's DRC and matches its
 schematic in netgen's LVS.
 
 ![Layout of wak_active_diode](wak_active_diode_layout.png)
@@ -214,8 +227,12 @@ The input pair, the trim units and the comparator's sense units form one row of 
 dummies at both ends, since the offset is a ratio of like units. The PMOS loads are
 cross-quadded. The switch sits apart at the right in its own guard ring tied to VSS, away from
 the op-amp's inputs, because its drain swings below ground at every turn-on. The Miller
-capacitor is a MIM capacitor above the switch. The PMOS pair and the reference are not drawn
-yet; they are simulated as schematics with junction areas and estimated wire loads.
+capacitor is two MIM capacitors side by side above the switch, the second joined to X by the
+trim switches of the low codes. The sense resistor is a serpentine at the right end of the
+device row. The devices of the turn-off kick and of the comparator's fixed reference sit in the
+existing rows; the redraw of the cell to the rules of the whole macro is the next step. The PMOS
+pair and the reference are not drawn yet; they are simulated as schematics with junction areas
+and estimated wire loads.
 
 ## 9. Verification
 
@@ -240,12 +257,12 @@ The table below lists them with the rows they hold.
 
 | Bench | Set-up | Rows |
 |---|---|---|
-| harvest | the specification's bench: 6 Vpp at 200 Hz behind 25 nF, into 1 uF and 95 kOhm, 20 cycles to settle from the charge-balance preset and 5 measured | efficiency, load_power_typ, vout_min, efficiency_50k, efficiency_4v5, chatter, backflow_bottom_code |
+| harvest | the specification's bench: 6 Vpp at 200 Hz behind 25 nF, into 1 uF and 95 kOhm, 20 cycles to settle from the charge-balance preset and 5 measured | efficiency, load_power_typ, vout_min, efficiency_50k, efficiency_4v5, turnoff_lead, backflow, chatter, load_power_codes |
 | versus_passive | the harvest bench beside a passive bridge of the same switch devices, diode-connected | power_ratio |
 | trim | the production trim (`trim/trim.py`) on the whole macro, then the 16 readings again at the corner's temperature and supply | offset_trimmed, offset_untrimmed, trim_reach_up, trim_reach_down, trim_monotonic |
 | reverse | VOUT held, source stopped, each rest state for 6 s, the last second averaged | reverse_current |
 | loop | loop broken at each diode's sense input, 50 uA and 10 uA of conduction current, every code | phase_margin |
-| startup | a copy from 0 V on every node against a copy preset to the charge balance, 60 cycles | startup, startup_4v5 |
+| startup | a copy from 0 V on every node against a copy preset to the charge balance, from 20 to at most 40 cycles, stopping once the 90 % crossing is fixed; it also prints the sense units' share of the terminal's charge | startup, startup_4v5 |
 | switch_ron | the drawn diode with its sense input below ground, 10 mV across the switch | switch_ron |
 | quiescent | VOUT and VDD held, source stopped, the VDD current from a transient | quiescent |
 | bias_start | the reference under both active diodes, supply ramps of 10 us and 50 ms | bias_start |
@@ -310,6 +327,17 @@ with the reference off, while the model's DC block runs find it partly running a
 are listed misses (section 9.6), and the design notes give their cause and the three attempts
 made.
 
+The model's turn-off comes from a block run of the active diode alone (`benches/turn_off.spice`):
+the transducer's own sinusoidal current through its zero at the source's peak, C_P on the drain,
+and C_L and R_L on the output. It gives the drain's drop at the peak, the charge that the switch
+passes after it, forward and back, and the gate's lead. The edge drop of the NMOS path is the
+drop at the peak less that late charge over C_P, charge sent back costs twice (once out of the
+output and once from the next conduction), a leading gate costs the body diode's drop on its
+last forward charge, and the output's ripple at the peak is in closed form. At tt the model
+agrees with the transistors within 0.23 points at s = -4 and 0.29 points at s = +3 (model bench,
+`signoff sim ... model --at trim=-4,3`, commit 256aab4, extracted), the runs that `make
+model-sweep` adds. The rest of the sweep was not rerun on the turn-off circuit.
+
 ### 9.4 Planted faults
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project.
@@ -331,9 +359,9 @@ Runs too long for CI are make targets, and their results are recorded in
 | `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner, while designing |
 | `make layout` | `build/layout/wak_active_diode.gds` from the Magic script |
 | `make crossings` | each block's shortest bench at five corners beyond CI's (`records/crossings.toml`) |
-| `make yield` | the trim bench with 300 mismatch samples at every corner and both supply ends |
+| `make yield` | the trim bench with 300 mismatch samples (YIELD_SAMPLES) at every corner and both supply ends |
 | `make model-sweep` | the model against the transistors over loads of 20 kOhm to 1 MOhm and 3 to 9 Vpp |
-| `make records` | the harvest preset moved by 100 mV each way, and start-up at ss_cold with 4.5 Vpp |
+| `make records` | the harvest preset moved by 100 mV each way, start-up at ss_cold with 4.5 Vpp, and the harvest at 400 Hz and at 3 Vpp at every corner |
 | `make plots` | the PNGs of this datasheet |
 
 ### 9.6 Open items

@@ -26,8 +26,10 @@ The runs named are the following.
   first on commit 3c41f87 and again on commit 79ad582.
 - *model sweep*: ``make model-sweep`` (commit 283776c, extracted), the model bench at 35
   points at tt and 9 each at ss_cold and ff_hot.
-- *turn-off CI run* (section 9): ``.ci/run`` on a clean clone of commit CICOMMIT, as above,
-  CITIME on 8 cores. Its figures use the extracted active diode as redrawn for the turn-off
+- *turn-off CI run* (section 9): ``.ci/run`` on a clean clone of commit c47ed19, as above,
+  24 min 55 s on 8 cores. Every row of both configurations was met and the drawn diode's
+  configuration ended SIGNOFF PASS; the macro's configuration failed on its planted fault
+  (section 9), which is now on the pending list. Its figures use the extracted active diode as redrawn for the turn-off
   circuit, with the PMOS pair and the reference as schematics.
 - *short deck*: a copy of the harvest deck outside signoff with 3 settling and 2 measured
   cycles, run on the extracted active diode while the turn-off was designed; its lead is taken
@@ -478,29 +480,33 @@ plan review of the whole macro drawn (P1 to P4) belong to the redraw of the cell
        Miller capacitor 0.22 pF at s = -4 and -3 and 0.7 pF at the other codes; switch 45 um
        (four attempts, design notes).
      - Rows turnoff_lead (s = -4, 0, +3) and backflow (s = -4, -1, 0, +3) at every corner
-       (turn-off CI run): TOFFLEAD; BACKFLOW. 400 Hz (make records, commit 256aab4): the gate
+       (turn-off CI run): lead 11.9 to 128.0 us (least at ss_cold, s = -4); 0.0014 to
+       0.0045 nC back a cycle (most at ff_hot, where it is the switches' off leakage). 400 Hz (make records, commit 256aab4): the gate
        still lags at tt (24 us at s = 0) and ss_cold (55 us), 0.045 and 0.40 nC back against
        1.92 and 3.70 nC before; listed on the pending list.
    * - T2. Efficiency rises as backflow grows, so it hides a load-power loss at the bottom code.
      - medium
      - Load power held at three codes.
-     - Row load_power_codes, at least 39 uW at s = -4, 0 and +3 (turn-off CI run): LOADCODES.
+     - Row load_power_codes, at least 39 uW at s = -4, 0 and +3 (turn-off CI run): 39.29 to 40.05 uW (least at ff_hot,
+       s = +3).
    * - T3. The comparator's trip point moves with the code (+5.9 to -2.7 mV).
      - medium
      - Z's reference is a mirror of six fixed M1-like units: k ln(7/6) at every code.
-     - The backflow and chatter rows include s = -1 (turn-off CI run): CHATTER chatter.
+     - The backflow and chatter rows include s = -1 (turn-off CI run): chatter 0 at every
+       code and corner.
    * - T4. The sense units' junctions carry most of the body-diode current.
      - medium
      - SNS feeds the sense units through 101 kOhm of res_high_po (about 1.1 mV of offset,
        trimmed out).
      - DC run of the extracted diode at tt: 54 % of 100 uA before, 1.4 % after. Startup bench
        (sim run, tt, commit 256aab4): sense_charge_pct 0.085 % at 6 Vpp, 0.14 % at 4.5 Vpp.
-       Loop rows rerun (turn-off CI run): PMARGIN.
+       Loop rows rerun (turn-off CI run): 53.65 deg at worst in the macro, and the diode
+       alone's configuration passed.
    * - T5. bias_start passes a latched reference (962 nA would pass).
      - medium
      - Row reference_max, at most 40 nA: the law (3/4)(n/m) UT ln 4 / RS scaled from tt to
        70 C and the low resistor corner gives 32.2 nA, and 40 nA is a quarter above it.
-     - Row reference_max (turn-off CI run): REFMAX.
+     - Row reference_max (turn-off CI run): 16.8 to 30.6 nA.
    * - T6 to T10. The switch's current returns through the op-amp's ground track; no collector
        ring; REF beside SNS; the comparator off the centroid; pins inside the cell.
      - high to medium
@@ -532,6 +538,12 @@ every crossing. The trim procedure then stopped at the first unsettled code, so 
 miss could not be called a code that the procedure would not pick; it now treats an unsettled
 code as unusable and goes on with the rest.
 
-The trim procedure was rerun over mismatch as a yield run; its figures are below.
+The yield run (make yield) was not rerun on the turn-off circuit: the CI run's 30 samples at
+every corner and both supply ends all gave values (offset after trim 16.56 to 23.53 mV), and a
+12-sample trim run at ff_hot gave every reading after the kick's hold was added. The listed
+settling miss of the earlier yield run stays on the pending list with that reason.
 
-YIELD
+The planted switch-width fault is caught by model_ron at tt and ss_cold; at ff_hot the model
+bench's noise run, with the tenfold narrower switch, finds no unity-gain crossing and the bench
+exits before it prints ron_ohm, which signoff counts as an error, not a catch. It is on the
+pending list.

@@ -33,45 +33,48 @@ characteristics, typical curves, trim procedure, layout and verification.
 
 ## Results
 
-The figures below are from the CI run of commit 72827f3 (`.ci/run` on a clean clone with
-`../shared` beside it and an empty HOME, 2026-12-23, 24 min 30 s on 8 cores). In every row the
-active diode is its extracted layout (capacitance only), and the PMOS pair and the reference
-are schematics with junction areas and estimated wire loads; signoff's status says "on the
-schematic" wherever a schematic block takes part. The model_agreement row compares the
-efficiency model with those transistors. The corners are tt (27 C, 2.8 V), ss_cold (ss, 0 C,
-1.8 V, resistors and capacitors high) and ff_hot (ff, 70 C, 3.3 V, low).
+The figures below are from the CI run of commit c47ed19 (`.ci/run` on a clean clone with
+`../shared` beside it and an empty HOME, 2026-12-23, 24 min 55 s on 8 cores). In every row the
+active diode is its extracted layout (capacitance only), and the PMOS pair and the reference are
+schematics with junction areas and estimated wire loads; signoff's status says "on the
+schematic" wherever a schematic block takes part. The corners are tt (27 C, 2.8 V), ss_cold (ss,
+0 C, 1.8 V, resistors and capacitors high) and ff_hot (ff, 70 C, 3.3 V, low).
 
-`signoff run signoff/wak_active_diode.toml` ended SIGNOFF PASS: zero DRC errors in Magic and
-KLayout, an LVS match, its loop row on the extraction (67.4 deg at worst, against 45), and both
-of its planted faults caught. `signoff run signoff/wakrect.toml` ended SIGNOFF OPEN, with its
-planted fault caught and one row open on `signoff/pending`, the backflow at the bottom trim
-code (five recorded attempts). Its table follows; the rows from "How far the top code" onward
-are the project's own.
+`signoff run signoff/wak_active_diode.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match,
+its loop row on the extraction and both of its planted faults caught. In `signoff run
+signoff/wakrect.toml` every row was met; its planted switch-width fault was caught at tt and
+ss_cold but the model bench gave no figure under it at ff_hot, so that run ended SIGNOFF FAIL.
+That item is now on `signoff/pending` with its reason, with which the configuration ends
+SIGNOFF OPEN. The table follows; the rows from "How far the top code" onward are the project's
+own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion efficiency: 200 Hz, 6 Vpp behind 25 nF, into 1 uF and 95 kOhm, five steady cycles (extracted active diode once drawn) | at least 80 | 97.412 | % | ff_hot | 97.412 | 97.849 | met on the schematic |
-| Load power over that of the passive bridge of the same switch devices, diode-connected, on the same bench | at least 1.8 | 2.2763 | x | ff_hot | 2.2763 | 3.195 | met on the schematic |
-| Built-in offset of each active diode after the production trim, every fixed-seed mismatch sample, both supply ends | at least 12, at most 28 | 23.804 | mV | ff_hot vdd=3.3 sample 15 | 16.611 | 23.804 | met on the schematic |
-| Mean reverse current through the switches from the output capacitor, input stopped, 70 C, 3.3 V | at most 5 | 2.3147 | nA | ff_hot temp=70 vdd=3.3 | 0.11546 | 2.3147 | met on the schematic |
-| Phase margin of each op-amp and switch loop at every trim code, 50 uA mid-conduction current, both supply ends | at least 45 | 68.735 | deg | ff_hot vdd=3.3 | 68.735 | 89.212 | met on the schematic |
-| Input cycles from a 0 V output to 90% of the final output, 95 kOhm load | at most 40 | 16.118 | cycles | ss_cold | 15.162 | 16.118 | met on the schematic |
-| Quiescent current of all control circuitry (both op-amps, trim arrays, reference) at 2.8 V | at most 1000 | 131.28 | nA | tt vdd=2.8 | 117.71 | 131.28 | met on the schematic |
-| Main function at typical: load power on the specification's bench, which gives about 38 uW | at least 35 | 39.972 | uW | tt | 39.972 | 39.972 | met on the schematic |
-| Main function at every corner: the lowest output in steady state stays inside the 1.8 to 3.3 V the control circuitry works from | at least 1.8 | 1.9237 | V | ff_hot | 1.9237 | 1.9287 | met on the schematic |
-| The beta-multiplier reference starts: its output current 500 us after a 10 us and after a 50 ms supply ramp (a dead reference gives picoamps) | at least 2 | 16.835 | nA | ss_cold vdd=1.8 | 16.835 | 30.622 | met on the schematic |
-| The model's efficiency against the transistors' on the specification's bench, parameters from block runs at the same corner | at most 3 | 0.31038 | points | ss_cold | 0.24705 | 0.31038 | met on the schematic |
-| Built-in offset before trim at the nominal code, every sample: the spread before trim, reported | no limit | 21.729 | mV | tt vdd=1.8 sample 1 | 15.065 | 26.433 | measured on the schematic (stretch) |
-| Stretch: conversion efficiency with a 50 kOhm load | at least 80 | 96.841 | % | ff_hot rload=50000 | 96.841 | 97.059 | met on the schematic (stretch) |
-| Stretch: conversion efficiency with a 4.5 V peak-to-peak source | at least 75 | 96.513 | % | ff_hot vpp=4.5 | 96.513 | 96.935 | met on the schematic (stretch) |
-| How far the top code raises each diode's offset above s = 0 at the test condition (35 C, 2.8 V), every mismatch sample | at least 7 | 7.8627 | mV | ss_cold vdd=2.8 sample 27 | 7.8627 | 9.0711 | met on the schematic |
-| How far the bottom code lowers each diode's offset below s = 0 at the test condition (35 C, 2.8 V), every mismatch sample | at least 7 | 9.2672 | mV | ss_cold vdd=2.8 sample 19 | 9.2672 | 10.867 | met on the schematic |
-| Least offset step between adjacent trim codes at the test condition (35 C, 2.8 V), every mismatch sample: negative where two codes are reversed | at least 0 | 0.3522 | mV | ss_cold vdd=2.8 sample 4 | 0.3522 | 2.1199 | met on the schematic (stretch) |
-| On-resistance of one NMOS switch, gate at VDD = 1.8 V, 10 mV across it | at most 200 | 136.48 | Ohm | ff_hot vdd=1.8 | 126.36 | 136.48 | met |
-| On-resistance of the NMOS switch that the efficiency model takes, gate at VDD = VOUT of the specification's bench | at most 200 | 124.34 | Ohm | ff_hot | 112.67 | 124.34 | met on the schematic |
-| Input cycles from a 0 V output to 90% of the final output with a 4.5 V peak-to-peak source | at most 40 | 17.659 | cycles | ss_cold vpp=4.5 | 15.664 | 17.659 | met on the schematic |
-| Extra gate turn-ons per input cycle, both diodes, on the specification's bench | at most 0 | 0 | per cycle | tt | 0 | 0 | met on the schematic |
-| Charge back out of the output per input cycle with both diodes at the bottom trim code | at most 0.005 | 3.5864 | nC | ss_cold trim=-4 | 0.37729 | 3.5864 | missed on the schematic |
+| Conversion efficiency: 200 Hz, 6 Vpp behind 25 nF, into 1 uF and 95 kOhm, five steady cycles (extracted active diode once drawn) | at least 80 | 97.168 | % | ff_hot | 97.168 | 97.717 | met on the schematic |
+| Load power over that of the passive bridge of the same switch devices, diode-connected, on the same bench | at least 1.8 | 2.2635 | x | ff_hot | 2.2635 | 3.1832 | met on the schematic |
+| Built-in offset of each active diode after the production trim, every fixed-seed mismatch sample, both supply ends | at least 12, at most 28 | 23.532 | mV | ff_hot vdd=3.3 sample 24 | 16.561 | 23.532 | met on the schematic |
+| Mean reverse current through the switches from the output capacitor, input stopped, 70 C, 3.3 V | at most 5 | 3.4089 | nA | ff_hot temp=70 vdd=3.3 | 0.23695 | 3.4089 | met on the schematic |
+| Phase margin of each op-amp and switch loop at every trim code, 50 uA mid-conduction current, both supply ends | at least 45 | 53.65 | deg | ff_hot vdd=3.3 | 53.65 | 80.371 | met on the schematic |
+| Input cycles from a 0 V output to 90% of the final output, 95 kOhm load | at most 40 | 16.114 | cycles | ss_cold | 15.15 | 16.114 | met on the schematic |
+| Quiescent current of all control circuitry (both op-amps, trim arrays, reference) at 2.8 V | at most 1000 | 153.47 | nA | tt vdd=2.8 | 124.45 | 153.47 | met on the schematic |
+| Main function at typical: load power on the specification's bench, which gives about 38 uW | at least 35 | 39.813 | uW | tt | 39.813 | 39.813 | met on the schematic |
+| Main function at every corner: the lowest output in steady state stays inside the 1.8 to 3.3 V the control circuitry works from | at least 1.8 | 1.9185 | V | ff_hot | 1.9185 | 1.9263 | met on the schematic |
+| The beta-multiplier reference starts: its output current 500 us after a 10 us and after a 50 ms supply ramp (a dead reference gives picoamps) | at least 2 | 16.834 | nA | ss_cold vdd=1.8 | 16.834 | 30.622 | met on the schematic |
+| The model's efficiency against the transistors' on the specification's bench, parameters from block runs at the same corner | at most 3 | 0.3481 | points | ff_hot | 0.29496 | 0.3481 | met on the schematic |
+| Built-in offset before trim at the nominal code, every sample: the spread before trim, reported | no limit | 20.863 | mV | tt vdd=1.8 sample 1 | 16.561 | 27.534 | measured on the schematic (stretch) |
+| Stretch: conversion efficiency with a 50 kOhm load | at least 80 | 96.64 | % | ff_hot rload=50000 | 96.64 | 96.895 | met on the schematic (stretch) |
+| Stretch: conversion efficiency with a 4.5 V peak-to-peak source | at least 75 | 96.235 | % | ff_hot vpp=4.5 | 96.235 | 96.676 | met on the schematic (stretch) |
+| How far the top code raises each diode's offset above s = 0 at the test condition (35 C, 2.8 V), every mismatch sample | at least 7 | 8.1328 | mV | ss_cold vdd=2.8 sample 17 | 8.1328 | 9.4088 | met on the schematic |
+| How far the bottom code lowers each diode's offset below s = 0 at the test condition (35 C, 2.8 V), every mismatch sample | at least 7 | 9.0785 | mV | ss_cold vdd=2.8 sample 19 | 9.0785 | 10.606 | met on the schematic |
+| Least offset step between adjacent trim codes at the test condition (35 C, 2.8 V), every mismatch sample: negative where two codes are reversed | at least 0 | 0.3255 | mV | ss_cold vdd=2.8 sample 6 | 0.3255 | 2.2589 | met on the schematic (stretch) |
+| On-resistance of one NMOS switch, gate at VDD = 1.8 V, 10 mV across it | at most 200 | 91.072 | Ohm | ff_hot vdd=1.8 | 84.303 | 91.072 | met |
+| On-resistance of the NMOS switch that the efficiency model takes, gate at VDD = VOUT of the specification's bench | at most 200 | 83.195 | Ohm | ff_hot | 75.243 | 83.195 | met on the schematic |
+| Input cycles from a 0 V output to 90% of the final output with a 4.5 V peak-to-peak source | at most 40 | 19.645 | cycles | ss_cold vpp=4.5 | 15.645 | 19.645 | met on the schematic |
+| Time from each switch gate's fall through 0.5 V to the zero of the bridge current that ends its conduction, least over both diodes and the measured cycles; positive when the gate falls first | at least 0 | 11.928 | us | ss_cold trim=-4 | 11.928 | 127.96 | met on the schematic |
+| Charge back out of the output per input cycle, both diodes at the same trim code | at most 0.005 | 0.0045462 | nC | ff_hot trim=-1 | 0.0013845 | 0.0045462 | met on the schematic |
+| Extra gate turn-ons per input cycle, both diodes, on the specification's bench | at most 0 | 0 | per cycle | tt trim=-4 | 0 | 0 | met on the schematic |
+| Load power on the specification's bench, both diodes at the same trim code | at least 39 | 39.294 | uW | ff_hot trim=3 | 39.294 | 40.05 | met on the schematic |
+| The reference's output current 500 us after a 10 us and after a 50 ms supply ramp is no more than its law allows: a latched core reads hundreds of nanoamps | at most 40 | 30.622 | nA | ff_hot vdd=3.3 | 16.834 | 30.622 | met on the schematic |
 
 ## Use
 

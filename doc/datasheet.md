@@ -5,7 +5,7 @@ Active full-bridge rectifier for a 200 Hz piezoelectric harvester, hard macro fo
 ## 1. Description
 
 wakrect rectifies the output of a piezoelectric transducer into a storage capacitor at 97.4 to
-97.9 % conversion efficiency (specification's bench, every corner, CI run of commit 72827f3,
+97.7 % conversion efficiency (specification's bench, every corner, CI run of commit c47ed19,
 extracted active diode). A cross-coupled pair of g5v0d10v5 PMOS switches forms the high side.
 Each low-side leg is an active diode: a ground-input, common-gate, subthreshold op-amp that
 drives a g5v0d10v5 NMOS switch and regulates its drain at a small negative voltage while current
@@ -16,15 +16,17 @@ transducer and the gate does not chatter near zero current. A 3-bit array of lik
 the ratio in production, and a nanoamp beta-multiplier reference biases both op-amps. The
 control circuitry is powered from the output and needs no clock.
 
-Main features, from the CI run of commit 72827f3 with the extracted active diode:
+Main features, from the CI run of commit c47ed19 with the extracted active diode:
 
-- conversion efficiency of 97.4 % or more on the specification's bench at every corner
+- conversion efficiency of 97.1 % or more on the specification's bench at every corner
   (extracted active diode);
+- the switch off before its current's zero at every corner and at s = -4, 0 and +3, by 11.9 us
+  or more;
 - 2.3 to 3.2 times the load power of a passive bridge of the same switch devices;
 - built-in offset trimmed to 12 to 28 mV in every mismatch sample, production trim at one
   temperature with one forced current;
-- 131 nA quiescent current at 2.8 V;
-- start-up from 0 V in 15 to 18 input cycles with a 4.5 to 6 Vpp source.
+- 153 nA quiescent current at 2.8 V;
+- start-up from 0 V in 15 to 20 input cycles with a 4.5 to 6 Vpp source.
 
 ## 2. Block diagram
 
@@ -107,38 +109,38 @@ DC benches. Mismatch runs use 30 fixed-seed samples at each corner.
 ## 5. Electrical characteristics
 
 The table below gives each characteristic over the three verification corners from the CI
-run of commit 72827f3 (`.ci/run` on a clean clone, 24 min 30 s on 8 cores). In every row the
+run of commit c47ed19 (`.ci/run` on a clean clone, 24 min 55 s on 8 cores). In every row the
 active diode is its extracted layout (capacitance only) and the PMOS pair and the reference are
 schematics with junction areas and estimated wire loads, which is why signoff's own table says
-"on the schematic". Typical is the tt figure. Where a row holds several figures at a corner
-(supply ends, samples, diodes, codes), min and max run over all of them. The last two rows
-compare the model with the transistors.
+"on the schematic". Where a row holds several figures (supply ends, samples, diodes, codes),
+min and max run over all of them.
 
-| Parameter | Conditions | Min | Typ | Max | Limit | Unit |
-|---|---|---|---|---|---|---|
-| Conversion efficiency | 6 Vpp, 25 nF, 1 uF, 95 kOhm | 97.41 | 97.70 | 97.85 | at least 80 | % |
-| Conversion efficiency, 50 kOhm load | 6 Vpp | 96.84 | 97.03 | 97.06 | at least 80 (stretch) | % |
-| Conversion efficiency, 4.5 Vpp source | 95 kOhm | 96.51 | 96.82 | 96.93 | at least 75 (stretch) | % |
-| Load power | 6 Vpp, 95 kOhm | | 39.97 | | at least 35 at tt | uW |
-| Lowest output in steady state | 6 Vpp, 95 kOhm | 1.924 | 1.927 | 1.929 | at least 1.8 | V |
-| Load power over the passive bridge's | same bench | 2.28 | 2.73 | 3.20 | at least 1.8 | x |
-| Extra gate turn-ons | per input cycle, both diodes | 0 | 0 | 0 | at most 0 | per cycle |
-| Built-in offset after trim | 30 samples, VDD 1.8 and 3.3 V | 16.61 | | 23.80 | 12 to 28 | mV |
-| Built-in offset before trim, s = 0 | 30 samples, VDD 1.8 and 3.3 V | 15.07 | | 26.43 | reported | mV |
-| Trim reach up from s = 0 | 30 samples, 35 C, 2.8 V | 7.86 | | 9.07 | at least 7 | mV |
-| Trim reach down from s = 0 | 30 samples, 35 C, 2.8 V | 9.27 | | 10.87 | at least 7 | mV |
-| Least step between adjacent codes | 30 samples, 35 C, 2.8 V | 0.35 | | 2.12 | at least 0 (stretch) | mV |
-| Reverse current from VOUT | source stopped, 70 C, 3.3 V, each rest state | 0.12 | 0.42 | 2.31 | at most 5 | nA |
-| Phase margin, macro | every code, 50 uA, VDD 1.8 and 3.3 V | 68.7 | | 89.2 | at least 45 | deg |
-| Phase margin, active diode alone | every code, 50 uA, VDD 1.8 and 3.3 V | 67.4 | | 88.9 | at least 45 | deg |
-| Start-up from 0 V to 90 % | 6 Vpp, 95 kOhm | 15.16 | 15.63 | 16.12 | at most 40 | cycles |
-| Start-up from 0 V to 90 % | 4.5 Vpp, 95 kOhm | 15.66 | 16.63 | 17.66 | at most 40 | cycles |
-| Quiescent current of the control | VOUT = VDD = 2.8 V, source stopped | | 131.3 | | at most 1000 at tt | nA |
-| Reference output current | 500 us after a 10 us or 50 ms ramp, VDD 1.8 and 3.3 V | 16.8 | 20.6 | 30.6 | at least 2 | nA |
-| NMOS switch on-resistance | gate at VDD = 1.8 V, 10 mV across | 126.4 | 128.4 | 136.5 | at most 200 | Ohm |
-| Charge back per cycle at s = -4 | 6 Vpp, 95 kOhm, both diodes | 0.38 | 1.60 | 3.59 | at most 0.005 (open) | nC |
-| Model against transistors | efficiency, 6 Vpp, 95 kOhm | 0.25 | 0.28 | 0.31 | at most 3 | points |
-| NMOS on-resistance that the model takes | VDD = VOUT of the bench | 112.7 | 115.7 | 124.3 | at most 200 | Ohm |
+| Parameter | Conditions | Min | Max | Limit | Unit |
+|---|---|---|---|---|---|
+| Conversion efficiency | 6 Vpp, 25 nF, 1 uF, 95 kOhm | 97.17 | 97.72 | at least 80 | % |
+| Conversion efficiency, 50 kOhm load | 6 Vpp | 96.64 | 96.90 | at least 80 (stretch) | % |
+| Conversion efficiency, 4.5 Vpp source | 95 kOhm | 96.24 | 96.68 | at least 75 (stretch) | % |
+| Load power at tt | 6 Vpp, 95 kOhm | 39.81 | 39.81 | at least 35 | uW |
+| Load power at s = -4, 0 and +3 | 6 Vpp, 95 kOhm | 39.29 | 40.05 | at least 39 | uW |
+| Turn-off lead: gate through 0.5 V ahead of the drain's zero | s = -4, 0 and +3 | 11.9 | 128.0 | at least 0 | us |
+| Charge back out of the output per cycle | s = -4, -1, 0 and +3 | 0.0014 | 0.0045 | at most 0.005 | nC |
+| Extra gate turn-ons | s = -4, -1, 0 and +3 | 0 | 0 | at most 0 | per cycle |
+| Lowest output in steady state | 6 Vpp, 95 kOhm | 1.919 | 1.926 | at least 1.8 | V |
+| Load power over the passive bridge's | same bench | 2.26 | 3.18 | at least 1.8 | x |
+| Built-in offset after trim | 30 samples, VDD 1.8 and 3.3 V | 16.56 | 23.53 | 12 to 28 | mV |
+| Built-in offset before trim, s = 0 | 30 samples, VDD 1.8 and 3.3 V | 16.56 | 27.53 | reported | mV |
+| Trim reach up from s = 0 | 30 samples, 35 C, 2.8 V | 8.13 | 9.41 | at least 7 | mV |
+| Trim reach down from s = 0 | 30 samples, 35 C, 2.8 V | 9.08 | 10.61 | at least 7 | mV |
+| Least step between adjacent codes | 30 samples, 35 C, 2.8 V | 0.33 | 2.26 | at least 0 (stretch) | mV |
+| Reverse current from VOUT | source stopped, 70 C, 3.3 V, each rest state | 0.24 | 3.41 | at most 5 | nA |
+| Phase margin, macro | every code, 50 uA, VDD 1.8 and 3.3 V | 53.65 | 80.37 | at least 45 | deg |
+| Start-up from 0 V to 90 % | 6 Vpp, 95 kOhm | 15.15 | 16.11 | at most 40 | cycles |
+| Start-up from 0 V to 90 % | 4.5 Vpp, 95 kOhm | 15.65 | 19.65 | at most 40 | cycles |
+| Quiescent current of the control | VOUT = VDD = 2.8 V, source stopped, tt | 124.5 | 153.5 | at most 1000 | nA |
+| Reference output current | 500 us after a 10 us or 50 ms ramp, VDD 1.8 and 3.3 V | 16.8 | 30.6 | at least 2, at most 40 | nA |
+| NMOS switch on-resistance | gate at VDD = 1.8 V, 10 mV across | 84.3 | 91.1 | at most 200 | Ohm |
+| Model against transistors | efficiency, 6 Vpp, 95 kOhm | 0.29 | 0.35 | at most 3 | points |
+| NMOS on-resistance that the model takes | VDD = VOUT of the bench | 75.2 | 83.2 | at most 200 | Ohm |
 
 The phase margin of the active diode alone comes from `signoff/wak_active_diode.toml`, whose
 loop bench drives the extracted diode with the reference's highest bias. The on-resistance row
@@ -177,8 +179,9 @@ Output from 0 V with a 6 Vpp source into 95 kOhm and 1 uF at each corner (startu
 ![Turn-off](turn_off.png)
 
 Gate, drain and bridge current of the ACN active diode around the end of its conduction at tt
-(harvest bench, `make plots` on commit 72827f3). The offset holds the drain about 20 mV below ground while the
-current falls, and the gate drops as the drain passes through ground.
+(harvest bench, `make plots` on commit 72827f3), before the turn-off kick: the gate then fell
+through 0.5 V some 55 us after the zero. The plot was not redrawn for the present circuit, whose
+turn-off figures are in section 5.
 
 ## 7. Trim procedure
 
@@ -300,7 +303,8 @@ The table below gives the model against the transistors on the specification's b
 | ss_cold | 98.16 | 97.85 | 0.31 | 1.949 / 1.950 | 18.96 | 112.7 | 124.0 | 97.8 | 0.049 | 16.6 |
 | ff_hot | 97.66 | 97.41 | 0.25 | 1.944 / 1.944 | 23.29 | 124.3 | 121.6 | 157.8 | 0.794 | 18.0 |
 
-These figures come from the model bench in the CI run of commit 72827f3. The model reads 0.25 to
+These figures come from the model bench in the CI run of commit 72827f3, before the turn-off
+circuit (on the present circuit the CI run of c47ed19 reads 0.29 to 0.35 points). The model then read 0.25 to
 0.31 points high at every corner. The turn-on, where the body diode conducts while the op-amp
 slews the gate up, is not in the model.
 
@@ -366,16 +370,9 @@ Runs too long for CI are make targets, and their results are recorded in
 
 ### 9.6 Open items
 
-The items below stand on `signoff/pending`. Each has its recorded attempts and best figure in
-`doc/design-notes.md`.
-
-| Item | Best figure | Limit or target |
-|---|---|---|
-| backflow_bottom_code: charge back out of the output per cycle with both diodes at s = -4 | 0.38 nC at ff_hot, 1.60 nC at tt, 3.59 nC at ss_cold (CI run, extracted) | at most 0.005 nC |
-| loop crossover at 10 uA of conduction current | 31.6 deg of phase margin at ff_hot, 3.3 V (CI run, extracted) | at least 45 deg |
-| trim settling in the 300-sample yield run | 1 of 1800 runs not settled (ss_cold, 1.8 V, sample 280, at s = -4); two attempts | every run settled |
-| model sweep below the reference's start | 51 of 53 points within 3 points; +17.42 points at ss_cold, 95 kOhm, 3 Vpp | within 3 points |
-
-The backflow row judges the nominal part at its bottom code, an offset of about 11 mV. The trim
-procedure gives that code only to a part whose own offset sits that much higher, and every
-trimmed part of the yield run lies inside 12 to 28 mV.
+The items below stand on `signoff/pending`, each with its figures and reason there, and with
+its attempts in `doc/design-notes.md`: the turn-off at 400 Hz, which still lags at tt and
+ss_cold; the switches' hold-off below the control's range (3 Vpp); the switch-width fault,
+which the model bench catches at tt and ss_cold but not at ff_hot; the loop margin at 10 uA;
+the settling miss of the earlier yield run; the model sweep below the reference's start; and
+the PMOS pair, the reference and the whole macro, not drawn yet.

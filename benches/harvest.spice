@@ -12,15 +12,17 @@
 .param vdn=0.02 vdp=0.02 iq=600n
 .param amp={vpp/2}
 
-* Settle 20 cycles, not 5: the output's time constant is 33 ms (6.6 cycles), and 20 cycles
-* leave less than 2 mV of drift from a preset up to 80 mV off.
-.param nsettle=20 nmeas=5
-.param tmeas={nsettle/fsig} tstop={(nsettle+nmeas)/fsig}
-
 * preset: charge balance of a bridge with the budgeted drop and draw, moved by dv0
 .param kb={4*fsig*cp*rload}
 .param dv0=0
 .param v0={(kb*(amp-vdn-vdp)-iq*rload)/(1+kb)+dv0}
+
+* Settle 20 cycles, not 5, or three of the output's time constants C_L R / (1 + kb) where
+* they are longer: 33 ms is 6.6 cycles at 200 Hz, but 19.8 ms is 7.9 cycles at 400 Hz. Three
+* time constants leave less than 2 mV of drift from a preset up to 80 mV off.
+.param nsettle=20 nmeas=5
+.param ncycle={max(nsettle, ceil(3*cl*rload/(1+kb)*fsig))}
+.param tmeas={ncycle/fsig} tstop={(ncycle+nmeas)/fsig}
 
 * trim word of both diodes: s = -4*T2 + 2*T1 + T0
 .param trim=0

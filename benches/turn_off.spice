@@ -1,4 +1,4 @@
-* turn_off: one active diode's gate at the transducer current's zero
+* turn_off: one active diode's gate at the transducer current's zero, every trim code
 * ==========================================================================================
 * turn_off.spice: active diode turn-off at the current's zero
 * ==========================================================================================
@@ -6,15 +6,19 @@
 * ------------------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------------------
-* supply (VDD = VOUT), trim word, transducer and output network
-.param vsup=2.8 trim=0
-.param vpp=6 fsig=200 cp=25n
+* supply (VDD = VOUT), trim word, output network
+.param vdd=2.8
+.param vsup={vdd} trim=0
 .param rload=95k cl=1u
+
+* source: 6 Vpp, or 9 Vpp from a 3 V output up, which 6 Vpp cannot lift
+.param vpp=6 vpptop=9 vtop=3
+.param fsig=200 cp=25n
 
 * Current C_P A omega sin(theta) from the end of the swing, the drain vstart above ground and
 * cos(theta0) = 1 - (2 VOUT - vstart) / A, through its zero at the source's peak, theta = pi,
 * where it falls at C_P A omega^2 (0.12 uA/us at 6 Vpp, 200 Hz), and tafter on.
-.param amp={vpp/2} omega={2*3.14159265359*fsig}
+.param amp={(vsup < vtop ? vpp : vpptop)/2} omega={2*3.14159265359*fsig}
 .param ipeak={cp*amp*omega}
 .param vstart=0.1
 .param theta0={acos(1 - (2*vsup - vstart)/amp)}
@@ -60,62 +64,78 @@ VPTZ  ptz  0    {tzero}
 .ic v(d)={vstart} v(out)={vsup}
 
 * ------------------------------------------------------------------------------------------
-* Figures at each supply
+* One run a code at each supply
 * ------------------------------------------------------------------------------------------
-* One line a supply, SI units: MODELREAD turnoff supply draw gate_max falls rises lead
-* vd_peak qlate qback qtail back_peak. The lead runs from the gate's fall through 0.5 V to the
-* source's peak, positive when the gate falls first; qtail is the forward charge through the
-* drain between the two, qlate and qback the charges forward and back after the peak.
+* Supply 0 is the deck's own, {vdd}. Each run writes turn_off_CODE.txt (time, gate, drain,
+* current into the switch's drain) for benches/turn_off.py, and one line, SI units:
+* MODELREAD turnoff supply draw gate_max falls rises lead vd_peak qlate qback qtail back_peak.
+* There the lead runs from the gate's fall through 0.5 V to the source's peak, positive when
+* the gate falls first; qtail is the forward charge through the drain between the two, qlate
+* and qback the charges forward and back after the peak.
 .control
 set num_threads=1
-set supplies = ( 2.8 )
+set supplies = ( 0 )
+set codes = ( -4 -3 -2 -1 0 1 2 3 )
+set wr_singlescale
+set wr_vecnames
 save v(d) v(xdut.g) i(vmd) i(vsup) v(vdd) v(ptz)
 foreach vs $supplies
-  alterparam vsup=$vs
-  reset
-  run
-
-  let t = time
-  let n = length(t)
-  let tz = v(ptz)[0]
-  let vsnow = v(vdd)[0]
-  let draw = -i(vsup)[0]
-  let vg = v(xdut.g)
-  let dt = t[1,n-1] - t[0,n-2]
-  let tmid = (t[1,n-1] + t[0,n-2])/2
-  let isw = i(vmd)
-  let istep = (isw[1,n-1] + isw[0,n-2])/2
-
-  * gate edges through 0.5 V
-  let gon = vg gt 0.5
-  let falls = mean(gon[0,n-2] gt gon[1,n-1])*(n-1)
-  let rises = mean(gon[1,n-1] gt gon[0,n-2])*(n-1)
-  let gmax = vecmax(vg)
-  let lead = 0
-  let tg = 2*t[n-1]
-  if falls > 0
-    meas tran tgf when v(xdut.g)=0.5 fall=last
-    let tg = tgf
-    let lead = tz - tg
+  if $vs > 0
+    alterparam vsup=$vs
   end
+  foreach code $codes
+    alterparam trim=$code
+    reset
+    run
 
-  * charges through the switch's drain, forward negative in the meter
-  * Take each step's mean current, as the harvest bench does: the solver's current alternates
-  * in sign from step to step.
-  let after = tmid gt tz
-  let tail = (tmid gt tg)*(tmid lt tz)
-  let iback = istep*(istep gt 0)*after
-  let qback = mean(iback*dt)*(n-1)
-  let qlate = -mean(istep*(istep lt 0)*after*dt)*(n-1)
-  let qtail = -mean(istep*tail*dt)*(n-1)
-  let ipeak = vecmax(iback)
+    let t = time
+    let n = length(t)
+    let tz = v(ptz)[0]
+    let vsnow = v(vdd)[0]
+    let draw = -i(vsup)[0]
+    let vg = v(xdut.g)
+    let dt = t[1,n-1] - t[0,n-2]
+    let tmid = (t[1,n-1] + t[0,n-2])/2
+    let isw = i(vmd)
+    let istep = (isw[1,n-1] + isw[0,n-2])/2
 
-  * drain at the source's peak
-  set tzs = "$&tz"
-  meas tran vdz find v(d) at=$tzs
+    * waveforms for the lead and the charge back
+    let gate_v = v(xdut.g)
+    let drain_v = v(d)
+    let back_a = i(vmd)
+    wrdata turn_off_{$code}.txt gate_v drain_v back_a
 
-  echo "MODELREAD turnoff $&vsnow $&draw $&gmax $&falls $&rises $&lead $&vdz $&qlate $&qback $&qtail $&ipeak"
-  destroy all
+    * gate edges through 0.5 V
+    let gon = vg gt 0.5
+    let falls = mean(gon[0,n-2] gt gon[1,n-1])*(n-1)
+    let rises = mean(gon[1,n-1] gt gon[0,n-2])*(n-1)
+    let gmax = vecmax(vg)
+    let lead = 0
+    let tg = 2*t[n-1]
+    if falls > 0
+      meas tran tgf when v(xdut.g)=0.5 fall=last
+      let tg = tgf
+      let lead = tz - tg
+    end
+
+    * charges through the switch's drain, forward negative in the meter
+    * Take each step's mean current, as the harvest bench does: the solver's current
+    * alternates in sign from step to step.
+    let after = tmid gt tz
+    let tail = (tmid gt tg)*(tmid lt tz)
+    let iback = istep*(istep gt 0)*after
+    let qback = mean(iback*dt)*(n-1)
+    let qlate = -mean(istep*(istep lt 0)*after*dt)*(n-1)
+    let qtail = -mean(istep*tail*dt)*(n-1)
+    let ipeak = vecmax(iback)
+
+    * drain at the source's peak
+    set tzs = "$&tz"
+    meas tran vdz find v(d) at=$tzs
+
+    echo "MODELREAD turnoff $&vsnow $&draw $&gmax $&falls $&rises $&lead $&vdz $&qlate $&qback $&qtail $&ipeak"
+    destroy all
+  end
 end
 echo MODELDONE
 .endc

@@ -61,14 +61,15 @@ def read_window(text):
     return start, stop, period
 
 
-def read_wave(text):
-    """{column: array} from the deck's wrdata file; raises ValueError."""
+def read_wave(text, columns=WAVE_COLUMNS):
+    """{column: array} from a deck's wrdata file with these columns, time first among them;
+    raises ValueError."""
     lines = [line for line in text.splitlines() if line.strip()]
     if not lines:
         raise ValueError("wave: empty file")
     names = lines[0].split()
-    if sorted(names) != sorted(WAVE_COLUMNS):
-        raise ValueError(f"wave: columns {names}, not {list(WAVE_COLUMNS)}")
+    if sorted(names) != sorted(columns):
+        raise ValueError(f"wave: columns {names}, not {list(columns)}")
     rows = []
     for line in lines[1:]:
         fields = line.split()

@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from wakrect_model import I_REF_A, Blocks, BlockTable, Source, solve  # noqa: E402
+from wakrect_model import I_REF_A, Blocks, BlockTable, Source, blend, solve  # noqa: E402
 
 # --- specification's bench ----------------------------------------------------------------
 FREQ_HZ            = 200.0
@@ -80,6 +80,12 @@ NUMBER_RE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|mil|[t
 
 class BenchError(Exception):
     pass
+
+
+class NoModel(ValueError):
+    """A block run that finished and was read whole found the circuit in a state the model
+    cannot take (a loop with no unity-gain crossing inside the control's range). The figures
+    printed before it stand; the model's are not printed, so their rows fail unmeasured."""
 
 
 # ------------------------------------------------------------------------------------------
@@ -305,6 +311,19 @@ def ron_figures(rows, supplies):
     return out
 
 
+def ron_at(ron, supply_v):
+    """R_on at supply_v from {supply: ohm}, linear in conductance between the grid's supplies
+    as the model takes it (linear where one side is 0, no knee)."""
+    supplies = sorted(ron)
+    if not supplies[0] <= supply_v <= supplies[-1]:
+        raise ValueError(f"{supply_v:.4f} V is outside the grid, {supplies[0]:.4f} to "
+                         f"{supplies[-1]:.4f} V")
+    for low, high in zip(supplies, supplies[1:]):
+        if supply_v <= high:
+            return blend("ron_ohm", ron[low], ron[high], (supply_v - low) / (high - low))
+    return ron[supplies[-1]]
+
+
 def rest_figures(rows, supplies):
     """Control draw and reverse current at rest from (supply, iq, ileak, held copy's draw)."""
     out = {}
@@ -326,7 +345,7 @@ def noise_figures(rows, supplies):
                                                                         "noise").items():
         check_live(draw, v, "noise")
         if fc <= NOISE_FROM_HZ and in_control_range(v):
-            raise ValueError(f"noise: the loop's unity-gain frequency {fc:.3g} Hz is below "
+            raise NoModel(f"noise: the loop's unity-gain frequency {fc:.3g} Hz is below "
                              f"{NOISE_FROM_HZ:g} Hz at {v:.4f} V")
         if fc <= NOISE_FROM_HZ:
             notes.append(f"noise taken as 0 at {v:.4f} V: the loop has no unity-gain "
@@ -864,20 +883,24 @@ def harvest_deck(template, header, netlist, root, rload_ohm, vpp_v, dv0_v, trim=
 
 
 def turn_off_deck(template, header, netlist, supplies, rload_ohm, vpp_v, trim):
-    """benches/turn_off.spice with the corner, the load, the amplitude, the trim code and one
-    run at each supply of the grid, the first also the deck's own."""
+    """benches/turn_off.spice with the corner, the load, the amplitude at every supply, and
+    one run at each supply of the grid at the one trim code, the first supply also the deck's
+    own."""
     lines = template.splitlines()
     out = [lines[0], f".include {header}", f".include {netlist}"]
-    counts = {"vsup": 0, "rload": 0, "vpp": 0, "trim": 0, "supplies": 0}
+    counts = {"vsup": 0, "rload": 0, "vpp": 0, "vpptop": 0, "supplies": 0, "codes": 0}
     for line in lines[1:]:
         if line.lower().startswith(".param"):
             for name, value in (("vsup", supplies[0]), ("rload", rload_ohm), ("vpp", vpp_v),
-                                ("trim", trim)):
+                                ("vpptop", vpp_v)):
                 line, n = re.subn(rf"(?<![a-z0-9_]){name}=\S+", f"{name}={value:.9g}", line)
                 counts[name] += n
         elif re.match(r"^\s*set supplies\s*=", line):
             line = "set supplies = ( " + " ".join(f"{v:.9g}" for v in supplies) + " )"
             counts["supplies"] += 1
+        elif re.match(r"^\s*set codes\s*=", line):
+            line = f"set codes = ( {trim:d} )"
+            counts["codes"] += 1
         out.append(line)
     wrong = [k for k, n in counts.items() if n != 1]
     if wrong:
@@ -915,7 +938,9 @@ def run_ngspice(deck, name, work):
     return text, log
 
 
-def measure(env, root):
+def measure(env, root, emit):
+    """The block runs, the model and the transistor harvest. emit(name, value) prints a block
+    run's figure as soon as that run is read, so that a later run's failure cannot hide it."""
     header, netlist, work = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
     for p in (header, netlist):
         if not os.path.isfile(p):
@@ -936,6 +961,12 @@ def measure(env, root):
         except ValueError as exc:
             raise BenchError(f"{exc}; see {log}")
 
+    # The harvest deck's own preset is the output that the block figures printed before the
+    # model's solve are taken at.
+    with open(os.path.join(root, "benches", "harvest.spice")) as f:
+        template = f.read()
+    params = deck_params(template)
+
     # body diodes
     # Run at 1.8 V at least: below that the op-amp lets the NMOS gate rise (65 mV at 0.48 V,
     # ss_cold) and its channel joins the junction, which no supply changes.
@@ -952,6 +983,10 @@ def measure(env, root):
     drop = reads(drop_deck(header, netlist, root, supplies, trim), "drop", "drop",
                  drop_figures, supplies)
     ron = reads(ron_deck(header, netlist, supplies, trim), "ron", "ron", ron_figures, supplies)
+    try:
+        emit("ron_ohm", ron_at(ron, deck_preset_v(params, rload, amplitude)))
+    except (KeyError, ValueError) as exc:
+        raise BenchError(f"ron: {exc}")
     rest = reads(rest_deck(header, netlist, root, supplies, trim), "rest", "rest",
                  rest_figures, supplies)
 
@@ -968,6 +1003,8 @@ def measure(env, root):
         try:
             switch = switch_figures(parse_reads(text, "switch"))
             noise, notes = noise_figures(parse_reads(text, "noise"), supplies)
+        except NoModel as exc:
+            raise NoModel(f"{exc}; see {log}")
         except ValueError as exc:
             raise BenchError(f"{exc}; see {log}")
 
@@ -1010,9 +1047,6 @@ def measure(env, root):
                          f"{supplies[0]:.4f} to {supplies[-1]:.4f} V")
 
     # transistor harvest, preset at the model's output
-    with open(os.path.join(root, "benches", "harvest.spice")) as f:
-        template = f.read()
-    params = deck_params(template)
     try:
         for name, want in (("fsig", FREQ_HZ), ("cp", CP_F), ("cl", CL_F)):
             if not math.isclose(params[name], want, rel_tol=1e-9):
@@ -1035,8 +1069,8 @@ def measure(env, root):
 
 
 def figures(result, harvest):
-    """The printed figures: [(name, value), ...]. Charge back is per input cycle, two
-    turn-offs, as the harvest bench counts it."""
+    """The figures printed after the model's solve: [(name, value), ...]. Charge back is per
+    input cycle, two turn-offs, as the harvest bench counts it."""
     b = result.blocks
     return [
         ("efficiency_error_pts", abs(result.efficiency_pct - harvest["efficiency_pct"])),
@@ -1056,7 +1090,6 @@ def figures(result, harvest):
         ("vos_mv", b.vos_v * 1e3),
         ("nchn_mv", b.nchn_v * 1e3),
         ("rn_ohm", b.rn_ohm),
-        ("ron_ohm", b.ron_ohm),
         ("vp_mv", b.vp_v * 1e3),
         ("nchp_mv", b.nchp_v * 1e3),
         ("rp_ohm", b.rp_ohm),
@@ -1106,12 +1139,24 @@ def main(env=os.environ, root=None):
     if missing:
         print(f"model_bench.py: needs {', '.join(missing)}", file=sys.stderr)
         return 1
+    def emit(name, value):
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a finite number")
+        print(f"{name} = {value:.6g}", flush=True)
+
+    # A run that fails exits non-zero, and signoff then takes no figure from the bench. A
+    # circuit the model cannot take exits 0 with the block figures printed so far, so that
+    # their rows are judged (a planted fault's among them) and the model's rows fail
+    # unmeasured.
     try:
-        bench = measure(env, root)
+        bench = measure(env, root, emit)
         out = figures(bench["result"], bench["harvest"])
         bad = [name for name, value in out if not math.isfinite(value)]
         if bad:
             raise BenchError(f"{bad[0]} is not a finite number")
+    except NoModel as exc:
+        print(f"model_bench.py: no model, {exc}", file=sys.stderr)
+        return 0
     except (BenchError, OSError) as exc:
         print(f"model_bench.py: {exc}", file=sys.stderr)
         return 1

@@ -336,11 +336,22 @@ def test_turn_off_deck_takes_supplies_load_amplitude_and_code():
     assert lines[0] == template.splitlines()[0]
     assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
     assert "set supplies = ( 1.5155 1.6155 )" in lines
+    assert "set codes = ( -4 )" in lines
+    assert not any(line.startswith("set codes") and line != "set codes = ( -4 )"
+                   for line in lines)
     new = bench.deck_params(deck)
-    assert (new["vsup"], new["rload"], new["vpp"], new["trim"]) == (1.5155, 20e3, 9.0, -4)
+    assert (new["vsup"], new["rload"], new["vpp"]) == (1.5155, 20e3, 9.0)
+    # the model's amplitude holds at every supply, the bench's higher one included
+    assert new["vpptop"] == 9.0
+    deck = bench.turn_off_deck(template, "/h", "/n", [3.05, 3.1], 1e6, 6.0, 2)
+    new = bench.deck_params(deck)
+    assert (new["vpp"], new["vpptop"]) == (6.0, 6.0)
+    assert "set codes = ( 2 )" in deck.splitlines()
 
 
-@pytest.mark.parametrize("cut", [".param vsup=2.8 trim=0\n", "set supplies = ( 2.8 )\n",
+@pytest.mark.parametrize("cut", [".param vsup={vdd} trim=0\n", "set supplies = ( 0 )\n",
+                                 "set codes = ( -4 -3 -2 -1 0 1 2 3 )\n",
+                                 ".param vpp=6 vpptop=9 vtop=3\n",
                                  ".param rload=95k cl=1u\n"])
 def test_turn_off_deck_without_a_setting_fails(cut):
     template = turn_off_template()
@@ -796,3 +807,94 @@ def test_report_holds_no_figure_lines():
            "e-fold, worst residual 2.00 mV" in lines
     assert "model_bench.py:   0.3000 0.0 340.000 0.9000 0.0000 0.0000 0.000" in lines
     assert lines[-1] == "model_bench.py: noise taken as 0 at 0.3000 V: the loop has no crossing"
+
+
+# --- figures printed before a later run can fail --------------------------------------------
+
+def test_ron_at_is_linear_in_conductance_in_either_order():
+    ron = {1.6: 200.0, 2.0: 100.0}
+    middle = 1 / (0.75 / 200.0 + 0.25 / 100.0)
+    assert bench.ron_at(ron, 1.7) == pytest.approx(middle)
+    assert bench.ron_at({2.0: 100.0, 1.6: 200.0}, 1.7) == pytest.approx(middle)
+    assert bench.ron_at(ron, 1.6) == pytest.approx(200.0)
+    assert bench.ron_at(ron, 2.0) == pytest.approx(100.0)
+
+
+def test_ron_at_outside_the_grid_fails():
+    with pytest.raises(ValueError, match="outside the grid"):
+        bench.ron_at({1.6: 200.0, 2.0: 100.0}, 2.1)
+
+
+def block_run_logs(noise):
+    return {"diode": logs.diode_text(), "drop": logs.drop_text(), "ron": logs.ron_text(),
+            "rest": logs.rest_text(), "noise": noise}
+
+
+def run_with_logs(tmp_path, monkeypatch, texts):
+    """main() with the grid of the made-up logs and each run answered from texts."""
+    for name in ("header.spice", "netlist.spice"):
+        (tmp_path / name).write_text("* made-up\n")
+    monkeypatch.setattr(bench, "supply_grid", lambda rload, amplitude: list(logs.SUPPLIES))
+
+    def answer(deck, name, work):
+        if name not in texts:
+            raise bench.BenchError(f"{name} run: ngspice exited 1")
+        return texts[name], f"model_{name}.log"
+
+    monkeypatch.setattr(bench, "run_ngspice", answer)
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+           "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    return bench.main(env, root=ROOT)
+
+
+def printed_figures(text):
+    return [(line.split("=")[0].strip(), float(line.split("=")[1]))
+            for line in text.splitlines() if "=" in line]
+
+
+def expected_ron():
+    """R_on of ron_text (100 ohm at the first supply, 10 ohm more a step) at the harvest
+    deck's preset, 95 kOhm and 6 Vpp, linear in conductance."""
+    with open(os.path.join(ROOT, "benches", "harvest.spice")) as f:
+        preset = bench.deck_preset_v(bench.deck_params(f.read()), 95e3, 3.0)
+    k = max(i for i, v in enumerate(logs.SUPPLIES) if v <= preset)
+    share = (preset - logs.SUPPLIES[k]) / (logs.SUPPLIES[k + 1] - logs.SUPPLIES[k])
+    low, high = 100.0 + 10.0 * k, 110.0 + 10.0 * k
+    return preset, 1 / ((1 - share) / low + share / high)
+
+
+def test_no_crossing_leaves_ron_printed_and_no_model(tmp_path, monkeypatch, capsys):
+    """A loop with no unity-gain crossing inside the control range: the noise run finished
+    and was read, the ron figure is out before it, no model figure follows, and the bench
+    exits 0 so that signoff judges ron_ohm (a failing command's figures are not taken)."""
+    texts = block_run_logs(logs.noise_text(f_unity_hz=0.0))
+    assert run_with_logs(tmp_path, monkeypatch, texts) == 0
+    out = capsys.readouterr()
+    preset, ron = expected_ron()
+    assert 1.8 < preset < 2.0
+    assert printed_figures(out.out) == [("ron_ohm", pytest.approx(ron, rel=1e-4))]
+    assert "no model" in out.err and "unity-gain" in out.err
+
+
+def test_ron_is_printed_before_a_failed_run_and_the_bench_fails(tmp_path, monkeypatch, capsys):
+    texts = block_run_logs(logs.noise_text())
+    del texts["rest"]
+    assert run_with_logs(tmp_path, monkeypatch, texts) == 1
+    out = capsys.readouterr()
+    assert [name for name, _ in printed_figures(out.out)] == ["ron_ohm"]
+    assert "rest run" in out.err
+
+
+def test_garbled_noise_run_fails_the_bench(tmp_path, monkeypatch, capsys):
+    texts = block_run_logs(logs.noise_text().replace("MODELDONE", ""))
+    assert run_with_logs(tmp_path, monkeypatch, texts) == 1
+    assert "did not finish" in capsys.readouterr().err
+
+
+def test_nothing_is_printed_when_the_ron_run_fails(tmp_path, monkeypatch, capsys):
+    texts = block_run_logs(logs.noise_text())
+    texts["ron"] = logs.ron_text().replace("MODELREAD ron 1.9155", "MODELREAD ron 1.9155 x")
+    assert run_with_logs(tmp_path, monkeypatch, texts) == 1
+    out = capsys.readouterr()
+    assert printed_figures(out.out) == []
+    assert "garbled" in out.err

@@ -3,6 +3,8 @@
 # ==========================================================================================
 
 import os
+import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -14,6 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 
 import trim  # noqa: E402
 import make_trim_log  # noqa: E402
+import make_turn_off_run  # noqa: E402
 
 def nominal_text(unsettled=()):
     return make_trim_log.text(unsettled)
@@ -48,10 +51,11 @@ def test_code_bits_out_of_range_fails():
         trim.code_bits(-5)
 
 
-def _pwl_value(pwl, t, vsup):
+def _pwl_value(pwl, t, vsup, itest=trim.TEST_CURRENT_A):
     body = pwl[pwl.index("(") + 1:pwl.rindex(")")].split()
     ts = [float(x) for x in body[0::2]]
-    vs = [vsup if x == "{vsup}" else float(x) for x in body[1::2]]
+    named = {"{vsup}": vsup, "{itest}": itest, "{-itest}": -itest}
+    vs = [named[x] if x in named else float(x) for x in body[1::2]]
     return float(np.interp(t, ts, vs))
 
 
@@ -105,8 +109,17 @@ def test_offset_sign_is_minus_drain_voltage():
     assert trim.usable_offsets(r, "acn") == pytest.approx({s: 21.0 for s in trim.CODES})
 
 
-def test_missing_reading_fails():
-    text = "\n".join(l for l in nominal_text().splitlines() if "use acp 2 " not in l)
+def test_readings_are_the_measures_to_seven_digits():
+    text = nominal_text()
+    line = next(l for l in text.splitlines() if l.startswith("e_test_acn_0 "))
+    assert line == "e_test_acn_0        =  " + f"{float(line.split('=')[1]):e}"
+    r = trim.parse_readings(text)
+    assert r[("test", "acn", -4)][0] == float(line.split("=")[1])
+
+
+@pytest.mark.parametrize("cut", ["m_use_acp_6 ", "e_test_acn_0 ", "vsup_use "])
+def test_missing_reading_fails(cut):
+    text = "\n".join(l for l in nominal_text().splitlines() if not l.startswith(cut))
     with pytest.raises(ValueError, match="missing"):
         trim.parse_readings(text)
 
@@ -122,16 +135,20 @@ def test_empty_log_fails():
         trim.parse_readings("")
 
 
-@pytest.mark.parametrize("bad", ["TRIMREAD test acn 0 -2.1e-02", "TRIMREAD test acn 0 abc -2e-2",
-                                 "TRIMREAD test acn 0 nan nan", "TRIMREAD test acn x 1 1"])
+@pytest.mark.parametrize("bad", ["e_test_acn_4        =  -2.1e-02 -2e-2",
+                                 "e_test_acn_4        =  abc",
+                                 "e_test_acn_4        =  nan",
+                                 "e_test_acn_9        =  -2.1e-02",
+                                 "vsup_test           =  failed"])
 def test_garbled_reading_fails(bad):
-    text = nominal_text().replace("TRIMREAD test acn 0 ", "IGNORED ", 1) + bad + "\n"
+    name = bad.split()[0] + " "
+    text = "\n".join(l for l in nominal_text().splitlines() if not l.startswith(name))
     with pytest.raises(ValueError):
-        trim.parse_readings(text)
+        trim.parse_readings(text + "\n" + bad + "\n")
 
 
 def test_repeated_reading_fails():
-    line = next(l for l in nominal_text().splitlines() if l.startswith("TRIMREAD use acn 1 "))
+    line = next(l for l in nominal_text().splitlines() if l.startswith("e_use_acn_5 "))
     with pytest.raises(ValueError, match="twice"):
         trim.parse_readings(nominal_text() + line + "\n")
 
@@ -352,3 +369,259 @@ def test_one_usable_code_in_the_window_is_enough():
 def test_run_without_environment_fails():
     with pytest.raises(SystemExit):
         trim.run(env={})
+
+
+# --- kicked readings ------------------------------------------------------------------------
+
+def test_kicked_reading_is_an_offset_above_50_mv():
+    r = {("test", "acn", 0): (-0.085, -0.085), ("test", "acn", 1): (-0.045, -0.045),
+         ("test", "acn", 2): (-0.0499, -0.0499), ("test", "acn", 3): (-0.0501, -0.0501)}
+    assert trim.kicked(r, "test", "acn", 0)
+    assert not trim.kicked(r, "test", "acn", 1)
+    assert not trim.kicked(r, "test", "acn", 2)
+    assert trim.kicked(r, "test", "acn", 3)
+
+
+def test_kicked_code_not_chosen_is_left_out_with_a_note():
+    """ACN's s = +3 reads -85 mV at the test condition: ACN still takes s = -2, its reach up
+    is left out, and stderr says the code is kicked."""
+    values, notes = figure_values(make_trim_log.text(kicked={("test", "acn", 3)}))
+    nominal, _ = figure_values(nominal_text())
+    assert values["code"] == [1.0, -2.0]
+    assert values["reach_up_mv"] == pytest.approx(nominal["reach_up_mv"][:1])
+    assert any("acn code 3 unusable, test reading kicked" in n for n in notes)
+
+
+def test_kicked_nearest_code_gives_way_to_the_next():
+    """A kicked reading is settled and reads 85 mV: far from 20 mV, but it must not count as
+    a usable offset either. ACN's s = -2 kicked: s = -1 (20.97 mV) is taken over -3."""
+    values, notes = figure_values(make_trim_log.text(kicked={("test", "acn", -2)}))
+    assert values["code"] == [1.0, -1.0]
+    assert values["offset_mv"][1] == pytest.approx(make_trim_log.law_mv(-1, 70.0) + 4.0,
+                                                   abs=1e-3)
+    assert any("acn code -2 unusable, test reading kicked" in n for n in notes)
+
+
+def test_chosen_code_kicked_in_use_fails_the_part():
+    with pytest.raises(ValueError, match="use acp code 1: kicked"):
+        trim.figures(trim.parse_readings(make_trim_log.text(kicked={("use", "acp", 1)})))
+
+
+def test_kicked_use_reading_off_the_chosen_code_is_not_used():
+    values, _ = figure_values(make_trim_log.text(kicked={("use", "acp", 3), ("use", "acn", 2)}))
+    nominal, _ = figure_values(nominal_text())
+    assert values == nominal
+
+
+def test_kicked_use_reading_at_s0_leaves_out_the_untrimmed_offset():
+    values, notes = figure_values(make_trim_log.text(kicked={("use", "acn", 0)}))
+    assert "offset_untrimmed_mv" not in values
+    assert any("no offset_untrimmed_mv" in n and "kicked" in n for n in notes)
+
+
+def test_every_code_kicked_fails_the_part():
+    kicked = {("test", "acp", s) for s in trim.CODES}
+    with pytest.raises(ValueError, match="acp: no usable code"):
+        trim.figures(trim.parse_readings(make_trim_log.text(kicked=kicked)))
+
+
+# --- the deck's pick against the procedure's --------------------------------------------------
+
+def test_picks_of_the_nominal_log():
+    assert trim.parse_picks(nominal_text()) == {"acn": -2, "acp": 1}
+    trim.check_picks(trim.parse_readings(nominal_text()), {"acn": -2, "acp": 1})
+
+
+@pytest.mark.parametrize("picks", [{"acn": -1, "acp": 1}, {"acn": -2, "acp": 0}])
+def test_a_pick_that_disagrees_fails(picks):
+    with pytest.raises(ValueError, match="the deck picked code"):
+        trim.check_picks(trim.parse_readings(nominal_text()), picks)
+
+
+def test_a_pick_of_a_kicked_code_fails():
+    text = make_trim_log.text(kicked={("test", "acn", -2)})
+    with pytest.raises(ValueError, match="acn: the deck picked code -2, the procedure picks -1"):
+        trim.check_picks(trim.parse_readings(text), trim.parse_picks(text))
+
+
+@pytest.mark.parametrize("bad", ["TRIMPICK acn x", "TRIMPICK acn 5", "TRIMPICK acq 1",
+                                 "TRIMPICK acn 0.5"])
+def test_garbled_pick_fails(bad):
+    text = nominal_text().replace("TRIMPICK acn -2", bad)
+    with pytest.raises(ValueError, match="garbled pick"):
+        trim.parse_picks(text)
+
+
+def test_missing_or_repeated_pick_fails():
+    with pytest.raises(ValueError, match="no pick of the deck for acp"):
+        trim.parse_picks(nominal_text().replace("TRIMPICK acp 1", ""))
+    with pytest.raises(ValueError, match="twice"):
+        trim.parse_picks(nominal_text() + "TRIMPICK acn -2\n")
+
+
+def deck_pick(cases):
+    """Run the deck's pick lines in ngspice on made-up test readings, one diode a case:
+    [code picked], in the order of cases. Each case is {code: (volts at end, at 3/4)}."""
+    lines = ["* pick lines of trim/trim.py on made-up readings", "V1 a 0 1", "R1 a 0 1k",
+             ".control", "op"]
+    for k, case in enumerate(cases):
+        diode = "acn"
+        for s, (v_end, v_mid) in case.items():
+            lines += [f"let e_test_{diode}_{s + 4} = {v_end:e}",
+                      f"let m_test_{diode}_{s + 4} = {v_mid:e}"]
+        lines += trim.pick_lines(diode)
+        lines.append(f'echo "CASE {k} $pick_acn"')
+    lines += [".endc", ".end", ""]
+    proc = subprocess.run(["ngspice", "-b", "-n"], input="\n".join(lines), capture_output=True,
+                          text=True, timeout=60)
+    picked = {}
+    for line in proc.stdout.splitlines():
+        if line.startswith("CASE "):
+            _, k, code = line.split()
+            picked[int(k)] = int(float(code))
+    assert sorted(picked) == list(range(len(cases))), proc.stdout + proc.stderr
+    return [picked[k] for k in range(len(cases))]
+
+
+def readings_case(offsets_mv, unsettled=(), kicked=()):
+    case = {}
+    for s, off in zip(trim.CODES, offsets_mv):
+        v = -0.085 if s in kicked else float(f"{-off * 1e-3:e}")
+        case[s] = (v, v + 1e-3 if s in unsettled else v)
+    return case
+
+
+def test_deck_pick_agrees_with_the_procedure():
+    """Ties, unsettled and kicked codes, unequal values in both orders: the deck's ngspice
+    lines pick what pick_code picks from the same 7-digit readings."""
+    cases = [
+        readings_case([12.5, 15.7, 18.4, 21.1, 22.5, 25.7, 28.4, 31.1]),    # -1
+        readings_case([5, 8, 11, 18, 25, 22, 26, 30]),                      # -1 and +1 tie
+        readings_case([5, 8, 11, 14, 18, 22, 26, 30]),                      # 0 and +1 tie
+        readings_case([5, 8, 18, 22, 30, 31, 32, 33]),                      # -2 and -1 tie
+        readings_case([12.5, 15.7, 18.4, 21.1, 22.5, 25.7, 28.4, 31.1], unsettled={-1}),
+        readings_case([12.5, 15.7, 18.4, 21.1, 22.5, 25.7, 28.4, 31.1], kicked={-1}),
+        readings_case([31.1, 28.4, 25.7, 22.5, 21.1, 18.4, 15.7, 12.5]),    # reversed law
+        readings_case([10, 11, 12, 13, 14, 15, 16, 19.99]),                 # top code
+        readings_case([20.01, 30, 35, 40, 45, 46, 47, 48]),                 # bottom code
+    ]
+    want = []
+    for case in cases:
+        readings = {("test", "acn", s): pair for s, pair in case.items()}
+        want.append(trim.chosen_code(readings, "acn"))
+    assert want == [-1, 1, 0, -1, -2, -2, 0, 3, -4]
+    assert deck_pick(cases) == want
+
+
+# --- turn-off at the picked code --------------------------------------------------------------
+
+def test_turn_off_source_follows_the_bench():
+    """1.8 V: 6 Vpp, 94.25 uA peak, cos(theta0) = 1 - 3.5/3; 3.3 V: 9 Vpp, 141.4 uA."""
+    ipeak, theta0, stop = trim.turn_off_source(1.8)
+    assert ipeak == pytest.approx(25e-9 * 3 * 2 * np.pi * 200)
+    assert theta0 == pytest.approx(np.degrees(np.arccos(1 - 3.5 / 3)))
+    assert stop == pytest.approx((np.pi - np.radians(theta0)) / (2 * np.pi * 200) + 500e-6)
+    ipeak, theta0, _ = trim.turn_off_source(3.3)
+    assert ipeak == pytest.approx(25e-9 * 4.5 * 2 * np.pi * 200)
+    assert theta0 == pytest.approx(np.degrees(np.arccos(1 - 6.5 / 4.5)))
+    with pytest.raises(ValueError, match="cannot lift"):
+        trim.turn_off_source(4.6)
+
+
+def test_turn_off_conditions_are_the_bench_decks():
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import model_bench
+    with open(os.path.join(ROOT, "benches", "turn_off.spice")) as f:
+        params = model_bench.deck_params(f.read())
+    assert (params["vpp"], params["vpptop"], params["vtop"]) == (
+        trim.TURN_OFF_VPP, trim.TURN_OFF_VPP_TOP, trim.TURN_OFF_TOP_V)
+    assert params["fsig"] == trim.TURN_OFF_FREQ_HZ
+    for name, value in (("cp", trim.TURN_OFF_CP_F), ("cl", trim.TURN_OFF_CL_F),
+                        ("rload", trim.TURN_OFF_RLOAD), ("vstart", trim.TURN_OFF_START_V),
+                        ("tafter", trim.TURN_OFF_AFTER_S)):
+        assert params[name] == pytest.approx(value), name
+
+
+def test_deck_runs_the_turn_offs_after_the_pick_at_the_use_condition():
+    deck = trim.build_deck("/h.spice", "/n.spice", "/r", 70.0, 3.3).splitlines()
+    pick = deck.index('echo "TRIMPICK acn $pick_acn"')
+    assert max(k for k, line in enumerate(deck) if line.startswith("let pick_acp")) < pick
+    trans = [k for k, line in enumerate(deck) if line.startswith("tran ")]
+    assert len(trans) == 4 and trans[1] < pick < trans[2]
+    for k in trans[2:]:
+        assert deck[k - 1] == "option temp=70.0" and deck[k - 2] == "reset"
+    assert "alterparam acncode=$pick_acn" in deck and "alterparam acpcode=$pick_acp" in deck
+    assert deck.index("alterparam side=1") < trans[2] < deck.index("alterparam side=-1")
+    for diode in ("acn", "acp"):
+        assert f"wrdata trim_turn_off_{diode}.txt gate_v drain_v back_a" in deck
+    # 9 Vpp at 3.3 V, the bench's source
+    _, theta0, stop = trim.turn_off_source(3.3)
+    assert any(line.startswith("ITRN trn VOUT SIN(") and f"{theta0:.6f}" in line
+               for line in deck)
+    assert f"tran 0.1u {stop:.6e} 0 0.5u" in deck
+
+
+def write_turn_offs(folder, options=None):
+    for diode in trim.DIODES:
+        (folder / trim.TURN_OFF_FILE.format(diode=diode)).write_text(
+            make_turn_off_run.wave_text(**(options or {}).get(diode, {})))
+
+
+def test_turn_off_figures_per_diode_in_order(tmp_path):
+    write_turn_offs(tmp_path, {"acp": {"lead_us": 12.0, "back": (5e-6, 2e-6, 1e-6)},
+                               "acn": {"lead_us": -7.0, "back": (5e-6, 4e-6, 1e-6)}})
+    figs, notes = trim.turn_off_figures(str(tmp_path))
+    assert [n for n, _ in figs] == ["qback_nc", "qback_nc", "lead_us", "lead_us"]
+    values = [v for _, v in figs]
+    assert values[:2] == pytest.approx([0.002, 0.004], rel=0.01)
+    assert values[2:] == pytest.approx([12.0, -7.0], abs=0.05)
+    assert len(notes) == 2
+
+
+def test_turn_off_figures_missing_or_unfound_fail(tmp_path):
+    write_turn_offs(tmp_path)
+    (tmp_path / trim.TURN_OFF_FILE.format(diode="acn")).unlink()
+    with pytest.raises(ValueError, match="acn turn-off"):
+        trim.turn_off_figures(str(tmp_path))
+    write_turn_offs(tmp_path, {"acp": {"lead_us": None}})
+    with pytest.raises(ValueError, match="acp turn-off: the gate does not turn on"):
+        trim.turn_off_figures(str(tmp_path))
+    (tmp_path / trim.TURN_OFF_FILE.format(diode="acp")).write_text("time gate_v\n1 2\n")
+    with pytest.raises(ValueError, match="acp turn-off: wave"):
+        trim.turn_off_figures(str(tmp_path))
+
+
+def fake_ngspice(log_text, options=None):
+    def run(command, cwd, **kwargs):
+        write_turn_offs(pathlib.Path(cwd), options)
+        return subprocess.CompletedProcess(command, 0, log_text, "")
+    return run
+
+
+def run_env(tmp_path):
+    for name in ("header.spice", "netlist.spice"):
+        (tmp_path / name).write_text("* made-up\n")
+    return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+            "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(tmp_path),
+            "SIGNOFF_TEMP": "70", "SIGNOFF_VDD": "3.3"}
+
+
+def test_run_prints_the_trimmed_turn_offs(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(trim.subprocess, "run", fake_ngspice(
+        nominal_text(), {"acp": {"back": (5e-6, 3e-6, 1e-6)}}))
+    trim.run(env=run_env(tmp_path), root=ROOT)
+    out = [line.split("=") for line in capsys.readouterr().out.splitlines()]
+    values = {}
+    for name, value in out:
+        values.setdefault(name.strip(), []).append(float(value))
+    assert values["code"] == [1.0, -2.0]
+    assert values["qback_nc"] == pytest.approx([0.003, 0.0], abs=1e-5)
+    assert values["lead_us"] == pytest.approx([30.0, 30.0], abs=0.05)
+
+
+def test_run_fails_when_the_deck_picked_another_code(tmp_path, monkeypatch, capsys):
+    text = nominal_text().replace("TRIMPICK acp 1", "TRIMPICK acp 0")
+    monkeypatch.setattr(trim.subprocess, "run", fake_ngspice(text))
+    with pytest.raises(SystemExit, match="acp: the deck picked code 0"):
+        trim.run(env=run_env(tmp_path), root=ROOT)
+    assert capsys.readouterr().out == ""

@@ -554,3 +554,79 @@ charges after it. Failures met on the way, each at tt, s = -4 (circuit of commit
    output 8 mV high until the output's ripple at the peak was added.
 6. Charge back is counted twice: once out of VOUT, and once more from the next conduction,
    which starts Q_back/C_P later.
+
+## The model bench's planted fault gave no figure at ff_hot
+
+Seen: with tests/faults/switch_width_cut.patch applied in a copy of the project, `signoff sim
+signoff/wakrect.toml model --corner ff_hot` (extracted) stopped in the noise run, "the loop's
+unity-gain frequency 0 Hz is below 1 Hz at 1.8000 V", before any figure was printed, so the
+fault's row, model_ron, was not measured there. Printing ron_ohm as soon as the ron run was
+read was not enough: the run printed "ron_ohm = 829.625" and exited 1, and signoff took no
+figure from it ("1 of 1 runs gave no value").
+
+Cause: the model bench printed every figure after the model's solve, and R_on was taken at the
+model's output, which needs every block run. A bench command that exits non-zero gives signoff
+no figure at all, so a figure printed before a failure is lost with it.
+
+Fix: ron_ohm is R_on at the harvest deck's own preset (the charge balance with the budgeted
+drop and draw, 1.92 V at tt), linear in conductance between the grid's supplies, printed as soon
+as the ron run is read. A block run that finished and was read whole, but finds the circuit in
+a state the model cannot take (a loop with no unity-gain crossing inside the control's range),
+ends the bench with exit 0, the figures printed so far and none of the model's, so that
+model_agreement fails unmeasured. A run that fails (ngspice's exit, an error line, a garbled or
+unfinished log) still exits 1. The same run with the patch then read model_ron missed,
+829.625 ohm at ff_hot, and model_agreement not measured. On the unpatched copy at tt the model
+read 0.29496 points, as before.
+
+## The trim run's pick and the procedure's
+
+The turn-off at each diode's chosen code has to run in the same ngspice run as its readings,
+since a second run is another mismatch draw. The deck therefore picks the code itself, by the
+procedure's rule (the usable code nearest 20 mV, a tie going to the code nearer s = 0 and then
+the higher one), runs both turn-offs there, and echoes its picks; trim.py recomputes them with
+pick_code from the same readings and fails the part on any disagreement. This is one batch run
+like every other bench, with nothing to synchronise; driving one interactive ngspice from
+Python would keep a single implementation of the rule but needs a reader with time-outs and
+prompt handling for every sample.
+
+Seen: the readings that trim.py parsed were echoed with `$&`, which prints 6 significant digits,
+while the deck compares its measures at 7: a tie within 0.1 uV, or a reading within that of the
+settling or kicked limits, would be decided differently by the two.
+
+Fix: ngspice keeps a measure at the 7 digits that it prints, so trim.py reads the measure lines
+themselves (e_COND_DIODE_K = value) and both sides compare the very same numbers. A test runs
+the deck's pick lines in ngspice on ties, unsettled and kicked codes and compares them with
+pick_code.
+
+## Trim deck: a parameter in braces inside a B source
+
+Seen: a first cut of the trim pins' source for the turn-off runs,
+`V={1-phase}*v(t2f) + {phase*ap2*vsup}`, gave 1.0 V for a 0.16 mV input at phase 0 and
+2.99984 V in place of 2 V at phase 1 (a scratch deck, ngspice 45).
+
+Cause: ngspice substitutes the braces' text into the B source's expression without
+parentheses, so the first term read 1 - phase*v(t2f).
+
+Fix: each braced term is put in parentheses, `V=({1 - phase})*v(t2f) + ({phase*ap2*vsup})`.
+
+## The 400 Hz harvest settled for a number of cycles, not of time constants
+
+Seen: the harvest deck settled 20 cycles at every frequency. The output's time constant is
+C_L R / (1 + 4 f C_P R): 33 ms, 6.6 cycles at 200 Hz, but 19.8 ms, 7.9 cycles at 400 Hz, so
+20 cycles there are 2.5 time constants and a preset 55 mV off would still drift more than 2 mV
+over the measured cycles; the charge back per cycle is printed whether or not it drifts.
+
+Fix: the deck settles 20 cycles or three time constants, whichever is longer (24 cycles at
+400 Hz, 20 at 200 Hz on the specification's bench, as the model bench already did for light
+loads). signoff sim harvest at tt, fsig = 400, s = 0 (extracted) then drifted 0.91 mV and sent
+back 0.0453 nC a cycle; the preset follows fsig through the charge balance.
+
+## Turn-off charge back includes the terminal's capacitance
+
+The turn-off bench and the trim run count charge back as the positive part of the current into
+the switch's drain (the turn-off bench) or into the terminal (the trim run, where SNS is joined to
+D inside the macro). Both count the capacitance of that node charging as the drain rises after
+the zero: about 0.05 pC a turn-off on the turn-off bench and about 0.33 pC in the trim run, where
+the terminal's 0.3 pF wire load is included (signoff sim turn_off and trim at tt, extracted,
+0.000049 to 0.000052 nC and 0.000325 nC with leads of 17 to 82 us). The figures are therefore
+slightly high, against a 5 pC bound.

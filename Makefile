@@ -87,10 +87,12 @@ records: $(SIM_NEEDS)
 	signoff sim $(CONFIG) harvest --corner tt,ss_cold,ff_hot --at vpp=3 -j 8 \
 	    --out build/records/harvest_3vpp
 
-# Each block's shortest bench at the crossings of the ranges (corners in records/crossings.toml).
+# Each block's shortest bench at the crossings of the ranges (corners in records/crossings.toml,
+# which extends the macro's configuration). switch_ron is the diode configuration's bench since
+# its wires' resistance is extracted, so it is not among them.
 crossings: $(SIM_NEEDS)
 	@mkdir -p build/crossings
-	signoff sim $(CROSSINGS) bias_start switch_ron loop harvest startup trim --samples 0 -j 6 \
+	signoff sim $(CROSSINGS) bias_start turn_off loop harvest startup trim --samples 0 -j 6 \
 	    --corner ff_hot_low,ss_hot_low,ff_cold_high,ss_cold_rclow,ff_hot_rchigh \
 	    --out build/crossings/runs 2>&1 | tee build/crossings/summary.txt
 

@@ -630,3 +630,15 @@ the zero: about 0.05 pC a turn-off on the turn-off bench and about 0.33 pC in th
 the terminal's 0.3 pF wire load is included (signoff sim turn_off and trim at tt, extracted,
 0.000049 to 0.000052 nC and 0.000325 nC with leads of 17 to 82 us). The figures are therefore
 slightly high, against a 5 pC bound.
+
+## Turn-off at the trimmed code under mismatch
+
+Seen: with the turn-off run at each diode's picked code in the same run as its trim readings,
+signoff sim trim at ss_cold, 1.8 V, 30 samples (commit fa96a71, extracted diode) read the gate
+falling after the drain's zero in 33 of 60 diodes, by up to 48.7 us, and more than 0.005 nC back
+in 7 of them, up to 0.0200 nC (sample 9, ACP at s = 0). The lagging diodes sit at s = 0, -1 and
+-2 alike; on the nominal turn-off bench at ss_cold, 1.8 V only s = -2 lags (13.6 us), so the
+spread comes from the mismatch of the turn-off's devices, not from the code. Two-sample runs at
+tt, 1.8 V and ff_hot, 3.3 V read at most 0.00033 and 0.00064 nC.
+
+Cause and fix: open, on the circuit's side (row backflow_trimmed on the pending list).

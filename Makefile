@@ -21,7 +21,7 @@ LAYOUTS   := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl)
 SIM_NEEDS := $(LAYOUTS) $(VENV)
 
 .PHONY: all harvest sim test pytest signoff pending clean venv layout layout-png \
-        records crossings yield model-sweep plots
+        records crossings yield model-sweep plots xnr-threshold
 
 all: harvest
 
@@ -93,6 +93,20 @@ crossings: $(SIM_NEEDS)
 	signoff sim $(CROSSINGS) bias_start switch_ron loop harvest startup trim --samples 0 -j 6 \
 	    --corner ff_hot_low,ss_hot_low,ff_cold_high,ss_cold_rclow,ff_hot_rchigh \
 	    --out build/crossings/runs 2>&1 | tee build/crossings/summary.txt
+
+# Trim with the kick replica XNR's threshold moved by 3 sigma each way in both diodes (A_VT
+# 8.2 mV um over W 2.25 / L 0.75 gives 6.3 mV), on a copy of the extracted diode.
+XNR_SHIFT ?= -0.0189,0.0189
+xnr-threshold: $(SIM_NEEDS)
+	@mkdir -p build/records/xnr
+	signoff extract $(CONFIG) wak_active_diode
+	$(PYTHON) records/xnr_threshold.py build/extracted/wak_active_diode.spice \
+	    build/records/xnr/wak_active_diode.spice
+	signoff sim records/xnr_threshold.toml trim --corner ff_hot,ss_cold --at vdd=1.8,3.3 \
+	    --at xnr_shift=$(XNR_SHIFT) --samples 0 -j 3 --out build/records/xnr/runs 2>&1 \
+	    | tee build/records/xnr/summary.txt
+	grep -H "^TRIMREAD" build/records/xnr/runs/spec/trim/*/trim_ngspice.log \
+	    | tee -a build/records/xnr/summary.txt
 
 # Trim yield: 300 mismatch samples at every corner and both supply ends (YIELD_SAMPLES).
 YIELD_SAMPLES ?= 300

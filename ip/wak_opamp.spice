@@ -88,21 +88,36 @@ XMZg Z   REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=3 as=3 pd=9.5 ps=9.
 * pull-down, off while Z sits low in conduction
 XNZ  G   Z   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.5 as=1.5 pd=5.5 ps=5.5
 
-* Kick the first stage once the switch current falls to about 1 uA: the replica XNR then passes
-* less than XPW's current, WB rises and XNK sends 200 nA into X, which moves the loop's target
-* 140 mV below -Vos. The replica's source is the drain, so a deep drain (turn-on) ends the kick.
-XNR  WB  G   DRAIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1   ad=0.375 as=0.375 pd=2.5  ps=2.5
-* 4 x IB, only while the replica conducts; 5 x IB let the trim test's 10 uA trip it at s < 0
-* in a sample at ff, 70 C, 3.3 V
-XPW  WB  IB  VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=16  l=4   ad=12    as=12    pd=33.5 ps=33.5
+* Kick the first stage once the switch current falls to 1 to 3.5 uA: the replica XNR then passes
+* less than XPW's current, WB rises, XNK sends 200 nA into X (the loop's target moves 140 mV below
+* -Vos) and XNG pulls G down. The replica's source is the drain, so a deep drain (turn-on) ends
+* the kick; its other end WR is held at ground, so it reads the switch current at the switch's own
+* drain voltage, also when the loop lags, and a forced current cannot hold a kicked state.
+* W/L 3 sets the trip; L 0.75 near the switch's 0.5 keeps the ratio over the corners; 6.3 mV sigma
+XNR  WR  G   DRAIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=0.75 ad=1.69 as=1.69 pd=6    ps=6
+* cascode: XNB's Vgs at one unit's current equals XNW's at four, so WR sits at ground at the trip
+XNWa WB  WC  WR    VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4    ad=1.5  as=1.5  pd=5.5  ps=5.5
+XNWb WB  WC  WR    VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4    ad=1.5  as=1.5  pd=5.5  ps=5.5
+XNWc WB  WC  WR    VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4    ad=1.5  as=1.5  pd=5.5  ps=5.5
+XNWd WB  WC  WR    VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4    ad=1.5  as=1.5  pd=5.5  ps=5.5
+XNB  WC  WC  VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4    ad=1.5  as=1.5  pd=5.5  ps=5.5
+* one unit from IB, the cascode's only standing current
+XPC  WC  IB  VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=4    ad=3    as=3    pd=9.5  ps=9.5
+* four units like XPC, flowing only while the replica conducts
+XPWa WB  IB  VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=4    ad=3    as=3    pd=9.5  ps=9.5
+XPWb WB  IB  VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=4    ad=3    as=3    pd=9.5  ps=9.5
+XPWc WB  IB  VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=4    ad=3    as=3    pd=9.5  ps=9.5
+XPWd WB  IB  VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=4    ad=3    as=3    pd=9.5  ps=9.5
 * 10 x IB, only while G is low and X can take it
-XPK  KB  IB  VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=16  l=1.6 ad=12    as=12    pd=33.5 ps=33.5
-XND  KD  ZD  KB    VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.75  as=0.75  pd=3.5  ps=3.5
-XNK  X   WB  KD    VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.75  as=0.75  pd=3.5  ps=3.5
+XPK  KB  IB  VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=16   l=1.6  ad=12   as=12   pd=33.5 ps=33.5
+XND  KD  ZD  KB    VSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  ad=0.75 as=0.75 pd=3.5  ps=3.5
+XNK  X   WB  KD    VSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  ad=0.75 as=0.75 pd=3.5  ps=3.5
+* G pulled from about 0.6 V of WB, where XNK over X is still off, so the trip regenerates at once
+XNG  G   WB  GK    VSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  ad=0.75 as=0.75 pd=3.5  ps=3.5
+XNH  GK  ZD  VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5  ad=0.75 as=0.75 pd=3.5  ps=3.5
 
 * The kick holds only while the drain stays above k ln(1/6), -63 to -79 mV over 0 to 70 C: one
-* sense unit against the comparator's mirror. A forced current (the trim test's 10 uA) could
-* otherwise hold a kicked state with the switch saturated at the kicked target.
+* sense unit against the comparator's mirror, so a body diode's drop at turn-on ends it.
 XPZD ZD  ZR  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=3 as=3 pd=9.5 ps=9.5
 XMD  ZD  REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2  ad=3 as=3 pd=9.5 ps=9.5
 

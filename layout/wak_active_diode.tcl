@@ -65,15 +65,20 @@ set row_misc {
     {device    XS2    n     1     1     1   T2P   DC      X}
     {device    XNC    n     2     0.5   1   SENSE VSS     G}
     {device    XN3    n     6     1     4   X     VSS     G}
-    {device    XNR    n     0.5   1     1   G     D       WB}
+    {device    XNR    n     2.25  0.75  1   G     D       WR}
+    {device    XNW    n     2     4     4   WC    WR      WB}
+    {device    XNB    n     2     4     1   WC    VSS     WC}
     {device    XND    n     1     0.5   1   ZD    KB      KD}
     {device    XNK    n     1     0.5   1   WB    KD      X}
+    {device    XNG    n     1     0.5   1   WB    GK      G}
+    {device    XNH    n     1     0.5   1   ZD    VSS     GK}
     {device    XSCA   n     1     0.5   1   T2B   X       CB}
     {device    XSCB   n     1     0.5   1   T1P   X       CB}
     {gap       2.0}
     {device    XP4    p     8     2     6   Y     VDD     G}
     {device    XPD    p     1     2     1   Y     VDD     Y}
     {device    XPW    p     4     4     4   IB    VDD     WB}
+    {device    XPC    p     4     4     1   IB    VDD     WC}
     {device    XPK    p     4     1.6   4   IB    VDD     KB}
 }
 
@@ -93,13 +98,13 @@ set resistor  {XRS    13.5  7         SNS    SENSE}
 # channel on the other; a net has one metal 2 track a channel, and metal 3 trunks join them.
 set channel(sd_array)    {VSS SENSE REF X Y Z ZR ZD DC D}
 set channel(g_array)     {VSS REF GA GB G}
-set channel(sd_misc)     {VDD VSS T0B T0P T1B T1P T2B T2P GA GB REF X DC G Y D WB KB KD CB}
-set channel(g_misc)      {T0 T1 T2 T0B T1B T2B T0P T1P T2P SENSE X Y Z G WB IB ZD}
+set channel(sd_misc)     {VDD VSS T0B T0P T1B T1P T2B T2P GA GB WC REF X DC G Y D WB WR GK KB KD CB}
+set channel(g_misc)      {T0 T1 T2 T0B T1B T2B T0P T1P WC T2P SENSE X Y Z G WB IB ZD}
 set channel(sd_lower)    {VDD IB REF X Z ZR ZD}
 set channel(g_loads)     {IB ZR}
 set channel(sd_upper)    {VDD IB REF X Z ZR ZD}
 
-set left_trunks          {VSS VDD REF SENSE Y Z ZR DC GA GB IB T0B T0P T1B T1P T2B T2P D WB ZD}
+set left_trunks          {VSS VDD REF SENSE Y Z ZR DC GA GB IB T0B T0P T1B T1P T2B T2P WC D WB ZD}
 
 # ---- Drawing rules -----------------------------------------------------------------------------
 

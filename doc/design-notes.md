@@ -516,6 +516,10 @@ the kick current is 4 x IB. The loop bench at ff_hot still finds such operating 
 10 uA and s < 0 at 3.3 V (its pm_10ua_deg there is not a margin); the trim bench's transient
 does not enter them (12 samples at ff_hot above).
 
+Not wholly mended: the state still held up to 8.6 uA at ff, 70 C, 3.3 V, and with XNR's threshold
+30 mV up in-use readings settled in it. The replica that follows the switch current (the note
+on the kick's replica below) removes it.
+
 ## Start-up bench: stopping once the crossing is fixed
 
 Seen: the startup bench ran 60 cycles of two copies and took 5 min 58 s at tt. A first cut that
@@ -554,3 +558,170 @@ charges after it. Failures met on the way, each at tt, s = -4 (circuit of commit
    output 8 mV high until the output's ripple at the peak was added.
 6. Charge back is counted twice: once out of VOUT, and once more from the next conduction,
    which starts Q_back/C_P later.
+
+## The kick's replica read the gate, not the switch current
+
+Seen: on commit f96353e (extracted) a forced DC current held the kicked state well above the
+current that trips it, and at ss, 0 C the gate at s = -2 fell after the drain's zero. A one-diode
+turn-off deck (the turn-off bench with its supply at the corner's and a loop over the eight codes,
+lead taken to the drain's zero) read -13.6 us at s = -2 with the gate still at 0.82 V at the zero,
+and +2.1 to +46.8 us at the other codes (ss_cold, 1.8 V). A DC deck that ramps a current out of
+one diode's drain (100 pF on it) from 10 uA down to 0.2 uA and back up at 0.5 uA/ms entered the
+kick at 3.04 uA falling and left it at 4.65 uA rising (tt, 35 C, 2.8 V).
+
+Cause: the replica XNR sat with its far end on WB, near the supply, so it was saturated and read
+the gate-source voltage alone. In regulation at -Vos the switch passes only 1 - exp(-Vos/UT) of
+its saturated current (0.55 at 20 mV) while the replica passes all of its own; in the kicked state
+at -85 mV both are saturated. The replica therefore reads about 1.8 times more switch current in
+the kicked state than in regulation at the same current, which is the hysteresis that holds a
+forced current. When the loop lags, the drain rises toward 0 V with G still high: the switch
+current falls with its drain voltage, but the replica's does not, so the kick does not fire.
+
+Fix: the replica's far end WR is held at ground by a common-gate cascode XNW, whose gate WC comes
+from one like unit XNB fed by one unit XPC of XPW's four, so at the trip XNW's source sits at
+ground. The replica then passes its share of the switch current at the switch's own drain
+voltage, in regulation, in the kicked state and in a lag. A forced current trips the kick where
+it also lets go, and a lagging loop trips it once the switch current, not the gate, has fallen.
+XNG and XNH pull G down directly once WB passes about 0.6 V (with ZD high), because XNK needs WB
+a threshold above X, about 1.3 V, before the kick into X begins.
+
+Attempts, with the DC deck and the turn-off deck (schematic unless marked extracted):
+
+1. Cascode with XNR at W 2 / L 4 (the old W/L, 2.9 mV sigma): the kick was on at 10 uA at tt,
+   35 C; the long replica passes far less than its W/L share of the L 0.5 switch at low drain
+   voltage. Rejected.
+2. XNR W 6 / L 2: trip 0.66 uA (ss, 0 C, 1.8 V) to 3.79 uA (ff, 70 C, 3.3 V), a spread of 5.7;
+   W 2 / L 0.5: 1.20 to 2.18 uA; W 4 / L 1: 0.66 to 2.67 uA. L 0.75 is kept, near the switch's.
+3. The bias and reference mirrors written as single wide devices (XPC W 4 against XPW W 16): WR
+   sat 20 mV above ground at the trip at ss_cold, since the models bin by width. Written as the
+   units that are drawn, a DC check put it within 1 mV.
+4. Extracted, XNR W 4.5 / L 0.75 without XNG: the trip came at the designed current, but WB took
+   about 40 us to reach XNK's threshold, and the leads at ss_cold, 1.8 V were -17.6 (s = -2) to
+   +15.3 us. With XNG and XNH: +1.7 to +28.3 us.
+5. Extracted, XNR W 2.25 (trip doubled), kept: +21.5 to +49.1 us at ss_cold, 1.8 V.
+6. Extracted, larger cascode and mirror units (W 4 / L 8 and W 8 / L 8, WR's sigma from about
+   4.7 to 2 mV): the L 8 mirrors deliver less, and the trip fell to 0.40 uA at ss_cold with
+   leads down to +0.9 us. With six units each, +7.7 us, but 16 of 30 leads negative in the ten
+   mismatch samples below; with XNR W 1.5 as well, 10 of 30, and the DC deck held the kick to
+   7.9 uA at ff, 70 C, 3.3 V with XNR's threshold 3 sigma up. Rejected for the design of attempt
+   5. An XNB 12 % narrower than its units (WR about 4 mV above ground) gave -12.3 us at s = -2:
+   a replica that sees more drain voltage than the switch misses the lag.
+
+Figures of the kept design (attempt 5), all extracted, on commit 4a1fb85's circuit. The one-diode
+turn-off deck over all eight codes gives the following lead to the drain's zero, charge back
+per turn-off and switch current at the kick (WB through 0.3 V); 6 Vpp at 1.8 V and 9 Vpp at
+3.3 V, where 6 Vpp cannot lift the output.
+
+| corner, supply | lead (us) | charge back (nC) | current at the kick (uA) |
+|---|---|---|---|
+| tt, 1.8 V | 48.0 to 76.3 | at most 0.00005 | 1.62 to 1.84 |
+| tt, 3.3 V | 41.6 to 65.1 | at most 0.00007 | 2.01 to 2.27 |
+| ss_cold, 1.8 V | 21.5 to 49.1 | at most 0.00006 | 1.01 to 1.23 |
+| ss_cold, 3.3 V | 21.1 to 44.7 | at most 0.00008 | 1.29 to 1.54 |
+| ff_hot, 1.8 V | 84.8 to 111.1 | at most 0.00016 | 2.52 to 2.74 |
+| ff_hot, 3.3 V | 68.9 to 91.0 | at most 0.00021 | 3.09 to 3.37 |
+
+The harvest bench (signoff sim harvest at each corner and code) gives the following figures.
+
+| corner | s = -4 | s = -2 | s = -1 | s = 0 | s = +3 |
+|---|---|---|---|---|---|
+| lead (us), tt | 53.2 | 48.8 | 55.2 | 58.8 | 76.7 |
+| lead (us), ss_cold | 29.9 | 23.3 | 29.0 | 32.9 | 50.3 |
+| lead (us), ff_hot | 86.2 | 84.8 | 90.9 | 93.5 | 110.7 |
+| charge back (nC), tt | 0.0016 | 0.0016 | 0.0016 | 0.0016 | 0.0016 |
+| charge back (nC), ss_cold | 0.0014 | 0.0014 | 0.0014 | 0.0014 | 0.0014 |
+| charge back (nC), ff_hot | 0.0045 | 0.0046 | 0.0046 | 0.0045 | 0.0045 |
+| load power (uW), tt | 39.90 | 39.87 | 39.80 | 39.76 | 39.54 |
+| load power (uW), ss_cold | 40.01 | 40.00 | 39.94 | 39.90 | 39.70 |
+| load power (uW), ff_hot | 39.71 | 39.65 | 39.57 | 39.53 | 39.29 |
+| efficiency (%), tt | 97.97 | 97.58 | 97.46 | 97.38 | 96.98 |
+| efficiency (%), ss_cold | 98.19 | 97.81 | 97.71 | 97.62 | 97.25 |
+| efficiency (%), ff_hot | 97.57 | 97.18 | 97.05 | 96.97 | 96.52 |
+
+No run shows an extra gate turn-on. The charge back at ff_hot is the switches' off leakage, as
+before. The cascode's bias adds about 17 nA a diode that always flows: the quiescent bench reads
+158.4 and 187.4 nA (124.5 and 153.5 before), and the efficiency at s = 0 is 0.1 to 0.2 points
+lower than before.
+
+The replica's larger gate and the new devices on G cost 0.7 degree of margin at 50 uA: the
+diode's own loop bench reads 49.19 deg at worst (ff_hot, 1.8 V, s = +3; 49.87 before) and the
+macro's 52.97 deg (ff_hot, 3.3 V; 53.65 before). Start-up takes 15.15 to 15.68 cycles at 6 Vpp and
+15.64 to 17.61 at 4.5 Vpp, the power ratio is 2.26 to 3.18 and the reverse current at most
+3.41 nA, as before.
+
+The kick's trip and the charge it leaves. The DC deck (one diode, the current ramped down and
+up) reads the kick's entry and exit currents below; with the replica following the switch
+current they differ by 1 to 12 %, where they differed by 53 % (3.04 and 4.65 uA at tt, 35 C)
+before.
+
+| condition | enters at (uA) | leaves at (uA) |
+|---|---|---|
+| tt, 35 C, 2.8 V (test) | 2.26 | 2.29 |
+| tt, 27 C, 2.8 V (use) | 2.19 | 2.27 |
+| ss, 35 C, 2.8 V (test) | 1.65 | 1.72 |
+| ss, 0 C, 1.8 V (use) | 1.14 | 1.28 |
+| ff, 35 C, 2.8 V (test) | 3.16 | 3.26 |
+| ff, 70 C, 3.3 V (use) | 3.71 | 3.86 |
+| ff, 70 C, 3.3 V, XNR threshold -3 sigma (-18.9 mV) | 2.82 | 2.95 |
+| ff, 70 C, 3.3 V, XNR threshold +3 sigma (+18.9 mV) | 4.88 | 5.13 |
+| ff, 35 C, 2.8 V, XNR +3 sigma | 4.31 | 4.39 |
+
+The switch current at the kick in the turn-off deck, 1.01 to 3.37 uA over the corners and
+supplies, leaves I^2/(2 C_P A omega^2) behind: 4.3 pC at ss_cold and 32 pC at ff_hot (6 Vpp at
+1.8 V and 9 Vpp at 3.3 V). XNR's 6.3 mV sigma moves the trip by about 10 % a sigma (the +-3
+sigma rows above). The cascode's offset, about 4.7 mV sigma from XNB, XPC and the units of XNW
+and XPW, moves the replica's drain voltage against the switch's; at Vos = 20 mV that is about
+15 % a sigma, at the bottom code's 11 mV about 33 %. Ten mismatch samples of the turn-off deck at
+ss_cold, 1.8 V gave a median trip of 2.05, 1.87 and 1.46 uA at s = -4, -2 and -1, with 0.40 to
+4.44 uA at s = -1 (0.7 to 83 pC).
+
+Trim with XNR's threshold moved by 3 sigma in both diodes (make xnr-threshold: ff_hot and ss_cold,
+1.8 and 3.3 V, -18.9 and +18.9 mV, nominal part): all 32 readings of each of the 8 runs regulate,
+from 10.99 to 34.22 mV, each settled within 0.004 mV, and the trimmed offset is 23.07 to 23.37 mV
+at ff_hot and 18.73 to 18.99 mV at ss_cold.
+
+Under mismatch (ten samples of the turn-off deck at ss_cold, 1.8 V, s = -4, -2 and -1), 3 of
+the 30 leads are negative and 2 charges exceed 0.005 nC, both in sample 3 (0.136 nC at s = -4,
+0.0094 nC at s = -2), where the part's offset at these codes is a few millivolts and the loop
+does not regulate: the drain sits at -I R_on with the gate near its top. The circuit of commit
+f96353e on the same ten samples gave 20 negative leads and 7 charges above 0.005 nC (0.0407 nC
+at worst, s = -2). In the 30-sample trim runs at every corner and both supply ends, every chosen
+code reads clean (offset_trimmed 16.67 to 23.53 mV), but some bottom-code readings of two samples
+did not settle, all in the ACP diode: s = -4 of sample 15 (the test reading at tt and ff_hot, in
+use at tt and at ss_cold, 3.3 V) and s = -4 and -3 of sample 9 in use at ff_hot, 3.3 V (188 mV
+then 58 mV, and 2.5 mV). Where a code's offset is a few millivolts, the cascode's offset can put
+the replica's drain voltage below the switch's; the replica then reads less than the switch
+passes, and kick and loop take the gate in turn. The procedure leaves an unsettled code out. The
+circuit of commit f96353e read all 30 samples clean at ff_hot, 3.3 V. This is not mended.
+
+## Charge back at 400 Hz
+
+Seen: the harvest bench at 400 Hz (signoff sim harvest with fsig = 400, commit f96353e,
+extracted) sent back 0.042, 0.377 and 0.0039 nC a cycle at s = 0 (tt, ss_cold, ff_hot).
+
+Cause: the current falls at twice the rate near its zero, 0.24 uA/us, and the 188 uA peak puts
+the gate near its top at the low codes, so the loop lags throughout the tail: at ss_cold the
+gate falls at about 1.5 mV/us (s = 0) and 3.5 mV/us (s = -4, from the rail), the drain sits at
+-I R_on, and the switch current reaches the kick's trip (about 1 uA at ss_cold) only a few
+microseconds before the zero.
+
+Attempts, each on the harvest bench at 400 Hz (extracted) unless the one-diode deck is named
+(at 400 Hz and 2.35 V, the output of the harvest there):
+
+1. The replica and gate pull-down of the previous note, kept: s = 0 sends 0.0020, 0.0104 and
+   0.0040 nC (tt, ss_cold, ff_hot) and s = -4 0.0021, 0.0391 and 0.0040 nC; the lead at ss_cold
+   is -7.8 us (s = 0) and -11.2 us (s = -4).
+2. Twice the comparator's gain: XPW and XNW of eight units, XNR W 4.5 for the same trip. Deck at
+   ss_cold: s = 0 0.0079 nC (-8.7 us), s = -4 0.0095 nC (-8.1 us), against 0.0067 and 0.0202 nC
+   for attempt 1; no gain at s = 0. Rejected.
+3. The trip 1.5 times higher (XNR W 1.5): s = 0 at ss_cold 0.0037 nC (-3.7 us), s = -4 0.0248 nC
+   (-8.9 us). It meets the row at s = 0 but not at s = -4, and it raises the DC trip at ff,
+   70 C, 3.3 V toward the trim test's 10 uA (about 5.6 uA, and 7.7 uA at +3 sigma of XNR, scaled
+   from the kept design's DC figures). Rejected.
+
+Not met: the row holds at tt and ff_hot at both codes and fails at ss_cold, best 0.0104 nC at
+s = 0 and 0.0391 nC at s = -4 (attempt 1, kept), against 0.377 nC before. At s = -4 the loop does
+not regulate at the 400 Hz peak (offset about 10 mV at 0 C against R_on times 188 uA), so the
+gate starts its fall from the rail; any current-sensing kick fires near the zero there, and the
+gate cannot come down earlier without a faster loop, which the 45 degree margin at 50 uA does
+not leave.

@@ -27,8 +27,8 @@ XMP4 VN VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=6 as=6 pd=17.5 ps=17.
 
 * --- outputs -------------------------------------------------------------------------------
 * 3/4 of MN1 each: about 20 nA into each op-amp's bias diode
-XMN5 IB1 VN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=4.5 as=4.5 pd=13.5 ps=13.5
-XMN6 IB2 VN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=4.5 as=4.5 pd=13.5 ps=13.5
+XMN5 IB1 VN S5  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=4.5 as=4.5 pd=13.5 ps=13.5
+XMN6 IB2 VN S6  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=4.5 as=4.5 pd=13.5 ps=13.5
 
 * --- start-up ------------------------------------------------------------------------------
 * CSU holds SU low while VDD ramps, so MPS1 injects into VN until the core runs; then MPS3
@@ -40,6 +40,36 @@ XMPS1 VN SU VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.32 as=0.32 pd=2
 XMPS3 SU VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=4 ad=3    as=3    pd=9.5 ps=9.5
 * MIM 10 x 10 um, about 0.2 pF, far above SU's few fF to VDD
 XCSU  SU VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* --- hold-off ------------------------------------------------------------------------------
+* The outputs are cut while VR is below UT' ln 2, about half of its law UT' ln 4: a core that
+* runs below that is starved by its supply, and so are the op-amps, which then cannot turn
+* their switches off at the current's zero. 16 um2 units, each 1/64 of MN1's current.
+XHA1  HA  VN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XHA2  HA  VN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XHA3  HA  VN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XHA4  HA  VN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XHB1  HD  VN VR  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XHB2  HD  VN VR  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XHB3  HD  VN VR  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XHB4  HD  VN VR  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XHB5  HD  VN VR  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XHB6  HD  VN VR  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XHB7  HD  VN VR  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XHB8  HD  VN VR  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5
+* 144 um2 mirror; W/L 1 keeps its Vsg below MP3's, so the detector starves after the core
+XHPA  HA  HA  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=12 ad=9 as=9 pd=25.5 ps=25.5
+XHPB  HD  HA  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=12 ad=9 as=9 pd=25.5 ps=25.5
+* buffer, HD high when the core runs: long L limits the crossbar current while HD moves
+XHIN  HB  HD  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.375 as=0.375 pd=2.5 ps=2.5
+XHIP  HB  HD  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=4 ad=0.75  as=0.75  pd=3.5 ps=3.5
+XHJN  EN  HB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.375 as=0.375 pd=2.5 ps=2.5
+XHJP  EN  HB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=4 ad=0.75  as=0.75  pd=3.5 ps=3.5
+* output switches: sources of MN5 and MN6, and IB1, IB2 to VDD while cut
+XHS5  S5  EN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=3 as=3 pd=9.5 ps=9.5
+XHS6  S6  EN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=3 as=3 pd=9.5 ps=9.5
+XHU1  IB1 EN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XHU2  IB2 EN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.75 as=0.75 pd=3.5 ps=3.5
 
 * --- estimated wire loads ------------------------------------------------------------------
 * VN and VP run about 60 um each between the core and the outputs

@@ -46,8 +46,8 @@ XN3  G   X   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=18   as=18   pd=49
 
 * pull-up: replica sense unit into a 1:48 mirror, no standing current while blocking
 XM2R Y   REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2 ad=3    as=3    pd=9.5  ps=9.5
-XPD  Y   Y   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1  l=2 ad=0.75 as=0.75 pd=3.5  ps=3.5
-XP4  G   Y   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=36   as=36   pd=97.5 ps=97.5
+XPD  Y   Y   UP  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1  l=2 ad=0.75 as=0.75 pd=3.5  ps=3.5
+XP4  G   Y   UP  VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=36   as=36   pd=97.5 ps=97.5
 
 * Miller capacitor by code: 0.7 pF, and 0.22 pF at s = -4 and -3. The drain pole I/(2 pi Vos C_P)
 * sits highest at the low codes, so they keep their margin with the faster loop that lets the
@@ -105,5 +105,24 @@ XNK  X   WB  KD    VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.75  as=0.75
 * otherwise hold a kicked state with the switch saturated at the kicked target.
 XPZD ZD  ZR  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=3 as=3 pd=9.5 ps=9.5
 XMD  ZD  REF SNS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2  ad=3 as=3 pd=9.5 ps=9.5
+
+* ------------------------------------------------------------------------------------------
+* Hold-off
+* ------------------------------------------------------------------------------------------
+* The pull-up's mirror draws through a source on IB, so with the reference cut (IB at VDD)
+* nothing lifts the gate. W/L 64 against XPB's 1 still slews G to VDD in about 1 us.
+XPL  UP  IB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 ad=24 as=24 pd=65.5 ps=65.5
+
+* Hold G at VSS while the reference is cut and the drain conducts through its body diode:
+* otherwise X, drawn below ground by the sense units, pulls G down through the Miller
+* capacitor and the switch's channel stops sharing the body diode's current.
+* XNN (gate on VSS) draws current while SNS is below ground; XPH mirrors it 80:1 from IB,
+* which sits at VDD only while cut, so running its source is a PMOS threshold too low.
+XNN  NR  VSS SNS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=4   ad=0.375 as=0.375 pd=2.5 ps=2.5
+XPN  NR  NR  VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=8   ad=0.375 as=0.375 pd=2.5 ps=2.5
+XPH  H   NR  IB    VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=1   ad=3     as=3     pd=9.5 ps=9.5
+* H keeps its charge through the cut state and is released by an M1-like unit once REF is up
+XNHD H   REF VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=4    l=2   ad=3     as=3     pd=9.5 ps=9.5
+XNH  G   H   VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=3     as=3     pd=9.5 ps=9.5
 
 .ends wak_opamp

@@ -71,10 +71,17 @@ set row_misc {
     {device    XSCA   n     1     0.5   1   T2B   X       CB}
     {device    XSCB   n     1     0.5   1   T1P   X       CB}
     {gap       2.0}
-    {device    XP4    p     8     2     6   Y     VDD     G}
-    {device    XPD    p     1     2     1   Y     VDD     Y}
+    {device    XP4    p     8     2     6   Y     UP      G}
+    {device    XPD    p     1     2     1   Y     UP      Y}
     {device    XPW    p     4     4     4   IB    VDD     WB}
     {device    XPK    p     4     1.6   4   IB    VDD     KB}
+    {device    XPL    p     8     0.5   4   IB    VDD     UP}
+    {device    XPN    p     0.5   8     1   NR    VDD     NR}
+    {device    XPH    p     4     1     1   NR    IB      H}
+    {gap       2.0}
+    {device    XNN    n     0.5   4     1   VSS   SENSE   NR}
+    {device    XNHD   n     4     2     1   REF   VSS     H}
+    {device    XNH    n     4     0.5   1   H     VSS     G}
 }
 
 #              name   type  w     l     nf  gate  source  drain
@@ -93,13 +100,13 @@ set resistor  {XRS    13.5  7         SNS    SENSE}
 # channel on the other; a net has one metal 2 track a channel, and metal 3 trunks join them.
 set channel(sd_array)    {VSS SENSE REF X Y Z ZR ZD DC D}
 set channel(g_array)     {VSS REF GA GB G}
-set channel(sd_misc)     {VDD VSS T0B T0P T1B T1P T2B T2P GA GB REF X DC G Y D WB KB KD CB}
-set channel(g_misc)      {T0 T1 T2 T0B T1B T2B T0P T1P T2P SENSE X Y Z G WB IB ZD}
+set channel(sd_misc)     {VDD VSS T0B T0P T1B T1P T2B T2P GA GB REF X DC G Y D WB KB KD CB UP SENSE NR IB H}
+set channel(g_misc)      {REF T0 T1 T2 T0B T1B T2B T0P T1P T2P SENSE X Y Z G WB IB ZD VSS NR H}
 set channel(sd_lower)    {VDD IB REF X Z ZR ZD}
 set channel(g_loads)     {IB ZR}
 set channel(sd_upper)    {VDD IB REF X Z ZR ZD}
 
-set left_trunks          {VSS VDD REF SENSE Y Z ZR DC GA GB IB T0B T0P T1B T1P T2B T2P D WB ZD}
+set left_trunks          {VSS VDD REF SENSE Y Z ZR DC GA GB IB T0B T0P T1B T1P T2B T2P D WB ZD NR H}
 
 # ---- Drawing rules -----------------------------------------------------------------------------
 

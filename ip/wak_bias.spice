@@ -60,16 +60,13 @@ XHB8  HD  VN VR  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.
 * 144 um2 mirror; W/L 1 keeps its Vsg below MP3's, so the detector starves after the core
 XHPA  HA  HA  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=12 ad=9 as=9 pd=25.5 ps=25.5
 XHPB  HD  HA  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=12 ad=9 as=9 pd=25.5 ps=25.5
-* buffer, HD high when the core runs: long L limits the crossbar current while HD moves
-XHIN  HB  HD  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.375 as=0.375 pd=2.5 ps=2.5
-XHIP  HB  HD  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=4 ad=0.75  as=0.75  pd=3.5 ps=3.5
-XHJN  EN  HB  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.375 as=0.375 pd=2.5 ps=2.5
-XHJP  EN  HB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=4 ad=0.75  as=0.75  pd=3.5 ps=3.5
-* output switches: sources of MN5 and MN6, and IB1, IB2 to VDD while cut
-XHS5  S5  EN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=3 as=3 pd=9.5 ps=9.5
-XHS6  S6  EN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=3 as=3 pd=9.5 ps=9.5
-XHU1  IB1 EN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.75 as=0.75 pd=3.5 ps=3.5
-XHU2  IB2 EN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.75 as=0.75 pd=3.5 ps=3.5
+* output switches in the sources of MN5 and MN6, and IB1, IB2 held at VDD while cut; the
+* pull-ups only hold the op-amps' bias gates, so they are weak, which keeps the DC solution
+* of the benches' operating points continuous through the trip
+XHS5  S5  HD  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=3 as=3 pd=9.5 ps=9.5
+XHS6  S6  HD  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=3 as=3 pd=9.5 ps=9.5
+XHU1  IB1 HD  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.32 as=0.32 pd=2.4 ps=2.4
+XHU2  IB2 HD  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.32 as=0.32 pd=2.4 ps=2.4
 
 * --- estimated wire loads ------------------------------------------------------------------
 * VN and VP run about 60 um each between the core and the outputs

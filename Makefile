@@ -78,7 +78,10 @@ clean:
 
 # --- recorded runs outside CI ---------------------------------------------------------------
 
-# Harvest with its preset moved by +/-100 mV; start-up at ss, 0 C from 4.5 Vpp.
+# Harvest with its preset moved by +/-100 mV; start-up at ss, 0 C from 4.5 Vpp; harvest at
+# 400 Hz; below the control's range, the harvest at 3 Vpp (from the preset, and settled for 60
+# cycles so that the cut state's efficiency prints) against 4.5 Vpp, the start from 0 V at
+# 3 Vpp for up to 60 cycles, and the hold-off's trip in 30 mismatch samples.
 records: $(SIM_NEEDS)
 	signoff sim $(CONFIG) harvest --corner tt --at dv0=0.1,-0.1 --out build/records/preset
 	signoff sim $(CONFIG) startup --corner ss_cold --at vpp=4.5 --out build/records/startup
@@ -86,6 +89,13 @@ records: $(SIM_NEEDS)
 	    --out build/records/harvest_400hz
 	signoff sim $(CONFIG) harvest --corner tt,ss_cold,ff_hot --at vpp=3 -j 8 \
 	    --out build/records/harvest_3vpp
+	signoff sim $(CONFIG) harvest --corner tt,ss_cold,ff_hot --at vpp=3 --at nsettle=60 -j 8 \
+	    --out build/records/harvest_3vpp_settled
+	signoff sim $(CONFIG) harvest --corner tt,ss_cold,ff_hot --at vpp=4.5 -j 8 \
+	    --out build/records/harvest_4v5
+	signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot --at vpp=3 --at nmax=60 -j 8 \
+	    --out build/records/startup_3vpp
+	signoff sim records/hold_off.toml hold_off_trip --samples 30 -j 8 --out build/records/hold_off
 
 # Each block's shortest bench at the crossings of the ranges (corners in records/crossings.toml).
 crossings: $(SIM_NEEDS)

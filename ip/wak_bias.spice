@@ -42,9 +42,10 @@ XMPS3 SU VP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=4 ad=3    as=3    pd=9
 XCSU  SU VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * --- hold-off ------------------------------------------------------------------------------
-* The outputs are cut while VR is below UT' ln 2, about half of its law UT' ln 4: a core that
-* runs below that is starved by its supply, and so are the op-amps, which then cannot turn
-* their switches off at the current's zero. 16 um2 units, each 1/64 of MN1's current.
+* The outputs are cut while VR is below about 30 mV, where 8 units on VR carry as much as 4 on
+* VSS (50 to 62 % of its law): below that the core is starved by its supply, and so are the
+* op-amps, which then cannot turn their switches off at the current's zero.
+* 16 um2 units for a trip sigma of about 5 mV of VDD; each carries 1/64 of MN1's current
 XHA1  HA  VN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5
 XHA2  HA  VN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5
 XHA3  HA  VN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.75 as=0.75 pd=3.5 ps=3.5

@@ -554,3 +554,48 @@ charges after it. Failures met on the way, each at tt, s = -4 (circuit of commit
    output 8 mV high until the output's ripple at the peak was added.
 6. Charge back is counted twice: once out of VOUT, and once more from the next conduction,
    which starts Q_back/C_P later.
+
+## Below the control's range the switches sent charge back
+
+Seen: the recorded 3 Vpp harvest (make records, commit 256aab4, extracted) settled at 0.84 V at
+ss_cold with 9.96 nC back a cycle (64.3 %), and at 0.966 V at tt with 0.0126 nC, against 0.00086
+and 0.0010 nC at 4.5 Vpp. From 0 V at 3 Vpp the output settled at 0.79 V at tt, against 0.966 V
+from the preset.
+
+Cause: at ss_cold and 0.84 V the reference gives about 1 % of its law, but the gate still rises:
+XM2R pulls Y down to the negative drain, so XP4 sees more than VDD across it at any bias. Every
+pull-down scales with the bias, and after the zero the gate stayed at 0.85 to 0.91 V for about
+0.4 ms while up to 30 uA flowed back (sim run of the harvest bench, schematic). The op-amps also
+fail for want of supply, not bias alone: with the reference on a 1.8 V supply of its own and
+the op-amps at VDD = VOUT, ss_cold still sent back 10.9 nC at 0.82 V; at tt, with the op-amps'
+supply held apart from VOUT, the charge back read 0.0030, 0.00051 nC at 1.0 and 1.1 V (extracted)
+against 0.0126 nC at 0.966 V. No turn-off works at that supply, so the switches are held off.
+
+Fix, in three attempts, each checked on the harvest at 3 and 4.5 Vpp and the startup at 4.5 Vpp:
+
+1. A detector in the reference compares VR with UT' ln(b/a) (b units with their sources on VR
+   against a units on VSS, gates on VN, a PMOS mirror between them) and, below it, opens MN5's
+   and MN6's sources and holds IB1 and IB2 at VDD; in the op-amp the pull-up's mirror (XPD, XP4)
+   draws through XPL, a PMOS on IB, so a cut bias leaves nothing to lift the gate. With 9 : 4 the
+   trip sat at 1.082 V at ss_cold on a slow ramp, close to the 4.5 Vpp passive level; 2 : 1 put
+   it at VR = 30 mV at every corner, 1.066, 0.972 and 0.846 V (ss_cold, tt, ff_hot, schematic).
+   The 3 Vpp harvest then met its bound at every corner, but the 4.5 Vpp start at ss_cold took
+   34.2 cycles on the schematic and did not reach 90 % in 40 on the extraction: the output
+   levelled at 1.04 V, just below the trip. The cut op-amp let X follow SNS below ground through
+   the sense units, and the Miller capacitor took G to -0.35 V, which stopped the switch's channel
+   from sharing the body diode's current (1.064 V against 1.108 V with G tied to VSS through a
+   trial 100 MOhm, schematic, 4.5 Vpp, ss_cold).
+2. G held at VSS through the cut state: XNN (gate on VSS) draws current while SNS is below
+   ground, XPH mirrors it 80 : 1 into H and XNH clamps G. XPH's source is IB, which sits at VDD
+   only while cut; running, IB sits a PMOS threshold below VDD and XPH stays off even when a
+   turn-on draws SNS down. H keeps its charge until REF returns (XNHD). The first cut had XNN's
+   source on a node named SENSE inside the op-amp, whose port is SNS, and so floated: the hold
+   half worked and G rose to 0.28 V at the zero (0.0017 nC back at tt, 3 Vpp, schematic). With
+   the source on SNS the 4.5 Vpp start at ss_cold took 26.6 cycles (schematic).
+3. The macro's loop bench then found no operating point in one case at ff_hot, 1.8 V (transient
+   operating point failed, schematic and extracted), with the detector buffered by two
+   inverters driving strong pull-ups (W 1 / L 0.5). Unbuffered with the same pull-ups it ran
+   past its 10 minutes; with no pull-ups it converged, but at tt, 3 Vpp the op-amps stayed half
+   biased from IB's leakage (0.898 V, 0.0033 nC back). Kept: the detector's output HD drives the
+   output switches directly, and the pull-ups are weak (W 0.42 / L 10); the loop bench converges
+   (55.9 deg at worst at ff_hot, 1.8 V, schematic) and the cut states are as in attempt 2.

@@ -117,8 +117,8 @@ xnr-threshold: $(SIM_NEEDS)
 	signoff sim records/xnr_threshold.toml trim --corner ff_hot,ss_cold --at vdd=1.8,3.3 \
 	    --at xnr_shift=$(XNR_SHIFT) --samples 0 -j 3 --out build/records/xnr/runs 2>&1 \
 	    | tee build/records/xnr/summary.txt
-	grep -H "^TRIMREAD" build/records/xnr/runs/spec/trim/*/trim_ngspice.log \
-	    | tee -a build/records/xnr/summary.txt
+	grep -H -E "^ *[em]_(test|use)_" build/records/xnr/runs/spec/trim/*/trim_ngspice.log \
+	    >>build/records/xnr/summary.txt
 
 # Trim yield: 300 mismatch samples at every corner and both supply ends (YIELD_SAMPLES).
 YIELD_SAMPLES ?= 300

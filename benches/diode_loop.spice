@@ -42,11 +42,11 @@ RT1   vt1  t1   10k
 RT0   vt0  t0   10k
 
 * ------------------------------------------------------------------------------------------
-* All 8 codes at 50 uA, then at 10 uA
+* All 8 codes at 50 uA (the macro's loop bench reads 10 uA)
 * ------------------------------------------------------------------------------------------
 .control
 set num_threads=1
-foreach ival 50u 10u
+foreach ival 50u
   foreach word 4 5 6 7 0 1 2 3
     * word = s mod 8, bits b2 b1 b0
     let w = $word
@@ -89,12 +89,8 @@ foreach ival 50u 10u
     end
 
     let ugf = fc/1000
-    if $ival = 50u
-      echo "pm_deg = $&pm"
-      echo "ugf_khz = $&ugf"
-    else
-      echo "pm_10ua_deg = $&pm"
-    end
+    echo "pm_deg = $&pm"
+    echo "ugf_khz = $&ugf"
     echo "case: word $word gate $vgate V"
     destroy all
   end

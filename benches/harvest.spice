@@ -64,7 +64,9 @@ VPV0  pv0  0   {v0}
 VPTM  ptm  0   {tmeas}
 VPF   pf   0   {fsig}
 
-.tran 1u {tstop} 0 2u
+* step limit: 5 us moved the charge back at 400 Hz by up to 63% (design notes)
+.param tmaxstep=2u
+.tran 1u {tstop} 0 {tmaxstep}
 .ic v(ld)={v0} v(out)={v0} v(acp)={-vdn} v(acn)={v0+vdp}
 
 * ------------------------------------------------------------------------------------------

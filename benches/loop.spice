@@ -49,6 +49,10 @@ RTP2  vtp2  tp2   10k
 RTP1  vtp1  tp1   10k
 RTP0  vtp0  tp0   10k
 
+* H, the op-amps' hold-off node, starts at its running level: a node that a weak device holds,
+* and left to Newton the operating point of ACP at ff_hot, 1.8 V failed (design notes)
+.nodeset v(xadp.xoa.h)=0 v(xadn.xoa.h)=0
+
 * ------------------------------------------------------------------------------------------
 * Both diodes, all 8 codes, at 50 uA and then 10 uA
 * ------------------------------------------------------------------------------------------

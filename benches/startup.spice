@@ -13,6 +13,9 @@
 .csparam fsig={fsig}
 .csparam tcheck={ncheck/fsig}
 .csparam tmax={nmax/fsig}
+* step limit: 5 us gave cycles_to_90 within 0.001 cycle of 2 us (design notes)
+.param tmaxstep=5u
+.csparam tmaxstep={tmaxstep}
 
 .include ip/wakrect.spice
 
@@ -54,7 +57,8 @@ let t_max = tmax
 * change of its present one (that bound holds for output time constants up to 10 cycles; this
 * bench's is 6.6). Otherwise it runs to the end.
 stop when time > $&t_check
-tran 1u $&t_max 0 2u
+let t_step_max = tmaxstep
+tran 1u $&t_max 0 $&t_step_max
 let decided = 0
 let halts = 0
 while decided eq 0

@@ -60,7 +60,8 @@ ET0   bt0  0    vdd 0 {t0}
 * parameter probes
 VPTZ  ptz  0    {tzero}
 
-.tran 0.1u {tstop} 0 0.5u
+* a 1 us step limit: leads within 1.3 us and charge within 6% of 0.5 us (design notes)
+.tran 0.1u {tstop} 0 1u
 .ic v(d)={vstart} v(out)={vsup}
 
 * ------------------------------------------------------------------------------------------

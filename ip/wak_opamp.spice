@@ -95,12 +95,17 @@ XNZ  G   Z   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.5 as=1.5 pd=5.5
 * drain voltage, also when the loop lags, and a forced current cannot hold a kicked state.
 * W/L 3 sets the trip; L 0.75 near the switch's 0.5 keeps the ratio over the corners; 6.3 mV sigma
 XNR  WR  G   DRAIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=0.75 ad=1.69 as=1.69 pd=6    ps=6
-* cascode: XNB's Vgs at one unit's current equals XNW's at four, so WR sits at ground at the trip
+* cascode: XNB's Vgs at one unit's current sets WR near ground at the trip
 XNWa WB  WC  WR    VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4    ad=1.5  as=1.5  pd=5.5  ps=5.5
 XNWb WB  WC  WR    VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4    ad=1.5  as=1.5  pd=5.5  ps=5.5
 XNWc WB  WC  WR    VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4    ad=1.5  as=1.5  pd=5.5  ps=5.5
 XNWd WB  WC  WR    VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4    ad=1.5  as=1.5  pd=5.5  ps=5.5
-XNB  WC  WC  VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4    ad=1.5  as=1.5  pd=5.5  ps=5.5
+* four XNW units, two in series twice: one unit's W/L and short-channel law, half its sigma,
+* since a millivolt of WR is a tenth of the drain's -Vos at the trip
+XNBa WC  WC  NB    VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4    ad=1.5  as=1.5  pd=5.5  ps=5.5
+XNBb WC  WC  NB    VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4    ad=1.5  as=1.5  pd=5.5  ps=5.5
+XNBc NB  WC  VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4    ad=1.5  as=1.5  pd=5.5  ps=5.5
+XNBd NB  WC  VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4    ad=1.5  as=1.5  pd=5.5  ps=5.5
 * one unit from IB, the cascode's only standing current
 XPC  WC  IB  VDD   VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=4    ad=3    as=3    pd=9.5  ps=9.5
 * four units like XPC, flowing only while the replica conducts

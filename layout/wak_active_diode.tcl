@@ -67,7 +67,8 @@ set row_misc {
     {device    XN3    n     6     1     4   X     VSS     G}
     {device    XNR    n     2.25  0.75  1   G     D       WR}
     {device    XNW    n     2     4     4   WC    WR      WB}
-    {device    XNB    n     2     4     1   WC    VSS     WC}
+    {device    XNBT   n     2     4     2   WC    NB      WC}
+    {device    XNBB   n     2     4     2   WC    VSS     NB}
     {device    XND    n     1     0.5   1   ZD    KB      KD}
     {device    XNK    n     1     0.5   1   WB    KD      X}
     {device    XNG    n     1     0.5   1   WB    GK      G}
@@ -105,7 +106,7 @@ set resistor  {XRS    13.5  7         SNS    SENSE}
 # channel on the other; a net has one metal 2 track a channel, and metal 3 trunks join them.
 set channel(sd_array)    {VSS SENSE REF X Y Z ZR ZD DC D}
 set channel(g_array)     {VSS REF GA GB G}
-set channel(sd_misc)     {VDD VSS T0B T0P T1B T1P T2B T2P GA GB WC REF X DC G Y D WB WR GK KB KD CB UP SENSE NR IB H}
+set channel(sd_misc)     {VDD VSS T0B T0P T1B T1P T2B T2P GA GB WC NB REF X DC G Y D WB WR GK KB KD CB UP SENSE NR IB H}
 set channel(g_misc)      {REF T0 T1 T2 T0B T1B T2B T0P T1P WC T2P SENSE X Y Z G WB IB ZD VSS NR H}
 set channel(sd_lower)    {VDD IB REF X Z ZR ZD}
 set channel(g_loads)     {IB ZR}

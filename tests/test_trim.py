@@ -89,16 +89,39 @@ def test_deck_reads_each_diode_in_its_own_step():
         k = next(i for i, line in enumerate(lines) if line.startswith(temp))
         assert lines[k - 1] == "reset" and lines[k + 1].startswith("tran ")
     t_end = trim.step_start("acp", 3) + trim.T_STEP
-    assert f"meas tran e_use_acp_7 find v(acp) at={t_end:.6e}" in deck
+    assert f"meas tran e_test_acp_7 find v(acp) at={t_end:.6e}" in deck
     # the last reading lies inside the transient, not on its last point
     assert t_end < trim.t_stop()
+    # in use only s = 0 and the pick are read, each diode in its own step
+    t_use = trim.use_step_start("acp", "pick") + trim.T_STEP
+    assert f"meas tran e_use_acp_pick find v(acp) at={t_use:.6e}" in deck
+    assert t_use < trim.t_stop(len(trim.USE_STEPS))
+    assert f"tran 2u {trim.t_stop(len(trim.USE_STEPS)):.6e} 0 5u" in deck
+    assert not any(line.startswith("meas tran e_use_acn_4 ") for line in lines)
+
+
+def test_use_pins_hold_s0_then_the_pick():
+    """In use each word is 0 through the s = 0 step and its pick from its pick step on; the
+    ACN current flows first, then the ACP one, each over two steps."""
+    for word, diode in (("n", "acn"), ("p", "acp")):
+        for bit in (2, 1, 0):
+            pwl = trim.use_pin_pwl(word, bit)
+            body = pwl[pwl.index("(") + 1:pwl.rindex(")")].split()
+            assert body[-1] == f"{{a{word}{bit}*vsup}}" and body[1] == body[3] == "0"
+            assert float(body[2]) == pytest.approx(trim.use_step_start(diode, "pick"))
+    pwl = trim.current_pwl(len(trim.USE_STEPS), "iuse")
+    assert "{iuse}" in pwl and "{-iuse}" in pwl
+    body = pwl[pwl.index("(") + 1:pwl.rindex(")")].split()
+    t_rev = float(body[4])
+    assert trim.use_step_start("acn", "pick") + trim.T_STEP <= t_rev
+    assert t_rev < trim.use_step_start("acp", "zero")
 
 
 # --- reading the log ----------------------------------------------------------------------
 
 def test_parse_nominal_case():
     r = trim.parse_readings(nominal_text())
-    assert len(r) == 2 + 2 * 2 * 8
+    assert len(r) == 2 + 2 * 8 + 2 * 2
     assert r[("test", "vdd", 0)][0] == pytest.approx(2.8)
     assert r[("use", "vdd", 0)][0] == pytest.approx(3.3)
 
@@ -117,7 +140,8 @@ def test_readings_are_the_measures_to_seven_digits():
     assert r[("test", "acn", -4)][0] == float(line.split("=")[1])
 
 
-@pytest.mark.parametrize("cut", ["m_use_acp_6 ", "e_test_acn_0 ", "vsup_use "])
+@pytest.mark.parametrize("cut", ["m_use_acp_pick ", "e_use_acn_zero ", "e_test_acn_0 ",
+                                 "vsup_use "])
 def test_missing_reading_fails(cut):
     text = "\n".join(l for l in nominal_text().splitlines() if not l.startswith(cut))
     with pytest.raises(ValueError, match="missing"):
@@ -139,6 +163,7 @@ def test_empty_log_fails():
                                  "e_test_acn_4        =  abc",
                                  "e_test_acn_4        =  nan",
                                  "e_test_acn_9        =  -2.1e-02",
+                                 "e_use_acn_5         =  -2.1e-02",
                                  "vsup_test           =  failed"])
 def test_garbled_reading_fails(bad):
     name = bad.split()[0] + " "
@@ -148,7 +173,7 @@ def test_garbled_reading_fails(bad):
 
 
 def test_repeated_reading_fails():
-    line = next(l for l in nominal_text().splitlines() if l.startswith("e_use_acn_5 "))
+    line = next(l for l in nominal_text().splitlines() if l.startswith("e_use_acn_zero "))
     with pytest.raises(ValueError, match="twice"):
         trim.parse_readings(nominal_text() + line + "\n")
 
@@ -320,7 +345,8 @@ def test_unsettled_code_not_chosen_leaves_the_trim_alone():
 def test_unsettled_nearest_code_gives_way_to_the_next():
     """ACP's nearest code, +1 (21.33 mV), rings at the test condition: s = 0 (18.53 mV) is
     taken over +2 (23.86 mV), and its offset in use is reported."""
-    values, _ = figure_values(nominal_text({("test", "acp", 1)}))
+    values, _ = figure_values(make_trim_log.text({("test", "acp", 1)},
+                                                 picks=(("acn", -2), ("acp", 0))))
     assert values["code"] == [0.0, -2.0]
     assert values["offset_mv"][0] == pytest.approx(make_trim_log.law_mv(0, 70.0) - 3.0,
                                                    abs=1e-3)
@@ -331,12 +357,6 @@ def test_unsettled_s0_leaves_out_both_reaches_of_that_diode():
     assert len(values["reach_up_mv"]) == 1 and len(values["reach_down_mv"]) == 1
     assert values["code"] == [1.0, -2.0]
     assert sum("acp: no reach" in n for n in notes) == 2
-
-
-def test_unsettled_use_reading_off_the_chosen_code_is_not_used():
-    values, _ = figure_values(nominal_text({("use", "acp", 3), ("use", "acn", 1)}))
-    nominal, _ = figure_values(nominal_text())
-    assert values == nominal
 
 
 def test_unsettled_use_reading_at_s0_leaves_out_the_untrimmed_offset():
@@ -395,7 +415,8 @@ def test_kicked_code_not_chosen_is_left_out_with_a_note():
 def test_kicked_nearest_code_gives_way_to_the_next():
     """A kicked reading is settled and reads 85 mV: far from 20 mV, but it must not count as
     a usable offset either. ACN's s = -2 kicked: s = -1 (20.97 mV) is taken over -3."""
-    values, notes = figure_values(make_trim_log.text(kicked={("test", "acn", -2)}))
+    values, notes = figure_values(make_trim_log.text(kicked={("test", "acn", -2)},
+                                                     picks=(("acn", -1), ("acp", 1))))
     assert values["code"] == [1.0, -1.0]
     assert values["offset_mv"][1] == pytest.approx(make_trim_log.law_mv(-1, 70.0) + 4.0,
                                                    abs=1e-3)
@@ -405,12 +426,6 @@ def test_kicked_nearest_code_gives_way_to_the_next():
 def test_chosen_code_kicked_in_use_fails_the_part():
     with pytest.raises(ValueError, match="use acp code 1: kicked"):
         trim.figures(trim.parse_readings(make_trim_log.text(kicked={("use", "acp", 1)})))
-
-
-def test_kicked_use_reading_off_the_chosen_code_is_not_used():
-    values, _ = figure_values(make_trim_log.text(kicked={("use", "acp", 3), ("use", "acn", 2)}))
-    nominal, _ = figure_values(nominal_text())
-    assert values == nominal
 
 
 def test_kicked_use_reading_at_s0_leaves_out_the_untrimmed_offset():
@@ -547,7 +562,9 @@ def test_deck_runs_the_turn_offs_after_the_pick_at_the_use_condition():
     pick = deck.index('echo "TRIMPICK acn $pick_acn"')
     assert max(k for k, line in enumerate(deck) if line.startswith("let pick_acp")) < pick
     trans = [k for k, line in enumerate(deck) if line.startswith("tran ")]
-    assert len(trans) == 4 and trans[1] < pick < trans[2]
+    # the readings in use follow the pick, and the turn-offs follow them
+    assert len(trans) == 4 and trans[0] < pick < trans[1]
+    assert pick < deck.index("alterparam usep=1") < trans[1]
     for k in trans[2:]:
         assert deck[k - 1] == "option temp=70.0" and deck[k - 2] == "reset"
     assert "alterparam acncode=$pick_acn" in deck and "alterparam acpcode=$pick_acp" in deck
@@ -558,7 +575,7 @@ def test_deck_runs_the_turn_offs_after_the_pick_at_the_use_condition():
     _, theta0, stop = trim.turn_off_source(3.3)
     assert any(line.startswith("ITRN trn VOUT SIN(") and f"{theta0:.6f}" in line
                for line in deck)
-    assert f"tran 0.1u {stop:.6e} 0 0.5u" in deck
+    assert f"tran 0.1u {stop:.6e} 0 1u" in deck
 
 
 def write_turn_offs(folder, options=None):

@@ -22,15 +22,19 @@ KICKED_MV         = 50.0       # above this a reading is the kick's second state
 CODES             = tuple(range(-4, 4))
 DIODES            = ("acp", "acn")   # order of the printed figures
 CONDITIONS        = ("test", "use")
+# In use a part is read at s = 0 (the untrimmed offset) and at its chosen code; the tester
+# reads all eight codes.
+USE_STEPS         = ("zero", "pick")
 
 # --- timeline of one transient (s) ------------------------------------------------------------
 # Each reading is taken at the end of its step and at three quarters of it, and the two must
 # agree within SETTLE_MV. The first code of each diode waits longer (T_START, T_SWAP) because
-# its op-amp comes out of saturation there.
+# its op-amp comes out of saturation there. Steps of 0.75 ms read within 0.004 mV of 1.5 ms
+# ones; 0.5 ms left readings unsettled after the sign bit's change (design notes).
 T_RAMP            = 100e-6
-T_START           = 4.5e-3
-T_STEP            = 1.5e-3
-T_SWAP            = 1.5e-3
+T_START           = 2.25e-3
+T_STEP            = 0.75e-3
+T_SWAP            = 0.75e-3
 T_EDGE            = 2e-6
 SETTLE_MV         = 0.2
 NGSPICE_TIMEOUT_S = 600
@@ -68,10 +72,21 @@ def code_bits(s):
     return (u >> 2) & 1, (u >> 1) & 1, u & 1
 
 
-def step_start(diode, s):
-    """Start time of the step that reads diode at code s (ACN first, then ACP)."""
-    k = CODES.index(s) + (0 if diode == "acn" else len(CODES))
+def _start(diode, k, count):
+    """Start of step k of count steps a diode (ACN first, then ACP)."""
+    k = k + (0 if diode == "acn" else count)
     return T_START + k * T_STEP + (0.0 if diode == "acn" else T_SWAP)
+
+
+def step_start(diode, s):
+    """Start time of the test step that reads diode at code s (ACN first, then ACP)."""
+    return _start(diode, CODES.index(s), len(CODES))
+
+
+def use_step_start(diode, step):
+    """Start time of the step in use that reads diode at s = 0 ("zero") or at its chosen
+    code ("pick")."""
+    return _start(diode, USE_STEPS.index(step), len(USE_STEPS))
 
 
 def code_start(diode, s):
@@ -82,9 +97,9 @@ def code_start(diode, s):
     return step_start(diode, s)
 
 
-def t_stop():
+def t_stop(count=len(CODES)):
     # 100 us past the last reading: a measure at the very last time point fails in ngspice
-    return T_START + 2 * len(CODES) * T_STEP + T_SWAP + 100e-6
+    return T_START + 2 * count * T_STEP + T_SWAP + 100e-6
 
 
 def _pwl(points):
@@ -106,12 +121,21 @@ def trim_pin_pwl(bit):
     return _pwl(pts)
 
 
-def current_pwl():
-    """Forced current from ACN to ACP in units of {itest}: +I while ACN is tested, -I while
-    ACP is."""
-    t_rev = code_start("acp", CODES[0])
-    return _pwl([(0.0, 0), (T_RAMP, "{itest}"), (t_rev, "{itest}"),
-                 (t_rev + 10 * T_EDGE, "{-itest}")])
+def current_pwl(count=len(CODES), level="itest"):
+    """Forced current from ACN to ACP in units of {level}: +I while ACN is read, -I while ACP
+    is, with count steps a diode."""
+    t_rev = _start("acp", 0, count) - T_SWAP
+    return _pwl([(0.0, 0), (T_RAMP, f"{{{level}}}"), (t_rev, f"{{{level}}}"),
+                 (t_rev + 10 * T_EDGE, f"{{-{level}}}")])
+
+
+def use_pin_pwl(word, bit):
+    """PWL of one trim pin in use, word "n" (ACN) or "p" (ACP): 0 through the s = 0 steps,
+    then the chosen code's bit ({an2} .. {ap0}, set from the pick) times {vsup} from the
+    diode's own pick step on."""
+    diode = "acn" if word == "n" else "acp"
+    t0 = use_step_start(diode, "pick")
+    return _pwl([(0.0, "0"), (t0, "0"), (t0 + T_EDGE, f"{{a{word}{bit}*vsup}}")])
 
 
 def turn_off_source(vdd):
@@ -159,8 +183,9 @@ def build_deck(header, netlist, root, use_temp, use_vdd):
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(root, 'ip', 'wakrect.spice')}",
-        f".param vsup={TEST_VDD_V} phase=0 side=1 acncode=0 acpcode=0",
-        f".param itest={{(1 - phase)*{TEST_CURRENT_A:g}}}",
+        f".param vsup={TEST_VDD_V} phase=0 usep=0 side=1 acncode=0 acpcode=0",
+        f".param itest={{(1 - phase)*(1 - usep)*{TEST_CURRENT_A:g}}}",
+        f".param iuse={{(1 - phase)*usep*{TEST_CURRENT_A:g}}}",
         ".param onn={phase*(side > 0 ? 1 : 0)} onp={phase*(side < 0 ? 1 : 0)}",
         ".param an2={acncode < 0 ? 1 : 0} an1={floor((acncode + 4*an2)/2)}",
         ".param an0={acncode + 4*an2 - 2*an1}",
@@ -172,9 +197,11 @@ def build_deck(header, netlist, root, use_temp, use_vdd):
         "* The turn-off runs (phase 1) leave VDD forced and the rest of the tester off.",
         f"VOUTF vof 0 pwl(0 0 {T_RAMP:.6e} {{vsup}})",
         "ROUTF vof VOUT {phase > 0 ? 1e12 : 1}",
-        f"VDDF vdf 0 pwl(0 0 {T_RAMP:.6e} {{vsup}})",
+        # the turn-off runs start with VDD up and the reference running, as in use
+        f"VDDF vdf 0 pwl(0 {{phase*vsup}} {T_RAMP:.6e} {{vsup}})",
         "RDDF vdf VDD 1",
         f"ITST ACN ACP {current_pwl()}",
+        f"ITSU ACN ACP {current_pwl(len(USE_STEPS), 'iuse')}",
         "RITST ACN ACP {phase > 0 ? 1e15 : 100meg}",
         "CPRP ACP 0 {phase > 0 ? 1f : 100p}",
         "CPRN ACN 0 {phase > 0 ? 1f : 100p}",
@@ -193,41 +220,51 @@ def build_deck(header, netlist, root, use_temp, use_vdd):
         f"RLT VOUT 0 {{phase > 0 ? {TURN_OFF_RLOAD:g} : 1e12}}",
         f".ic v(trn)={{onn > 0 ? {TURN_OFF_START_V:g} : onp*vsup}}"
         f" v(trp)={{onp > 0 ? {TURN_OFF_START_V:g} : onn*vsup}} v(VOUT)={{phase*vsup}}",
-        "* Trim pins: both words follow one sequence, each pin through 10 kOhm; in the",
-        "* turn-off runs each word holds its diode's picked code.",
+        "* Trim pins, each through 10 kOhm: at test both words follow one sequence; in use",
+        "* each word is 0, then its diode's picked code; in the turn-off runs each word holds",
+        "* its diode's picked code.",
     ]
     for bit in (2, 1, 0):
         lines.append(f"VT{bit} t{bit}f 0 {trim_pin_pwl(bit)}")
         for word, code in (("P", "ap"), ("N", "an")):
-            lines.append(f"BT{word}{bit} t{word.lower()}{bit}d 0 "
-                         f"V=({{1 - phase}})*v(t{bit}f) + ({{phase*{code}{bit}*vsup}})")
-            lines.append(f"RT{word}{bit} t{word.lower()}{bit}d T{word}{bit} 10k")
+            w = word.lower()
+            lines.append(f"VU{word}{bit} u{w}{bit}f 0 {use_pin_pwl(w, bit)}")
+            lines.append(f"BT{word}{bit} t{w}{bit}d 0 "
+                         f"V=({{(1 - phase)*(1 - usep)}})*v(t{bit}f)"
+                         f" + ({{(1 - phase)*usep}})*v(u{w}{bit}f) + ({{phase*{code}{bit}*vsup}})")
+            lines.append(f"RT{word}{bit} t{w}{bit}d T{word}{bit} 10k")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(acp) v(acn) v(vdd) v(xdut.xadp.g) v(xdut.xadn.g) i(vmn) i(vmp)"]
     for cond, temp, vdd in (("test", TEST_TEMP_C, TEST_VDD_V), ("use", use_temp, use_vdd)):
+        if cond == "use":
+            lines += ['echo "TRIMPICK acn $pick_acn"', 'echo "TRIMPICK acp $pick_acp"',
+                      "alterparam usep=1", "alterparam acncode=$pick_acn",
+                      "alterparam acpcode=$pick_acp"]
+        count = len(CODES) if cond == "test" else len(USE_STEPS)
         # `reset` restores the options of the deck, so the temperature is set after it
         # (an `option temp` before the reset left the run at the corner's temperature).
         lines += [f"alterparam vsup={vdd}", "reset", f"option temp={temp}",
                   # a 5 us step limit: with 10 us the reading at the lowest code wandered by
                   # 0.2 mV in some mismatch samples (an integration artefact; design notes)
-                  f"tran 2u {t_stop():.6e} 0 5u"]
+                  f"tran 2u {t_stop(count):.6e} 0 5u"]
         lines.append(f"meas tran vsup_{cond} find v(vdd) at={T_START - T_STEP / 2:.6e}")
         for diode in ("acn", "acp"):
-            for s in CODES:
-                t_end = step_start(diode, s) + T_STEP
-                t_mid = step_start(diode, s) + 0.75 * T_STEP
-                tag = f"{cond}_{diode}_{s + 4}"
-                lines.append(f"meas tran e_{tag} find v({diode}) at={t_end:.6e}")
-                lines.append(f"meas tran m_{tag} find v({diode}) at={t_mid:.6e}")
+            if cond == "test":
+                steps = [(str(s + 4), step_start(diode, s)) for s in CODES]
+            else:
+                steps = [(step, use_step_start(diode, step)) for step in USE_STEPS]
+            for index, t0 in steps:
+                tag = f"{cond}_{diode}_{index}"
+                lines.append(f"meas tran e_{tag} find v({diode}) at={t0 + T_STEP:.6e}")
+                lines.append(f"meas tran m_{tag} find v({diode}) at={t0 + 0.75 * T_STEP:.6e}")
         if cond == "test":
             for diode in ("acn", "acp"):
                 lines += pick_lines(diode)
-    lines += ['echo "TRIMPICK acn $pick_acn"', 'echo "TRIMPICK acp $pick_acp"',
-              "alterparam phase=1", "alterparam acncode=$pick_acn",
-              "alterparam acpcode=$pick_acp"]
+    lines += ["alterparam phase=1"]
     for side, diode in ((1, "acn"), (-1, "acp")):
         lines += [f"alterparam side={side}", "reset", f"option temp={use_temp}",
-                  f"tran 0.1u {stop:.6e} 0 0.5u",
+                  # the step limit of benches/turn_off.spice
+                  f"tran 0.1u {stop:.6e} 0 1u",
                   f"let gate_v = v(xdut.xad{diode[-1]}.g)",
                   f"let drain_v = v({diode})",
                   f"let back_a = i(vm{diode[-1]})",
@@ -237,10 +274,12 @@ def build_deck(header, netlist, root, use_temp, use_vdd):
 
 
 def parse_readings(text):
-    """Readings from the run's log: {(cond, diode, code): (volts at end, volts at 3/4)}.
+    """Readings from the run's log: {(cond, diode, key): (volts at end, volts at 3/4)}, key the
+    code s at test and the step ("zero", "pick") in use.
 
-    They are the deck's measure lines e_COND_DIODE_K and m_COND_DIODE_K, K = s + 4, and
-    vsup_COND, given as {(cond, 'vdd', 0): (volts, volts)} for the supply actually applied.
+    They are the deck's measure lines e_COND_DIODE_K and m_COND_DIODE_K, K = s + 4 at test and
+    the step's name in use, and vsup_COND, given as {(cond, 'vdd', 0): (volts, volts)} for the
+    supply actually applied.
     Raises ValueError when a reading is missing, repeated or not a finite number, or when the
     run did not finish."""
     found = {}
@@ -253,9 +292,12 @@ def parse_readings(text):
         supply = SUPPLY_RE.match(line)
         if m:
             which, cond, diode, index, value = m.groups()
-            if index not in [str(s + 4) for s in CODES]:
+            if cond == "test" and index in [str(s + 4) for s in CODES]:
+                key = (which, cond, diode, int(index) - 4)
+            elif cond == "use" and index in USE_STEPS:
+                key = (which, cond, diode, index)
+            else:
                 raise ValueError(f"garbled reading line: {line.strip()!r}")
-            key = (which, cond, diode, int(index) - 4)
         elif supply:
             cond, value = supply.groups()
             key = ("vdd", cond)
@@ -278,7 +320,7 @@ def parse_readings(text):
             raise ValueError(f"readings missing, first the supply of {cond}")
         out[(cond, "vdd", 0)] = (found[("vdd", cond)], found[("vdd", cond)])
         for diode in DIODES:
-            for s in CODES:
+            for s in (CODES if cond == "test" else USE_STEPS):
                 pair = [found.get((which, cond, diode, s)) for which in ("e", "m")]
                 if None in pair:
                     raise ValueError(f"readings missing, first {(cond, diode, s)}")
@@ -444,10 +486,14 @@ def figures(readings):
                 notes.append(f"{diode} code {s} unusable, test reading "
                              + unusable_note(readings, "test", diode, s))
         s = chosen_code(readings, diode)
-        if kicked(readings, "use", diode, s):
+        if kicked(readings, "use", diode, "pick"):
             raise ValueError(f"use {diode} code {s}: "
-                             + unusable_note(readings, "use", diode, s))
-        out_off.append(("offset_mv", offset_at(readings, "use", diode, s)))
+                             + unusable_note(readings, "use", diode, "pick"))
+        try:
+            out_off.append(("offset_mv", offset_at(readings, "use", diode, "pick")))
+        except ValueError:
+            raise ValueError(f"use {diode} code {s}: "
+                             + unusable_note(readings, "use", diode, "pick")) from None
         out_code.append(("code", float(s)))
         up, down = reach_mv(offs, codes)
         for name, value, out in (("reach_up_mv", up, out_up), ("reach_down_mv", down, out_down)):
@@ -460,11 +506,11 @@ def figures(readings):
         else:
             out_step.append(("step_min_mv", float(step_sizes_mv(offs, codes).min())))
     untrimmed = []
-    if usable(readings, "use", "acn", 0):
-        untrimmed.append(("offset_untrimmed_mv", offset_at(readings, "use", "acn", 0)))
+    if usable(readings, "use", "acn", "zero"):
+        untrimmed.append(("offset_untrimmed_mv", offset_at(readings, "use", "acn", "zero")))
     else:
         notes.append("acn: no offset_untrimmed_mv, its reading in use at s = 0 "
-                     + unusable_note(readings, "use", "acn", 0))
+                     + unusable_note(readings, "use", "acn", "zero"))
     return (out_off + out_code + untrimmed + out_up + out_down + out_step), notes
 
 

@@ -52,9 +52,16 @@ layout-png: layout
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run whole, even when one before it failed; the status is kept.
+# Every configuration is run whole, all of them at once (the diode's is short and mostly
+# serial, beside the macro's), each into its own log, printed in turn; the worst status is kept.
 signoff: $(SIM_NEEDS)
-	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=$$?; done; exit $$rc
+	@mkdir -p build/ci; rm -f build/ci/*.log build/ci/*.rc
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c >build/ci/$$n.log 2>&1; echo $$? >build/ci/$$n.rc ) & \
+	done; wait
+	@rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/ci/$$n.log; r=$$(cat build/ci/$$n.rc 2>/dev/null); \
+	  [ "$$r" = 0 ] || { [ -n "$$r" ] && rc=$$r || rc=1; }; done; exit $$rc
 
 pending:
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
@@ -78,22 +85,22 @@ clean:
 
 # --- recorded runs outside CI ---------------------------------------------------------------
 
-# Harvest with its preset moved by +/-100 mV; start-up at ss, 0 C from 4.5 Vpp; harvest at
-# 400 Hz; below the control's range, the harvest at 3 Vpp (from the preset, and settled for 60
-# cycles so that the cut state's efficiency prints) against 4.5 Vpp, the start from 0 V at
-# 3 Vpp for up to 60 cycles, and the hold-off's trip in 30 mismatch samples.
+# Harvest with its preset moved by +/-100 mV; harvest at s = -3, where the loop's margin at
+# 10 uA is least, at every corner; below the control's range, the harvest at 3 Vpp (from the
+# preset, and settled for 60 cycles so that the cut state's efficiency prints), the start from
+# 0 V at 3 Vpp for up to 60 cycles, and the hold-off's trip in 30 mismatch samples. The 400 Hz
+# and 4.5 Vpp harvests and the 4.5 Vpp start are CI's rows.
+# records/records.toml has the two benches and no rows, so each runs at the settings named.
+RECORDS := records/records.toml
 records: $(SIM_NEEDS)
-	signoff sim $(CONFIG) harvest --corner tt --at dv0=0.1,-0.1 --out build/records/preset
-	signoff sim $(CONFIG) startup --corner ss_cold --at vpp=4.5 --out build/records/startup
-	signoff sim $(CONFIG) harvest --corner tt,ss_cold,ff_hot --at fsig=400 -j 8 \
-	    --out build/records/harvest_400hz
-	signoff sim $(CONFIG) harvest --corner tt,ss_cold,ff_hot --at vpp=3 -j 8 \
+	signoff sim $(RECORDS) harvest --corner tt --at dv0=0.1,-0.1 -j 2 --out build/records/preset
+	signoff sim $(RECORDS) harvest --corner tt,ss_cold,ff_hot --at trim=-3 -j 3 \
+	    --out build/records/harvest_s-3
+	signoff sim $(RECORDS) harvest --corner tt,ss_cold,ff_hot --at vpp=3 -j 3 \
 	    --out build/records/harvest_3vpp
-	signoff sim $(CONFIG) harvest --corner tt,ss_cold,ff_hot --at vpp=3 --at nsettle=60 -j 8 \
+	signoff sim $(RECORDS) harvest --corner tt,ss_cold,ff_hot --at vpp=3 --at nsettle=60 -j 3 \
 	    --out build/records/harvest_3vpp_settled
-	signoff sim $(CONFIG) harvest --corner tt,ss_cold,ff_hot --at vpp=4.5 -j 8 \
-	    --out build/records/harvest_4v5
-	signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot --at vpp=3 --at nmax=60 -j 8 \
+	signoff sim $(RECORDS) startup --corner tt,ss_cold,ff_hot --at vpp=3 --at nmax=60 -j 3 \
 	    --out build/records/startup_3vpp
 	signoff sim records/hold_off.toml hold_off_trip --samples 30 -j 8 --out build/records/hold_off
 

@@ -515,10 +515,10 @@ plan review of the whole macro drawn (P1 to P4) belong to the redraw of the cell
        and both faults of the diode's configuration fail as they should (turn-off CI run).
    * - T11. Below the control's range the gates still rise: at 3 Vpp, ss_cold, 7.9 nC back.
      - medium
-     - None yet.
-     - Harvest at 3 Vpp, every corner (make records, commit 256aab4): 9.96 nC at ss_cold
-       (0.84 V, 64.3 %), 0.0126 nC at tt, 0.0024 nC at ff_hot, against 0.00086, 0.0010 and
-       0.0034 nC at 4.5 Vpp. Not met; listed on the pending list.
+     - The hold-off, built with U8 (section 10).
+     - Harvest at 3 Vpp, every corner (make records, commit 256aab4, before the hold-off):
+       9.96 nC at ss_cold (0.84 V, 64.3 %), 0.0126 nC at tt, 0.0024 nC at ff_hot, against
+       0.00086, 0.0010 and 0.0034 nC at 4.5 Vpp. With the hold-off: section 10, U8.
    * - T12. No output limit: 4.27 V at 1 MOhm and 9 Vpp.
      - medium
      - The datasheet states the absolute maximum and its condition; a shunt limit is a later
@@ -543,7 +543,128 @@ every corner and both supply ends all gave values (offset after trim 16.56 to 23
 12-sample trim run at ff_hot gave every reading after the kick's hold was added. The listed
 settling miss of the earlier yield run stays on the pending list with that reason.
 
-The planted switch-width fault is caught by model_ron at tt and ss_cold; at ff_hot the model
-bench's noise run, with the tenfold narrower switch, finds no unity-gain crossing and the bench
-exits before it prints ron_ohm, which signoff counts as an error, not a catch. It is on the
-pending list.
+The planted switch-width fault was caught by model_ron at tt and ss_cold; at ff_hot the model
+bench's noise run, with the tenfold narrower switch, found no unity-gain crossing and the bench
+exited before it printed ron_ohm, which signoff counts as an error, not a catch (U5, section 10,
+which closes it).
+
+10. Review of the fourth landing
+--------------------------------
+
+U1 to U11 come from a review of commit f96353e (the turn-off before the current's zero), P1 to
+P4 from the review of the plan for the whole macro drawn. The runs named here are:
+
+- *signoff run*: ``signoff run signoff/wakrect.toml`` on commit 9c1ed54 outside CI (26 min
+  27 s on 8 cores, spec 1263 s); the figures are the extracted active diode's (capacitance
+  only) with the PMOS pair and the reference as schematics. Every row was met except
+  backflow_400hz; the run failed only on pending rows left to remove, which are removed.
+- *sim run*: ``signoff sim CONFIG BENCH`` on the circuit of commit 9c1ed54 (extracted), at
+  the corners named.
+- *records*: ``make records`` and ``make xnr-threshold`` on commit 9c1ed54.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - U1. A forced DC current can hold the kick's second state: with XNR's threshold 30 mV
+       high at ff, 70 C, 3.3 V, in-use readings at -88.8 to -90.3 mV, settled.
+     - high
+     - The replica XNR (W 2.25 / L 0.75) reads the switch current at the switch's own drain
+       voltage, its far end held near ground by a cascode; XNB of four units for half its
+       sigma; the procedure rejects a reading above 50 mV.
+     - ``make xnr-threshold`` (XNR's threshold -18.9 and +18.9 mV, 3 sigma, in both diodes,
+       ff_hot and ss_cold, 1.8 and 3.3 V): all 32 readings of each of the 8 runs regulate,
+       10.96 to 34.17 mV, settled within 0.003 mV. Trim rows at every corner (signoff run):
+       no reading unusable as kicked. The trip's spread: design notes, "The kick's replica
+       read the gate".
+   * - U2. s = -2 falls 9.1 to 9.5 us after the drain's zero at ss_cold; the used codes were
+       not held.
+     - high
+     - The replica's fix of U1.
+     - Rows turnoff_lead_codes and backflow_codes on the turn-off bench at all eight codes,
+       both supply ends, every corner (signoff run): leads 21.3 to 111.0 us, at most
+       0.00021 nC. Harvest rows with s = -2 (turnoff_lead, backflow, chatter): 23.8 us at
+       least, at most 0.0047 nC, no extra turn-on.
+   * - U3. Under mismatch the turn-off was not shown: 0.067 and 0.0225 nC back in 20
+       samples at ss, 0 C, s = -4.
+     - high
+     - The trim runs each diode's turn-off at its picked code in the same sample; the
+       cascode's XNB of four units (design notes, "Turn-off at the trimmed code under
+       mismatch").
+     - Row backflow_trimmed, 30 samples, every corner, both supply ends (signoff run): 0.00034
+       to 0.00067 nC. The lead (stretch row) is negative in 1 of 360 turn-offs, -1.42 us
+       (ss_cold, 1.8 V, sample 16).
+   * - U4. switch_ron misses once the wires' resistance is extracted (202.29 ohm at
+       ff_hot); the diode's configuration extracted capacitance only.
+     - high
+     - The diode's configuration extracts resistance too; the redraw widens the tracks.
+     - switch_ron on the resistance extraction (sim run, diode configuration): 194.39,
+       193.01 and 199.80 ohm (tt, ss_cold, ff_hot), met by 0.2 ohm since the cell grew;
+       listed with the redraw on the pending list.
+   * - U5. The model's planted fault gives no figure at ff_hot.
+     - medium
+     - The model bench prints each block figure as soon as its run is read; the row
+       model_ron is judged on the model's R_on block run alone (bench model_ron, the same
+       deck and reading).
+     - switch_width_cut (sim run of the block bench on a patched copy): 826.2, 866.2 and
+       828.3 ohm at tt, ss_cold and ff_hot against 200; unpatched 78.6, 76.8 and 84.2 ohm,
+       as the full model bench prints.
+   * - U6. 400 Hz sends charge back: 0.042, 0.377 and 0.0039 nC at s = 0.
+     - medium
+     - Three attempts of its own (design notes, "Charge back at 400 Hz"), then the
+       cascode's fix.
+     - Row backflow_400hz at s = -4 and 0 (signoff run): 0.0019 to 0.0041 nC except
+       ss_cold, s = 0: 0.0057 nC. Not met; on the pending list with its best figure.
+   * - U7. The margin at 10 uA is 17.5 deg (ff_hot, 3.3 V, s = -3), not 20 to 40 deg as
+       recorded.
+     - medium
+     - The record corrected; the turn-off rows cover every code.
+     - Macro loop bench at 10 uA (sim run, every corner): 16.7 deg at ff_hot, 3.3 V, 18.5 deg
+       at tt, 3.3 V, all at s = -3; the pending list says so. Harvest at s = -3 at every
+       corner (records): see the design notes.
+   * - U8. Below the control's range: 3 Vpp, ss_cold, 9.96 nC back; from 0 V at 3 Vpp two
+       steady states; at 4.5 Vpp and 50 kOhm the output is 1.43 to 1.46 V and the gate falls
+       after the zero.
+     - medium
+     - The hold-off (T11): below about 30 mV of VR the reference cuts both op-amps' bias,
+       the pull-up draws through a PMOS on IB and G is held at VSS, so the body diodes
+       rectify.
+     - Harvest at 4.5 Vpp and 50 kOhm (signoff run): output 1.432 to 1.485 V, the gate
+       ahead of the zero by 25.0 us at least. 3 Vpp harvest and start from 0 V (records):
+       see the design notes. The datasheet's operating conditions name both outputs.
+   * - U9. The record: switch_ron "met" on capacitance only; headline and fault figures
+       older than their run; pending reasons on old commits.
+     - medium
+     - The datasheet, README and pending list rewritten from the runs named here.
+     - This record and the datasheet's figures name their runs.
+   * - U10. The layout against the turn-off circuit: D through the op-amp's channels, Z at
+       58.8 fF, the comparator's units off the centroid, XNR far from the switch, SNS a pin
+       175 um from D.
+     - medium
+     - The redraw of the cell.
+     - Open; on the pending list (active-diode-redraw).
+   * - U11. A 10 nF unbalanced terminal sends back 17.6 nC a cycle.
+     - low
+     - None: a parasitic of that size is not expected.
+     - Recorded only.
+   * - P1. Spreading the comparator's units about the pair's centre crosses Z over the array.
+     - high
+     - One group, centred, loads and XNZ beside it, Z at most 40 fF.
+     - Open; the redraw takes it.
+   * - P2. A LEF that blocks only drawn shapes lets chip routes run over REF, Z and IB.
+     - medium
+     - The LEF blocks every metal over the macro (``lef write -hide``).
+     - Open; the whole macro drawn takes it.
+   * - P3. Sense units as body diodes.
+     - medium
+     - The SNS resistor (T4).
+     - Built: 101 kOhm of res_high_po. Start-up bench (signoff run): sense_charge_pct at most
+       0.87 % (ss_cold, 4.5 Vpp). Its drawing stays with the redraw.
+   * - P4. A collector ring on VDD and wells near the switch.
+     - medium
+     - The collector on VSS by its own line; VOUT and VDD wells 50 um from switch drains.
+     - Open; the redraw takes it.

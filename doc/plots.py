@@ -118,6 +118,10 @@ def parse_summary(text, bench="model", by=("rload", "vpp")):
                 figures[f.group(1)] = spice_number(f.group(2))
             except PlotInputError as exc:
                 raise PlotInputError(f"{where}: {exc}") from exc
+        # a circuit the model cannot take prints its block figures and no efficiency at all
+        if not {"efficiency_pct", "efficiency_sim_pct"} & set(figures):
+            failures[key] = "no model, only " + ", ".join(sorted(figures))
+            continue
         for name in ("efficiency_pct", "efficiency_sim_pct"):
             if name not in figures:
                 raise PlotInputError(f"{where}: no {name}: {line!r}")

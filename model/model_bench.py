@@ -938,9 +938,9 @@ def run_ngspice(deck, name, work):
     return text, log
 
 
-def measure(env, root, emit):
-    """The block runs, the model and the transistor harvest. emit(name, value) prints a block
-    run's figure as soon as that run is read, so that a later run's failure cannot hide it."""
+def settings(env):
+    """(header, netlist, work, rload, vpp, trim, supplies) of a run from signoff's
+    environment."""
     header, netlist, work = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
     for p in (header, netlist):
         if not os.path.isfile(p):
@@ -949,10 +949,35 @@ def measure(env, root, emit):
         rload = positive_setting(env, "SIGNOFF_RLOAD", RLOAD_DEFAULT)
         vpp = positive_setting(env, "SIGNOFF_VPP", VPP_DEFAULT)
         trim = trim_setting(env)
-        amplitude = vpp / 2.0
-        supplies = supply_grid(rload, amplitude)
+        supplies = supply_grid(rload, vpp / 2.0)
     except ValueError as exc:
         raise BenchError(str(exc))
+    return header, netlist, work, rload, vpp, trim, supplies
+
+
+def ron_block(env, root, emit):
+    """The R_on block run alone: the switch's on-resistance at the harvest deck's preset, the
+    figure that the model takes (the bench's first block figure)."""
+    header, netlist, work, rload, vpp, trim, supplies = settings(env)
+    with open(os.path.join(root, "benches", "harvest.spice")) as f:
+        params = deck_params(f.read())
+    text, log = run_ngspice(ron_deck(header, netlist, supplies, trim), "ron", work)
+    try:
+        ron = ron_figures(parse_reads(text, "ron"), supplies)
+    except ValueError as exc:
+        raise BenchError(f"{exc}; see {log}")
+    try:
+        emit("ron_ohm", ron_at(ron, deck_preset_v(params, rload, vpp / 2.0)))
+    except (KeyError, ValueError) as exc:
+        raise BenchError(f"ron: {exc}")
+    return ron
+
+
+def measure(env, root, emit):
+    """The block runs, the model and the transistor harvest. emit(name, value) prints a block
+    run's figure as soon as that run is read, so that a later run's failure cannot hide it."""
+    header, netlist, work, rload, vpp, trim, supplies = settings(env)
+    amplitude = vpp / 2.0
 
     def reads(deck, name, kind, figures, *args):
         text, log = run_ngspice(deck, name, work)
@@ -982,11 +1007,7 @@ def measure(env, root, emit):
     # blocks at each supply
     drop = reads(drop_deck(header, netlist, root, supplies, trim), "drop", "drop",
                  drop_figures, supplies)
-    ron = reads(ron_deck(header, netlist, supplies, trim), "ron", "ron", ron_figures, supplies)
-    try:
-        emit("ron_ohm", ron_at(ron, deck_preset_v(params, rload, amplitude)))
-    except (KeyError, ValueError) as exc:
-        raise BenchError(f"ron: {exc}")
+    ron = ron_block(env, root, emit)
     rest = reads(rest_deck(header, netlist, root, supplies, trim), "rest", "rest",
                  rest_figures, supplies)
 
@@ -1133,16 +1154,29 @@ def report(bench):
     return [f"model_bench.py: {line}" for line in lines]
 
 
-def main(env=os.environ, root=None):
+def main(env=os.environ, root=None, argv=()):
     root = root or os.getcwd()
     missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if k not in env]
     if missing:
         print(f"model_bench.py: needs {', '.join(missing)}", file=sys.stderr)
         return 1
+    if list(argv) not in ([], ["--block", "ron"]):
+        print(f"model_bench.py: unknown arguments {' '.join(argv)} (--block ron or none)",
+              file=sys.stderr)
+        return 1
     def emit(name, value):
         if not math.isfinite(value):
             raise BenchError(f"{name} is not a finite number")
         print(f"{name} = {value:.6g}", flush=True)
+
+    # --block ron: the R_on block run alone, the model's first parameter
+    if argv:
+        try:
+            ron_block(env, root, emit)
+        except (BenchError, OSError) as exc:
+            print(f"model_bench.py: {exc}", file=sys.stderr)
+            return 1
+        return 0
 
     # A run that fails exits non-zero, and signoff then takes no figure from the bench. A
     # circuit the model cannot take exits 0 with the block figures printed so far, so that
@@ -1169,4 +1203,4 @@ def main(env=os.environ, root=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(argv=sys.argv[1:]))

@@ -898,3 +898,46 @@ def test_nothing_is_printed_when_the_ron_run_fails(tmp_path, monkeypatch, capsys
     out = capsys.readouterr()
     assert printed_figures(out.out) == []
     assert "garbled" in out.err
+
+
+def run_block_with_logs(tmp_path, monkeypatch, texts, argv=("--block", "ron")):
+    """main() in block mode, each run answered from texts; the names of the runs it made."""
+    for name in ("header.spice", "netlist.spice"):
+        (tmp_path / name).write_text("* made-up\n")
+    monkeypatch.setattr(bench, "supply_grid", lambda rload, amplitude: list(logs.SUPPLIES))
+    made = []
+
+    def answer(deck, name, work):
+        made.append(name)
+        if name not in texts:
+            raise bench.BenchError(f"{name} run: ngspice exited 1")
+        return texts[name], f"model_{name}.log"
+
+    monkeypatch.setattr(bench, "run_ngspice", answer)
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+           "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    return bench.main(env, root=ROOT, argv=argv), made
+
+
+def test_ron_block_alone_prints_the_model_ron(tmp_path, monkeypatch, capsys):
+    """--block ron makes the R_on run alone and prints the figure that the full bench prints
+    first, at the harvest deck's preset."""
+    rc, made = run_block_with_logs(tmp_path, monkeypatch, block_run_logs(logs.noise_text()))
+    assert rc == 0 and made == ["ron"]
+    _, ron = expected_ron()
+    assert printed_figures(capsys.readouterr().out) == [("ron_ohm", pytest.approx(ron,
+                                                                                 rel=1e-4))]
+
+
+def test_ron_block_garbled_or_missing_run_fails(tmp_path, monkeypatch, capsys):
+    texts = {"ron": logs.ron_text().replace("MODELREAD ron 1.9155", "MODELREAD ron 1.9155 x")}
+    rc, _ = run_block_with_logs(tmp_path, monkeypatch, texts)
+    assert rc == 1 and printed_figures(capsys.readouterr().out) == []
+    rc, _ = run_block_with_logs(tmp_path, monkeypatch, {})
+    assert rc == 1 and "ron run" in capsys.readouterr().err
+
+
+def test_unknown_block_argument_fails(tmp_path, monkeypatch, capsys):
+    rc, made = run_block_with_logs(tmp_path, monkeypatch, block_run_logs(logs.noise_text()),
+                                   argv=("--block", "drop"))
+    assert rc == 1 and made == [] and "unknown arguments" in capsys.readouterr().err

@@ -63,6 +63,15 @@ def test_summary_failed_run_is_missing_not_zero():
     assert failures[("tt", 50000.0, 3.0)].startswith("the command of bench model exited")
 
 
+def test_summary_point_with_no_model_is_missing_not_garbled():
+    """The model bench prints its R_on and no efficiency where the model cannot take the
+    circuit: that point is a failure, not a garbled line."""
+    text = LINE + "\nmodel tt rload=50000 vpp=3: ron_ohm=828.3\n"
+    points, failures = plots.parse_summary(text)
+    assert list(points) == [("tt", 20000.0, 3.0)]
+    assert failures[("tt", 50000.0, 3.0)] == "no model, only ron_ohm"
+
+
 def test_summary_skips_other_lines():
     text = "row efficiency, met: 97 % at tt\n" + LINE + "\nNot a sign-off.\n"
     points, _ = plots.parse_summary(text)

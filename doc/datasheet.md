@@ -4,9 +4,9 @@ Active full-bridge rectifier for a 200 Hz piezoelectric harvester, hard macro fo
 
 ## 1. Description
 
-wakrect rectifies the output of a piezoelectric transducer into a storage capacitor at 97.4 to
-97.7 % conversion efficiency (specification's bench, every corner, CI run of commit c47ed19,
-extracted active diode). A cross-coupled pair of g5v0d10v5 PMOS switches forms the high side.
+wakrect rectifies the output of a piezoelectric transducer into a storage capacitor at 96.98 to
+97.62 % conversion efficiency (specification's bench, every corner, signoff run of commit
+9c1ed54, extracted active diode). A cross-coupled pair of g5v0d10v5 PMOS switches forms the high side.
 Each low-side leg is an active diode: a ground-input, common-gate, subthreshold op-amp that
 drives a g5v0d10v5 NMOS switch and regulates its drain at a small negative voltage while current
 flows. The op-amp's offset is built in with a fixed positive polarity, set by the width ratio of
@@ -14,19 +14,20 @@ its input pair, so the switch turns off just before the current reverses. Mismat
 offset but not change its sign, so the storage capacitor does not discharge back into the
 transducer and the gate does not chatter near zero current. A 3-bit array of like units trims
 the ratio in production, and a nanoamp beta-multiplier reference biases both op-amps. The
-control circuitry is powered from the output and needs no clock.
+control circuitry is powered from the output and needs no clock. Below the control's range the
+reference holds both switches off and the body diodes rectify.
 
-Main features, from the CI run of commit c47ed19 with the extracted active diode:
+Main features, from the signoff run of commit 9c1ed54 with the extracted active diode:
 
-- conversion efficiency of 97.1 % or more on the specification's bench at every corner
-  (extracted active diode);
-- the switch off before its current's zero at every corner and at s = -4, 0 and +3, by 11.9 us
-  or more;
+- conversion efficiency of 96.9 % or more on the specification's bench at every corner;
+- the switch off before its current's zero at every trim code, corner and supply end, by
+  21.3 us or more on the turn-off bench, and at its trimmed code in 359 of 360 mismatch cases,
+  with at most 0.00067 nC back a turn-off;
 - 2.3 to 3.2 times the load power of a passive bridge of the same switch devices;
-- built-in offset trimmed to 12 to 28 mV in every mismatch sample, production trim at one
-  temperature with one forced current;
-- 153 nA quiescent current at 2.8 V;
-- start-up from 0 V in 15 to 20 input cycles with a 4.5 to 6 Vpp source.
+- built-in offset trimmed to 16.5 to 24.1 mV in every mismatch sample (limit 12 to 28 mV),
+  production trim at one temperature with one forced current;
+- 185 nA quiescent current at 2.8 V;
+- start-up from 0 V in 16 to 27 input cycles with a 4.5 to 6 Vpp source.
 
 ## 2. Block diagram
 
@@ -108,39 +109,56 @@ DC benches. Mismatch runs use 30 fixed-seed samples at each corner.
 
 ## 5. Electrical characteristics
 
-The table below gives each characteristic over the three verification corners from the CI
-run of commit c47ed19 (`.ci/run` on a clean clone, 24 min 55 s on 8 cores). In every row the
-active diode is its extracted layout (capacitance only) and the PMOS pair and the reference are
+The table below gives each characteristic over the three verification corners from the signoff
+run of commit 9c1ed54 (`signoff run signoff/wakrect.toml`, 26 min 27 s on 8 cores) and, for the
+diode's own rows, from `signoff sim` runs of `signoff/wak_active_diode.toml` on the same
+circuit. The macro's configuration extracts the active diode with capacitance only, since its
+long harvests would take hours with the wires' resistance; the PMOS pair and the reference are
 schematics with junction areas and estimated wire loads, which is why signoff's own table says
-"on the schematic". Where a row holds several figures (supply ends, samples, diodes, codes),
-min and max run over all of them.
+"on the schematic". The diode's own configuration, whose benches are short, extracts resistance
+and capacitance (rows marked rc). Where a row holds several figures (supply ends, samples,
+diodes, codes), min and max run over all of them.
 
 | Parameter | Conditions | Min | Max | Limit | Unit |
 |---|---|---|---|---|---|
-| Conversion efficiency | 6 Vpp, 25 nF, 1 uF, 95 kOhm | 97.17 | 97.72 | at least 80 | % |
-| Conversion efficiency, 50 kOhm load | 6 Vpp | 96.64 | 96.90 | at least 80 (stretch) | % |
-| Conversion efficiency, 4.5 Vpp source | 95 kOhm | 96.24 | 96.68 | at least 75 (stretch) | % |
-| Load power at tt | 6 Vpp, 95 kOhm | 39.81 | 39.81 | at least 35 | uW |
-| Load power at s = -4, 0 and +3 | 6 Vpp, 95 kOhm | 39.29 | 40.05 | at least 39 | uW |
-| Turn-off lead: gate through 0.5 V ahead of the drain's zero | s = -4, 0 and +3 | 11.9 | 128.0 | at least 0 | us |
-| Charge back out of the output per cycle | s = -4, -1, 0 and +3 | 0.0014 | 0.0045 | at most 0.005 | nC |
-| Extra gate turn-ons | s = -4, -1, 0 and +3 | 0 | 0 | at most 0 | per cycle |
-| Lowest output in steady state | 6 Vpp, 95 kOhm | 1.919 | 1.926 | at least 1.8 | V |
+| Conversion efficiency | 6 Vpp, 25 nF, 1 uF, 95 kOhm | 96.98 | 97.62 | at least 80 | % |
+| Conversion efficiency, 50 kOhm load | 6 Vpp | 96.52 | 96.83 | at least 80 (stretch) | % |
+| Conversion efficiency, 4.5 Vpp source | 95 kOhm | 96.00 | 96.60 | at least 75 (stretch) | % |
+| Load power at tt | 6 Vpp, 95 kOhm | 39.77 | 39.77 | at least 35 | uW |
+| Load power at s = 0 | 6 Vpp, 95 kOhm | 39.54 | 39.91 | at least 39 | uW |
+| Load power at s = -4 and +3 | 6 Vpp, 95 kOhm | 39.30 | 40.02 | at least 39 | uW |
+| Turn-off lead: gate through 0.5 V ahead of the drain's zero, harvest | s = -4, -2, 0 and +3 | 23.8 | 110.5 | at least 0 | us |
+| Turn-off lead, one diode's turn-off bench | every code, VDD 1.8 and 3.3 V | 21.3 | 111.0 | at least 0 | us |
+| Charge back per turn-off, turn-off bench | every code, VDD 1.8 and 3.3 V | 0.00004 | 0.00021 | at most 0.005 | nC |
+| Charge back per turn-off at the trimmed code | 30 samples, VDD 1.8 and 3.3 V | 0.00034 | 0.00067 | at most 0.005 | nC |
+| Turn-off lead at the trimmed code | 30 samples, VDD 1.8 and 3.3 V | -1.42 | 151.3 | at least 0 (stretch) | us |
+| Charge back out of the output per cycle | s = -4, -2, -1, 0 and +3 | 0.0015 | 0.0047 | at most 0.005 | nC |
+| Charge back per cycle at 400 Hz | s = -4 and 0 | 0.0019 | 0.0057 | at most 0.005 (missed at ss_cold, s = 0) | nC |
+| Extra gate turn-ons | s = -4, -2, -1, 0 and +3 | 0 | 0 | at most 0 | per cycle |
+| Lowest output in steady state | 6 Vpp, 95 kOhm | 1.917 | 1.926 | at least 1.8 | V |
 | Load power over the passive bridge's | same bench | 2.26 | 3.18 | at least 1.8 | x |
-| Built-in offset after trim | 30 samples, VDD 1.8 and 3.3 V | 16.56 | 23.53 | 12 to 28 | mV |
-| Built-in offset before trim, s = 0 | 30 samples, VDD 1.8 and 3.3 V | 16.56 | 27.53 | reported | mV |
-| Trim reach up from s = 0 | 30 samples, 35 C, 2.8 V | 8.13 | 9.41 | at least 7 | mV |
-| Trim reach down from s = 0 | 30 samples, 35 C, 2.8 V | 9.08 | 10.61 | at least 7 | mV |
-| Least step between adjacent codes | 30 samples, 35 C, 2.8 V | 0.33 | 2.26 | at least 0 (stretch) | mV |
+| Built-in offset after trim | 30 samples, VDD 1.8 and 3.3 V | 16.53 | 24.09 | 12 to 28 | mV |
+| Built-in offset before trim, s = 0 | 30 samples, VDD 1.8 and 3.3 V | 16.82 | 27.35 | reported | mV |
+| Trim reach up from s = 0 | 30 samples, 35 C, 2.8 V | 8.17 | 9.19 | at least 7 | mV |
+| Trim reach down from s = 0 | 30 samples, 35 C, 2.8 V | 8.92 | 10.72 | at least 7 | mV |
+| Least step between adjacent codes | 30 samples, 35 C, 2.8 V | 0.13 | 2.15 | at least 0 (stretch) | mV |
 | Reverse current from VOUT | source stopped, 70 C, 3.3 V, each rest state | 0.24 | 3.41 | at most 5 | nA |
-| Phase margin, macro | every code, 50 uA, VDD 1.8 and 3.3 V | 53.65 | 80.37 | at least 45 | deg |
-| Start-up from 0 V to 90 % | 6 Vpp, 95 kOhm | 15.15 | 16.11 | at most 40 | cycles |
-| Start-up from 0 V to 90 % | 4.5 Vpp, 95 kOhm | 15.65 | 19.65 | at most 40 | cycles |
-| Quiescent current of the control | VOUT = VDD = 2.8 V, source stopped, tt | 124.5 | 153.5 | at most 1000 | nA |
-| Reference output current | 500 us after a 10 us or 50 ms ramp, VDD 1.8 and 3.3 V | 16.8 | 30.6 | at least 2, at most 40 | nA |
-| NMOS switch on-resistance | gate at VDD = 1.8 V, 10 mV across | 84.3 | 91.1 | at most 200 | Ohm |
-| Model against transistors | efficiency, 6 Vpp, 95 kOhm | 0.29 | 0.35 | at most 3 | points |
-| NMOS on-resistance that the model takes | VDD = VOUT of the bench | 75.2 | 83.2 | at most 200 | Ohm |
+| Phase margin, macro | every code, 50 uA, VDD 1.8 and 3.3 V | 52.94 | 79.83 | at least 45 | deg |
+| Phase margin, diode alone (rc) | every code, 50 uA, VDD 1.8 and 3.3 V | 54.14 | 82.19 | at least 45 | deg |
+| Start-up from 0 V to 90 % | 6 Vpp, 95 kOhm | 15.62 | 17.13 | at most 40 | cycles |
+| Start-up from 0 V to 90 % | 4.5 Vpp, 95 kOhm | 16.65 | 27.12 | at most 40 | cycles |
+| Quiescent current of the control | VOUT = VDD = 2.8 V, source stopped, tt | 156.6 | 185.0 | at most 1000 | nA |
+| Reference output current | 500 us after a 10 us or 50 ms ramp, VDD 1.8 and 3.3 V | 16.3 | 29.8 | at least 2, at most 40 | nA |
+| NMOS switch on-resistance (rc) | gate at VDD = 1.8 V, 10 mV across | 193.0 | 199.8 | at most 200 | Ohm |
+| Model against transistors | efficiency, 6 Vpp, 95 kOhm | 0.30 | 0.31 | at most 3 | points |
+| NMOS on-resistance that the model takes | VDD = VOUT of the bench | 76.8 | 84.2 | at most 200 | Ohm |
+
+The harvest's charge back counts every charge out of the output over a cycle, the turn-off's
+and the rest together; the turn-off bench counts one diode's turn-off alone, the charging of its
+drain node included (design notes). The two on-resistance rows
+differ by the wires: the model takes the switch on the capacitance-only extraction at the
+output, about 80 ohm, while switch_ron includes the 0.4 um source and drain tracks (about 53
+and 58 ohm), which the redraw widens.
 
 The phase margin of the active diode alone comes from `signoff/wak_active_diode.toml`, whose
 loop bench drives the extracted diode with the reference's highest bias. The on-resistance row
@@ -197,32 +215,41 @@ tested drain at minus the offset.
 
 The procedure takes the following steps for each active diode:
 
-1. Apply each of the 8 codes in turn, s = -4 to +3, for 1.5 ms.
+1. Apply each of the 8 codes in turn, s = -4 to +3, for 0.75 ms each, the first from 2.25 ms
+   after the forced current starts and the other diode's first 0.75 ms after the current
+   reverses.
 2. Read the drain voltage at three quarters of each step and at its end. A code whose two
-   readings differ by more than 0.2 mV is unusable and is left out.
+   readings differ by more than 0.2 mV is unusable and is left out, and so is a code that
+   reads an offset above 50 mV, the turn-off kick's second state.
 3. Take the offset of each usable code as minus the drain voltage, and pick the code whose
    offset is nearest 20 mV. A tie goes to the code nearer s = 0. The part is rejected only when
    no usable code lies inside 12 to 28 mV.
 4. Write the code to the trim pins (in the product, to the fuses or register that drive them).
 
 The nominal offsets of the eight codes at the test condition are given below (trim bench,
-nominal part, tt, extracted active diode, `signoff sim` run of commit c47ed19). The sense
-resistor adds about 1.1 mV to every code.
+nominal part, tt, extracted active diode, `signoff sim` run of commit 9c1ed54; both diodes read
+alike). The sense resistor adds about 1.1 mV to every code.
 
 | Code s | -4 | -3 | -2 | -1 | 0 | +1 | +2 | +3 |
 |---|---|---|---|---|---|---|---|---|
-| Offset (mV) | 12.51 | 15.61 | 18.47 | 21.14 | 22.40 | 25.50 | 28.36 | 31.03 |
+| Offset (mV) | 12.48 | 15.58 | 18.44 | 21.11 | 22.36 | 25.46 | 28.32 | 30.99 |
 
 The smallest step, between s = -1 and s = 0, is the sign bit's: the two trim units beside M2
 and the groups beside M1 do not step evenly there. The step stays positive in every sample of
 the yield run.
 
+The macro's trim bench (`trim/trim.py`, the trim rows) runs the procedure at the test condition
+and then, in the same run and mismatch sample, reads each diode at s = 0 and at its picked code
+at the corner's temperature and supply (the trimmed and untrimmed offsets), and runs each
+diode's turn-off at its picked code on the transducer of the turn-off bench (the trimmed
+turn-off rows).
+
 ## 8. Layout
 
 The active diode (op-amp, trim array and NMOS switch) is drawn in Magic from the kit's device
 generators by `layout/wak_active_diode.tcl`, and `make layout` writes its GDS. The cell is
-16 888 um2 (turn-off CI run, section 9). It is clean in Magic's and KLayout's DRC and matches its
-schematic in netgen's LVS.
+24 712 um2 (`signoff run --only drc,lvs` of the diode's configuration on commit 9c1ed54's
+layout). It is clean in Magic's and KLayout's DRC and matches its schematic in netgen's LVS.
 
 ![Layout of wak_active_diode](wak_active_diode_layout.png)
 
@@ -232,10 +259,12 @@ cross-quadded. The switch sits apart at the right in its own guard ring tied to 
 the op-amp's inputs, because its drain swings below ground at every turn-on. The Miller
 capacitor is two MIM capacitors side by side above the switch, the second joined to X by the
 trim switches of the low codes. The sense resistor is a serpentine at the right end of the
-device row. The devices of the turn-off kick and of the comparator's fixed reference sit in the
-existing rows; the redraw of the cell to the rules of the whole macro is the next step. The PMOS
-pair and the reference are not drawn yet; they are simulated as schematics with junction areas
-and estimated wire loads.
+device row. The devices of the turn-off kick (the replica XNR, its cascode XNW and XNB, the
+mirrors XPC and XPW, the pull-downs XNK, XNG and XNH), of the comparator's fixed reference and of
+the hold-off (XPL, XNN, XPN, XPH, XNHD and XNHC) sit in the existing rows; the redraw of the cell
+to the rules of the whole macro is the next step (the review's T6 to T10, U10 and P1 to P4). The
+PMOS pair and the reference are not drawn yet; they are simulated as schematics with junction
+areas and estimated wire loads.
 
 ## 9. Verification
 
@@ -250,8 +279,8 @@ The two configurations are listed below.
 
 | Configuration | Kind | What it checks |
 |---|---|---|
-| `signoff/wak_active_diode.toml` | analog | the drawn active diode alone: DRC in Magic and KLayout, LVS in netgen, its loop row on the extraction, two planted faults |
-| `signoff/wakrect.toml` | models | every row of the macro at tt, ss_cold and ff_hot, with the extracted active diode and the PMOS pair and reference as schematics, the trim rows with 30 mismatch samples, and one planted fault |
+| `signoff/wak_active_diode.toml` | analog | the drawn active diode alone, extracted with resistance and capacitance (KLU solver): DRC in Magic and KLayout, LVS in netgen, its loop and switch_ron rows, two planted faults |
+| `signoff/wakrect.toml` | models | every row of the macro at tt, ss_cold and ff_hot, with the active diode extracted with capacitance only and the PMOS pair and reference as schematics, the trim rows with 30 mismatch samples, and one planted fault |
 
 ### 9.2 Benches
 
@@ -260,16 +289,18 @@ The table below lists them with the rows they hold.
 
 | Bench | Set-up | Rows |
 |---|---|---|
-| harvest | the specification's bench: 6 Vpp at 200 Hz behind 25 nF, into 1 uF and 95 kOhm, 20 cycles to settle from the charge-balance preset and 5 measured | efficiency, load_power_typ, vout_min, efficiency_50k, efficiency_4v5, turnoff_lead, backflow, chatter, load_power_codes |
+| harvest | the specification's bench: 6 Vpp at 200 Hz behind 25 nF, into 1 uF and 95 kOhm, 20 cycles or three output time constants to settle from the charge-balance preset and 5 measured | efficiency, load_power_typ, vout_min, efficiency_50k, efficiency_4v5, turnoff_lead, backflow, backflow_400hz, chatter, load_power_codes and their s = 0 rows |
+| turn_off | one active diode with the reference, VDD = VOUT at the supply end, the transducer's current through its zero (6 Vpp, 9 Vpp from 3 V), every code | turnoff_lead_codes, backflow_codes |
 | versus_passive | the harvest bench beside a passive bridge of the same switch devices, diode-connected | power_ratio |
-| trim | the production trim (`trim/trim.py`) on the whole macro, then the 16 readings again at the corner's temperature and supply | offset_trimmed, offset_untrimmed, trim_reach_up, trim_reach_down, trim_monotonic |
+| trim | the production trim (`trim/trim.py`) on the whole macro at the test condition, then each diode at s = 0 and at its picked code at the corner's temperature and supply, then each diode's turn-off at its picked code, all in one run of one mismatch sample | offset_trimmed, offset_untrimmed, trim_reach_up, trim_reach_down, trim_monotonic, backflow_trimmed, turnoff_lead_trimmed |
 | reverse | VOUT held, source stopped, each rest state for 6 s, the last second averaged | reverse_current |
-| loop | loop broken at each diode's sense input, 50 uA and 10 uA of conduction current, every code | phase_margin |
-| startup | a copy from 0 V on every node against a copy preset to the charge balance, from 20 to at most 40 cycles, stopping once the 90 % crossing is fixed; it also prints the sense units' share of the terminal's charge | startup, startup_4v5 |
+| loop | loop broken at each diode's sense input, 50 uA and 10 uA of conduction current, every code (the diode's configuration: 50 uA) | phase_margin |
+| startup | a copy from 0 V on every node against a copy preset to the charge balance, from 20 to at most 40 cycles, stopping once the 90 % crossing is fixed, 5 us step limit; it also prints the sense units' share of the terminal's charge | startup, startup_4v5 |
 | switch_ron | the drawn diode with its sense input below ground, 10 mV across the switch | switch_ron |
 | quiescent | VOUT and VDD held, source stopped, the VDD current from a transient | quiescent |
 | bias_start | the reference under both active diodes, supply ramps of 10 us and 50 ms | bias_start |
-| model | block runs, the efficiency model and one harvest run at the same corner (section 9.3) | model_agreement, model_ron |
+| model | block runs, the efficiency model and one harvest run at the same corner (section 9.3) | model_agreement |
+| model_ron | the model bench's R_on block run alone | model_ron |
 
 ### 9.3 Efficiency model
 
@@ -299,19 +330,20 @@ The table below gives the model against the transistors on the specification's b
 
 | Corner | Model efficiency (%) | Transistors (%) | Difference (points) | VOUT model / transistors (V) | vos (mV) | R_on (Ohm) | R_p (Ohm) | I_q (nA) | I_leak (nA) | Noise (uV rms) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 97.98 | 97.70 | 0.28 | 1.947 / 1.948 | 20.68 | 115.7 | 121.1 | 119.8 | 0.070 | 17.2 |
-| ss_cold | 98.16 | 97.85 | 0.31 | 1.949 / 1.950 | 18.96 | 112.7 | 124.0 | 97.8 | 0.049 | 16.6 |
-| ff_hot | 97.66 | 97.41 | 0.25 | 1.944 / 1.944 | 23.29 | 124.3 | 121.6 | 157.8 | 0.794 | 18.0 |
+| tt | 97.68 | 97.39 | 0.30 | 1.943 / 1.943 | 21.65 | 77.5 | 121.6 | 165.8 | 0.093 | 79.3 |
+| ss_cold | 97.92 | 97.62 | 0.30 | 1.946 / 1.946 | 19.81 | 75.5 | 124.5 | 134.8 | 0.061 | 75.9 |
+| ff_hot | 97.29 | 96.97 | 0.31 | 1.938 / 1.937 | 24.46 | 83.4 | 122.1 | 217.0 | 1.168 | 82.8 |
 
-These figures come from the model bench in the CI run of commit 72827f3, before the turn-off
-circuit (on the present circuit the CI run of c47ed19 reads 0.29 to 0.35 points). The model then read 0.25 to
-0.31 points high at every corner. The turn-on, where the body diode conducts while the op-amp
+These figures come from the model bench in the signoff run of commit 9c1ed54, each block
+parameter interpolated at the model's output between the grid's supplies. The model reads 0.30
+to 0.31 points high at every corner. The turn-on, where the body diode conducts while the op-amp
 slews the gate up, is not in the model.
 
-With the NMOS switch cut to a tenth of its width (the planted fault of section 9.4, in the same CI
-run) the transistors' efficiency falls to 94.81 to
-94.93 %, still far above its 80 % row, and the model follows within 0.35 points. The R_on that
-the model takes rises to 1212 to 1267 Ohm, and the row model_ron catches it.
+With the NMOS switch cut to a tenth of its width (the planted fault of section 9.4) the R_on
+that the model takes rises to 826.2, 866.2 and 828.3 Ohm at tt, ss_cold and ff_hot against 76.8
+to 84.2 Ohm, and the row model_ron catches it at every corner (the model's R_on block run, sim
+run on a patched copy of commit 9c1ed54's circuit). The transistors' efficiency under that
+fault was not rerun; in the CI run of commit 72827f3 it fell to 94.81 to 94.93 %.
 
 The model was also run against the transistors over load and amplitude by `make model-sweep`
 (commit 283776c, extracted active diode): 7 loads from 20 kOhm to 1 MOhm and 5 amplitudes from
@@ -351,7 +383,7 @@ The faults and the checks that must catch them are listed below.
 |---|---|---|
 | input-pair ratio inverted (M1 7 units, M2 12): the offset turns negative | wak_active_diode | phase_margin |
 | a trim unit's drain left unconnected in the layout | wak_active_diode | LVS |
-| NMOS switch width cut tenfold, in the schematic and the layout | wakrect | model_ron |
+| NMOS switch width cut tenfold, in the schematic and the layout | wakrect | model_ron, on the model's R_on block run |
 
 ### 9.5 Runs outside CI
 
@@ -365,7 +397,8 @@ Runs too long for CI are make targets, and their results are recorded in
 | `make crossings` | each block's shortest bench at five corners beyond CI's (`records/crossings.toml`) |
 | `make yield` | the trim bench with 300 mismatch samples (YIELD_SAMPLES) at every corner and both supply ends |
 | `make model-sweep` | the model against the transistors over loads of 20 kOhm to 1 MOhm and 3 to 9 Vpp |
-| `make records` | the harvest preset moved by 100 mV each way, start-up at ss_cold with 4.5 Vpp, and the harvest at 400 Hz and at 3 Vpp at every corner |
+| `make records` | the harvest preset moved by 100 mV each way, the harvest at s = -3 and at 3 Vpp (20 and 60 cycles of settling) at every corner, the start from 0 V at 3 Vpp for up to 60 cycles, and the hold-off's trip in 30 samples |
+| `make xnr-threshold` | the trim with the kick replica's threshold moved by 3 sigma each way in both diodes, ff_hot and ss_cold, both supply ends |
 | `make plots` | the PNGs of this datasheet |
 
 ### 9.6 Open items

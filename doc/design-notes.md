@@ -645,7 +645,31 @@ in 7 of them, up to 0.0200 nC (sample 9, ACP at s = 0). The lagging diodes sit a
 spread comes from the mismatch of the turn-off's devices, not from the code. Two-sample runs at
 tt, 1.8 V and ff_hot, 3.3 V read at most 0.00033 and 0.00064 nC.
 
-Cause and fix: open, on the circuit's side (row backflow_trimmed on the pending list).
+Cause: the kick's cascode. The replica XNR passes XPW's current at the trip with its far end
+WR held near ground by XNW, whose gate WC comes from one unit, XNB, at XPC's current. XNB
+(W 2 / L 4, 8 um2) carried most of the cascode's offset, and a millivolt of WR is about a tenth
+of the drain's -Vos at the trip. In the failing diode of the merged circuit (trim at ss_cold,
+1.8 V, sample 6, ACP at s = -1, commit c2916dd, extracted) WR sat at -4.4 mV with the drain at
+-8.5 mV: the replica saw half the switch's Vds, the kick fired at about 0.6 uA and the gate
+fell 20.5 us after the zero, 0.0079 nC back (0.0068 nC at 3.3 V).
+
+Attempts, each on that sample's deck with the extracted netlist edited, then on the trim runs:
+
+1. XPW and XNW at 1.5 times the current (W 6 and W 3), a higher trip: lead -50.8 us, 0.045 nC.
+   Rejected.
+2. XNR at W 4.5 / L 1.5, half its threshold sigma: lead -24.3 us, 0.011 nC. Rejected.
+3. XNB at W 4 / L 8: leads +76.7 and +119.1 us, but the longer L's own threshold moved the trip:
+   on the turn-off bench at ss_cold, 1.8 V, s = -4 turned off 286 us before the zero, where
+   the body diode then carries the rest. Rejected.
+4. XNB and XPC as four units each: the test readings of that sample moved by up to 31 mV and
+   one read 53.8 mV, a kicked state. Rejected.
+5. Kept: XNB as four XNW units, two in series twice, one unit's W/L and short-channel law at
+   four times its area. The turn-off bench leads by 21.3 to 111.0 us at every code, corner and
+   supply end (signoff sim turn_off, circuit of commit 9c1ed54, extracted), as before; the
+   30-sample trim runs at every corner and both supply ends send back 0.00034 to 0.00067 nC at
+   the picked codes, and 359 of 360 gates fall before the zero (sample 16 at ss_cold, 1.8 V:
+   -1.42 us, 0.00036 nC; signoff sim trim on the same circuit, with the trim deck's earlier
+   timeline, whose trimmed offsets the deck of 9c1ed54 repeats within 0.001 mV).
 
 ## The kick's replica read the gate, not the switch current
 
@@ -814,6 +838,13 @@ gate starts its fall from the rail; any current-sensing kick fires near the zero
 gate cannot come down earlier without a faster loop, which the 45 degree margin at 50 uA does
 not leave.
 
+With the hold-off merged and XNB in four units (signoff run of commit 9c1ed54, extracted) the
+row reads 0.0021 nC at tt and 0.0041 nC at ff_hot at both codes, 0.0019 nC at ss_cold, s = -4,
+and 0.0057 nC at ss_cold, s = 0 (the gate 5.5 us after the drain's zero, 0.71 uA back at its
+peak): the best figure, still 14 % over its bound. The figure depends on the harvest's step
+limit: at 5 us, not 2 us, ss_cold reads 0.0040 nC at s = 0 and 0.0025 nC at s = -2 against
+0.0057 and 0.0068 nC, while the 200 Hz figures move by no more than 0.5 %; the row keeps 2 us.
+
 ## Below the control's range the switches sent charge back
 
 Seen: the recorded 3 Vpp harvest (make records, commit 256aab4, extracted) settled at 0.84 V at
@@ -858,3 +889,58 @@ Fix, in three attempts, each checked on the harvest at 3 and 4.5 Vpp and the sta
    biased from IB's leakage (0.898 V, 0.0033 nC back). Kept: the detector's output HD drives the
    output switches directly, and the pull-ups are weak (W 0.42 / L 10); the loop bench converges
    (55.9 deg at worst at ff_hot, 1.8 V, schematic) and the cut states are as in attempt 2.
+
+## The trim's turn-off runs started from a supply ramp
+
+Seen: after the hold-off was merged, signoff sim trim at ss_cold, 1.8 V, 10 samples (commit
+c2916dd, extracted) read 7 of 20 trimmed turn-offs late, up to 0.932 nC back (sample 4, ACP).
+
+Cause: the turn-off runs took the tester's VDD ramp from 0 V at their start. The reference
+then left its cut state about 0.4 ms into the run, and H, which holds G low through the cut
+state, discharged through XNHD for another 0.6 ms: the conduction began while XNHC still
+clamped the gate. In use the supply is up and the reference running; the first turn-off after
+a start from below the control's range can be late in the same way, once.
+
+Fix: in the turn-off runs VDD is forced from t = 0 (the operating point has the reference
+running), as on the turn-off bench. The same 10 samples then read 1 of 20 late (sample 6, ACP,
+0.0079 nC), the cascode's offset of the previous note.
+
+## The macro's loop bench found no operating point at ff_hot, 1.8 V
+
+Seen: signoff sim loop at ff_hot, 1.8 V (commit c2916dd with XNB in four units, extracted):
+the operating point of the ACP loop at s = +1, 50 uA failed in gmin stepping, source stepping
+and the transient operating point (timestep too small). The same case alone converged, and so
+did 49 uA; with reltol 1e-4 another case failed.
+
+Cause: H, the op-amps' hold-off node, is held only by XNHD's subthreshold current while the
+reference runs; Newton's iterates moved it to where XNHC clamps the gate.
+
+Fix: `.nodeset` puts H at 0 V in both diodes, its running level. Every case converges without
+the transient operating point, with the margins of the cases that converged before within
+0.01 deg (52.94 deg at worst, ff_hot, 3.3 V).
+
+## CI time
+
+Seen: the CI run of commit 59af69f took 46 min 45 s, against the 25 minutes of the issue; the
+macro's rows took 1674 s and the diode's configuration 890 s, its two loop runs on the
+resistance extraction 164 and 242 s each and its fault the same again.
+
+Changes, each with the figures it was checked on (signoff sim, extracted diode):
+
+1. The diode's configuration uses KLU: the loop's operating point on the resistance extraction
+   took 11.4 s and 1.7 s with it, and every margin and R_on reads as before to the printed
+   digits. Its loop bench runs at 50 uA alone; the macro's loop bench reports 10 uA.
+2. Trim deck: steps of 0.75 ms, not 1.5 ms, read within 0.004 mV (ss_cold, 10 samples); the
+   first step from 2.25 ms, not 4.5 ms; in use only s = 0 and the picked code. 0.5 ms steps
+   left readings unsettled after the sign bit's change (ss_cold, sample 18, 0.89 mV) and at
+   ACP's first code (ff_hot, 3.3 V, sample 30). A trim run took 27.6 s of CPU under a full
+   machine and takes 19.5 s.
+3. The reach rows are judged on the runs that trim for 1.8 V: the tester's readings are the
+   same in every run of a sample, so the 2.8 V runs (90) only repeated them.
+4. Turn-off runs (bench and trim) at a 1 us step limit, not 0.5 us: leads within 1.3 us and
+   charge back within 6 % at every code, corner and supply end.
+5. Start-up at a 5 us step limit, not 2 us: cycles_to_90 27.123 and 16.651 against 27.123 and
+   16.650 (ss_cold and ff_hot, 4.5 Vpp), each run 43 % shorter.
+6. Not taken: the harvest at a 5 us step limit. At 200 Hz its figures moved by at most 0.04
+   points and 3 us, but at 400 Hz, ss_cold the charge back moved from 0.0057 to 0.0040 nC
+   (s = 0) and from 0.0068 to 0.0025 nC (s = -2), so the row it judges depends on the step.

@@ -558,6 +558,11 @@ P4 from the review of the plan for the whole macro drawn. The runs named here ar
   27 s on 8 cores, spec 1263 s); the figures are the extracted active diode's (capacitance
   only) with the PMOS pair and the reference as schematics. Every row was met except
   backflow_400hz; the run failed only on pending rows left to remove, which are removed.
+- *CI run*: ``.ci/run`` on a clean clone of commit b4ce42c with ``../shared`` beside it and
+  an empty HOME (22 min 44 s on 8 cores, exit 0). The diode's configuration ended SIGNOFF
+  PASS; the macro's ended SIGNOFF OPEN with backflow_400hz its only open row, and its table
+  equals the signoff run's figure for figure (same circuit; b4ce42c moves model_ron to the
+  R_on block run and runs the configurations at once).
 - *sim run*: ``signoff sim CONFIG BENCH`` on the circuit of commit 9c1ed54 (extracted), at
   the corners named.
 - *records*: ``make records`` and ``make xnr-threshold`` on commit 9c1ed54.
@@ -602,9 +607,9 @@ P4 from the review of the plan for the whole macro drawn. The runs named here ar
        ff_hot); the diode's configuration extracted capacitance only.
      - high
      - The diode's configuration extracts resistance too; the redraw widens the tracks.
-     - switch_ron on the resistance extraction (sim run, diode configuration): 194.39,
-       193.01 and 199.80 ohm (tt, ss_cold, ff_hot), met by 0.2 ohm since the cell grew;
-       listed with the redraw on the pending list.
+     - switch_ron on the resistance extraction (CI run, diode configuration): 193.01 to
+       199.80 ohm (199.80 at ff_hot), met by 0.2 ohm since the cell grew; listed with the
+       redraw on the pending list. Phase margin there: 54.14 deg at worst.
    * - U5. The model's planted fault gives no figure at ff_hot.
      - medium
      - The model bench prints each block figure as soon as its run is read; the row
@@ -612,7 +617,7 @@ P4 from the review of the plan for the whole macro drawn. The runs named here ar
        deck and reading).
      - switch_width_cut (sim run of the block bench on a patched copy): 826.2, 866.2 and
        828.3 ohm at tt, ss_cold and ff_hot against 200; unpatched 78.6, 76.8 and 84.2 ohm,
-       as the full model bench prints.
+       as the full model bench prints. CI run: the fault is caught (faults 1 of 1, 8 s).
    * - U6. 400 Hz sends charge back: 0.042, 0.377 and 0.0039 nC at s = 0.
      - medium
      - Three attempts of its own (design notes, "Charge back at 400 Hz"), then the
@@ -634,8 +639,12 @@ P4 from the review of the plan for the whole macro drawn. The runs named here ar
        the pull-up draws through a PMOS on IB and G is held at VSS, so the body diodes
        rectify.
      - Harvest at 4.5 Vpp and 50 kOhm (signoff run): output 1.432 to 1.485 V, the gate
-       ahead of the zero by 25.0 us at least. 3 Vpp harvest and start from 0 V (records):
-       see the design notes. The datasheet's operating conditions name both outputs.
+       ahead of the zero by 25.0 us at least. 3 Vpp harvest (records): 0.00077, 0.00071 and
+       0.0024 nC (tt, ss_cold, ff_hot) against 0.00114, 0.00094 and 0.0035 nC at 4.5 Vpp,
+       T11's test met. Start from 0 V at 3 Vpp, 60 cycles (records): 0.657 and 0.620 V at tt
+       and ss_cold, as from the preset; at ff_hot 0.709 V against 0.959 V from the preset,
+       two states on either side of the trip, both within the 4.5 Vpp charge back. The
+       datasheet's operating conditions name these outputs.
    * - U9. The record: switch_ron "met" on capacitance only; headline and fault figures
        older than their run; pending reasons on old commits.
      - medium

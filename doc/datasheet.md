@@ -79,7 +79,8 @@ while VDD is too low to drive a trim switch. The offset rises with s.
 
 ## 4. Operating conditions
 
-The macro is specified and verified under the conditions below.
+The macro's rows are specified and verified under the conditions below; the notes after the
+table say where a bench condition puts the output below the control's range.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -90,6 +91,26 @@ The macro is specified and verified under the conditions below.
 | Source amplitude (bench) | 4.5 | 6 | | V peak to peak |
 | Storage capacitor (bench) | | 1 | | uF |
 | Load (bench) | 50 | 95 | | kOhm |
+
+The output's own level follows the source and the load, and two of the bench conditions leave
+it below the 1.8 V from which the control is specified (signoff run of commit 9c1ed54,
+extracted active diode):
+
+| Condition | Output, mean (V) | Lowest (V) | Efficiency (%) | Gate ahead of the drain's zero (us) |
+|---|---|---|---|---|
+| 6 Vpp, 95 kOhm (the specification's bench) | 1.937 to 1.945 | 1.917 to 1.926 | 96.98 to 97.62 | 31.9 to 95.6 |
+| 4.5 Vpp, 95 kOhm | 1.447 to 1.456 | 1.432 to 1.441 | 96.00 to 96.60 | 38.8 to 116.0 |
+| 6 Vpp, 50 kOhm | 1.478 to 1.485 | 1.454 to 1.460 | 96.52 to 96.83 | 25.0 to 89.8 |
+| 3 Vpp, 95 kOhm, settled 60 cycles (make records) | 0.620 to 0.959 | 0.614 to 0.950 | 49.4 to 93.2 | switches off at tt and ss_cold |
+
+At 4.5 Vpp and at 50 kOhm the output sits at 1.43 to 1.49 V, below 1.8 V: the reference and
+the op-amps still run there and the rows above are met, but the control is outside its
+specified supply range. Below about 1.06 V at ss_cold, 0.97 V at tt and 0.85 V at ff_hot
+(the hold-off's trip, 30 mismatch samples, make records) the reference cuts the op-amps' bias
+and holds both switches off, and the body diodes rectify: at 3 Vpp the output settles at
+0.62 to 0.66 V at tt and ss_cold with less charge back than at 4.5 Vpp. At ff_hot and 3 Vpp
+the output keeps the state it came from, 0.71 V from 0 V or 0.96 V with the switches running
+from above the trip.
 
 Nothing in the macro limits its output. With a light load and a strong source the output rises
 above the 3.3 V that the control is specified to: a review run of the third landing read
@@ -112,7 +133,8 @@ DC benches. Mismatch runs use 30 fixed-seed samples at each corner.
 The table below gives each characteristic over the three verification corners from the signoff
 run of commit 9c1ed54 (`signoff run signoff/wakrect.toml`, 26 min 27 s on 8 cores) and, for the
 diode's own rows, from `signoff sim` runs of `signoff/wak_active_diode.toml` on the same
-circuit. The macro's configuration extracts the active diode with capacitance only, since its
+circuit. The CI run of commit b4ce42c (`.ci/run` on a clean clone, 22 min 44 s on 8 cores)
+repeats every figure of both. The macro's configuration extracts the active diode with capacitance only, since its
 long harvests would take hours with the wires' resistance; the PMOS pair and the reference are
 schematics with junction areas and estimated wire loads, which is why signoff's own table says
 "on the schematic". The diode's own configuration, whose benches are short, extracts resistance
@@ -404,8 +426,9 @@ Runs too long for CI are make targets, and their results are recorded in
 ### 9.6 Open items
 
 The items below stand on `signoff/pending`, each with its figures and reason there, and with
-its attempts in `doc/design-notes.md`: the turn-off at 400 Hz, which still lags at tt and
-ss_cold; the switches' hold-off below the control's range (3 Vpp); the switch-width fault,
-which the model bench catches at tt and ss_cold but not at ff_hot; the loop margin at 10 uA;
-the settling miss of the earlier yield run; the model sweep below the reference's start; and
-the PMOS pair, the reference and the whole macro, not drawn yet.
+its attempts in `doc/design-notes.md`: the charge back at 400 Hz at ss_cold, s = 0 (0.0057 nC
+against 0.005); the loop margin at 10 uA (16.7 deg at worst, s = -3); the model sweep below the
+reference's start, which was not rerun on this circuit; the redraw of the active diode (the
+review's layout findings; switch_ron meets 200 ohm by 0.2 ohm with its wires extracted); and
+the PMOS pair, the reference and the whole macro, not drawn yet. The yield run's record is in
+`doc/design_review.rst`.

@@ -778,6 +778,11 @@ before.
 | ff, 70 C, 3.3 V, XNR threshold +3 sigma (+18.9 mV) | 4.88 | 5.13 |
 | ff, 35 C, 2.8 V, XNR +3 sigma | 4.31 | 4.39 |
 
+The trip figures of this note were measured with XNB as one unit, before the cascode's fix of
+the note "Turn-off at the trimmed code under mismatch"; with that fix the turn-off bench's
+nominal leads over every code, corner and supply end range from 21.3 to 111.0 us, against 19.5
+to 109.6 us before, and the trip's spread under mismatch was not measured again.
+
 The switch current at the kick in the turn-off deck, 1.01 to 3.37 uA over the corners and
 supplies, leaves I^2/(2 C_P A omega^2) behind: 4.3 pC at ss_cold and 32 pC at ff_hot (6 Vpp at
 1.8 V and 9 Vpp at 3.3 V). XNR's 6.3 mV sigma moves the trip by about 10 % a sigma (the +-3
@@ -805,6 +810,13 @@ then 58 mV, and 2.5 mV). Where a code's offset is a few millivolts, the cascode'
 the replica's drain voltage below the switch's; the replica then reads less than the switch
 passes, and kick and loop take the gate in turn. The procedure leaves an unsettled code out. The
 circuit of commit f96353e read all 30 samples clean at ff_hot, 3.3 V. This is not mended.
+
+With XNB in four units and the trim deck's present timeline (signoff run of commit 9c1ed54),
+one test reading of the 30 samples at every corner did not settle: ACP at s = -4 in sample 28 at
+ff_hot, -14.23 mV at three quarters of its step and -17.04 mV at its end, where the deck's
+earlier timelines (first step at 4.5 ms, or steps of 0.5 ms) read it settled at 14.99 mV. The
+procedure leaves the code out and trims the part from the rest (offset 20.6 to 24.1 mV at
+ff_hot); its reach down is not printed for that diode. Not mended.
 
 ## Charge back at 400 Hz
 
@@ -890,6 +902,21 @@ Fix, in three attempts, each checked on the harvest at 3 and 4.5 Vpp and the sta
    output switches directly, and the pull-ups are weak (W 0.42 / L 10); the loop bench converges
    (55.9 deg at worst at ff_hot, 1.8 V, schematic) and the cut states are as in attempt 2.
 
+Merged with the kick's replica and XNB in four units (make records on commit 9c1ed54,
+extracted), the 3 Vpp harvest sends back 0.00077, 0.00071 and 0.0024 nC a cycle (tt, ss_cold,
+ff_hot; 20 cycles from the preset) against 0.00114, 0.00094 and 0.0035 nC at 4.5 Vpp (signoff
+run), the body diodes rectifying at tt and ss_cold (0.666 and 0.629 V, no gate turn-on) and the
+switches running at ff_hot (0.959 V, 93.2 %), whose trip is lowest. Settled for 60 cycles it
+reads 0.656 V and 53.2 % at tt, 0.620 V and 49.4 % at ss_cold and 0.959 V and 93.2 % at ff_hot.
+From 0 V at 3 Vpp (60 cycles) the output settles at 0.657 V at tt and 0.620 V at ss_cold, as
+from the preset, but at 0.709 V at ff_hot: from below the trip (0.842 to 0.858 V there in 30
+samples) the body diodes alone do not lift the output to it, so at ff_hot and 3 Vpp the output
+keeps the state it came from, 0.71 V passive or 0.96 V with the switches running; both send
+back less than at 4.5 Vpp. The trip over 30 samples (hold_off_trip, records) is 0.965 to
+0.983 V at tt, 1.056 to 1.076 V at ss_cold and 0.842 to 0.858 V at ff_hot, sigma 4 to 5 mV; at
+ss_cold its highest sample sits 14 mV below the window's 1.09 V and about 25 mV below the
+passive level of the 4.5 Vpp start.
+
 ## The trim's turn-off runs started from a supply ramp
 
 Seen: after the hold-off was merged, signoff sim trim at ss_cold, 1.8 V, 10 samples (commit
@@ -944,3 +971,12 @@ Changes, each with the figures it was checked on (signoff sim, extracted diode):
 6. Not taken: the harvest at a 5 us step limit. At 200 Hz its figures moved by at most 0.04
    points and 3 us, but at 400 Hz, ss_cold the charge back moved from 0.0057 to 0.0040 nC
    (s = 0) and from 0.0068 to 0.0025 nC (s = -2), so the row it judges depends on the step.
+7. The row model_ron is judged on the model bench's R_on block run alone (`model_bench.py
+   --block ron`, the same deck and reading, 78.619, 76.776 and 84.184 ohm as the full bench
+   prints), so its planted fault runs that block, 8 s, and not three model runs of 380 s.
+8. `make signoff` runs both configurations at once, each into its own log.
+
+Result: the CI run of commit b4ce42c took 22 min 44 s on 8 cores (exit 0); the diode's
+configuration finished in about 3 minutes beside the macro's, whose rows took 1329 s and its
+fault 8 s. The macro's rows hold 163 CPU-minutes, 59 of them the trim's 180 runs and 52 the
+harvest's 27 (signoff run of commit 9c1ed54).

@@ -538,8 +538,9 @@ every crossing. The trim procedure then stopped at the first unsettled code, so 
 miss could not be called a code that the procedure would not pick; it now treats an unsettled
 code as unusable and goes on with the rest.
 
-The yield run (make yield) was not rerun on the turn-off circuit: the CI run's 30 samples at
-every corner and both supply ends all gave values (offset after trim 16.56 to 23.53 mV), and a
+The yield run (make yield) was not rerun on the turn-off circuit of that landing (it was on the
+circuit of the fourth landing's review, section 10): the CI run's 30 samples at every corner and
+both supply ends all gave values (offset after trim 16.56 to 23.53 mV), and a
 12-sample trim run at ff_hot gave every reading after the kick's hold was added. The listed
 settling miss of the earlier yield run stays on the pending list with that reason.
 
@@ -677,3 +678,19 @@ P4 from the review of the plan for the whole macro drawn. The runs named here ar
      - medium
      - The collector on VSS by its own line; VOUT and VDD wells 50 um from switch drains.
      - Open; the redraw takes it.
+
+The yield run (``make yield`` on the circuit of commit 79e9615, extracted, after the CI run):
+300 samples at every corner and both supply ends, 1800 runs, every one with its figures. Its
+misses, each with its sample, are listed on the pending list (trim-yield-turnoff):
+
+- offset_trimmed: 3600 values, 15.90 to 24.19 mV, none outside 12 to 28 mV; before trim 8 of
+  1800 lie outside (14.81 to 28.50 mV).
+- backflow_trimmed: 1 of 3600 above 0.005 nC, 0.0117 nC at ss_cold, 1.8 V, sample 116, the
+  gate 26.3 us after the drain's zero; every other turn-off sends back 0.00033 to 0.00093 nC.
+- turnoff_lead_trimmed (stretch): 31 of 3600 negative, all at ss_cold, -26.3 to -0.18 us.
+- trim_monotonic (stretch): negative in sample 257 alone, at every corner, -0.029 mV at worst.
+- Readings left out by the procedure, not settled, no kicked state among them: ACN at s = -4
+  of sample 149 at tt, ACN at s = -3 of sample 149 at ff_hot (-78.5 mV at three quarters of its
+  step, -1.3 mV at its end) and ACP at s = -4 of sample 28 at ff_hot. Each part trims from its
+  other codes.
+

@@ -30,7 +30,7 @@ USE_STEPS         = ("zero", "pick")
 # Each reading is taken at the end of its step and at three quarters of it, and the two must
 # agree within SETTLE_MV. The first code of each diode waits longer (T_START, T_SWAP) because
 # its op-amp comes out of saturation there. Steps of 0.75 ms read within 0.004 mV of 1.5 ms
-# ones; 0.5 ms left readings unsettled after the sign bit's change (design notes).
+# ones; 0.5 ms left readings unsettled after the sign bit's change (design notes, "CI time").
 T_RAMP            = 100e-6
 T_START           = 2.25e-3
 T_STEP            = 0.75e-3

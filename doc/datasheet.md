@@ -207,21 +207,26 @@ and ff_hot where the sweep has them.
 ![Built-in offset before and after trim](offset_histogram.png)
 
 Built-in offset of both active diodes after the production trim and of the ACN diode at s = 0
-before it, over 300 mismatch samples at each corner and both supply ends (`make yield`,
-commit 79ad582). One run of 1800 gave no figures (section 9.6). No trimmed offset lies outside
-12 to 28 mV.
+before it, over 300 mismatch samples at each corner and both supply ends (`make yield` on the
+circuit of commit 79e9615, extracted active diode): all 1800 runs gave figures, and the 3600
+trimmed offsets lie at 15.90 to 24.19 mV (mean 19.80, sigma 1.84 mV), none outside 12 to 28 mV;
+8 of the 1800 untrimmed offsets lie outside. The yield run's misses are in
+`doc/design_review.rst`, section 10.
 
 ![Start-up from 0 V](startup.png)
 
 Output from 0 V with a 6 Vpp source into 95 kOhm and 1 uF at each corner (startup bench,
-`make plots` on commit 72827f3).
+the runs of `make plots` on commit 79e9615, extracted active diode): 90 % at 15.6 to 17.1
+cycles.
 
 ![Turn-off](turn_off.png)
 
-Gate, drain and bridge current of the ACN active diode around the end of its conduction at tt
-(harvest bench, `make plots` on commit 72827f3), before the turn-off kick: the gate then fell
-through 0.5 V some 55 us after the zero. The plot was not redrawn for the present circuit, whose
-turn-off figures are in section 5.
+Gate, drain and bridge current of the ACN active diode around the end of its conduction at tt,
+s = 0 (harvest bench, the runs of `make plots` on commit 79e9615, extracted active diode). The
+kick pulls the gate down while about 2 uA still flows, 2.8 us before the bridge current's zero;
+the drain then rises from about -12 mV through zero tens of microseconds later, the lead that the
+turnoff_lead rows measure (58.8 us at tt, s = 0, the least over both diodes and the measured
+cycles, signoff run of commit 9c1ed54).
 
 ## 7. Trim procedure
 

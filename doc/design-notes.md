@@ -958,7 +958,11 @@ Changes, each with the figures it was checked on (signoff sim, extracted diode):
    took 11.4 s and 1.7 s with it, and every margin and R_on reads as before to the printed
    digits. Its loop bench runs at 50 uA alone; the macro's loop bench reports 10 uA.
 2. Trim deck: steps of 0.75 ms, not 1.5 ms, read within 0.004 mV (ss_cold, 10 samples); the
-   first step from 2.25 ms, not 4.5 ms; in use only s = 0 and the picked code. 0.5 ms steps
+   first step from 2.25 ms, not 4.5 ms; in use only s = 0 and the picked code. The trimmed
+   offsets of 30 samples at ss_cold, 1.8 V and ff_hot, 3.3 V read within 0.001 mV of the
+   earlier timeline's; one test reading of those 60 runs, ACP at s = -4 in sample 28 at
+   ff_hot, read unsettled where the 4.5 ms start had read it settled, and the procedure left
+   that code out (the note on the kick's replica). 0.5 ms steps
    left readings unsettled after the sign bit's change (ss_cold, sample 18, 0.89 mV) and at
    ACP's first code (ff_hot, 3.3 V, sample 30). A trim run took 27.6 s of CPU under a full
    machine and takes 19.5 s.
@@ -980,3 +984,18 @@ Result: the CI run of commit b4ce42c took 22 min 44 s on 8 cores (exit 0); the d
 configuration finished in about 3 minutes beside the macro's, whose rows took 1329 s and its
 fault 8 s. The macro's rows hold 163 CPU-minutes, 59 of them the trim's 180 runs and 52 the
 harvest's 27 (signoff run of commit 9c1ed54).
+
+## The trimmed turn-off in 300 samples
+
+Seen: make yield on the circuit of commit 79e9615 (300 samples at every corner and both supply
+ends, extracted): every trimmed offset inside 12 to 28 mV (15.90 to 24.19 mV), but one of the
+3600 trimmed turn-offs sends back 0.0117 nC (ss_cold, 1.8 V, sample 116, the gate 26.3 us after
+the drain's zero), and 31 gates fall after the zero, all at ss_cold, against none of the 360 of
+CI's 30 samples at tt and ff_hot and one at ss_cold.
+
+Cause: not found. The tail sits at ss, 0 C, where the kick's trip current is lowest (about
+1.1 uA nominal) and the current falls at its slowest, so the spread of the replica's and the
+cascode's thresholds decides how far ahead of the zero the kick fires; XNB's four units halved
+the cascode's part of it, and no run here separates the replica's from the cascode's share in
+sample 116. Not mended; listed on the pending list (trim-yield-turnoff).
+

@@ -830,21 +830,28 @@ def block_run_logs(noise):
             "rest": logs.rest_text(), "noise": noise}
 
 
-def run_with_logs(tmp_path, monkeypatch, texts):
-    """main() with the grid of the made-up logs and each run answered from texts."""
+def answered_env(tmp_path, monkeypatch, texts, made=None):
+    """signoff's environment for main() with the grid of the made-up logs and each run
+    answered from texts; the names of the runs made go into made."""
     for name in ("header.spice", "netlist.spice"):
         (tmp_path / name).write_text("* made-up\n")
     monkeypatch.setattr(bench, "supply_grid", lambda rload, amplitude: list(logs.SUPPLIES))
 
     def answer(deck, name, work):
+        if made is not None:
+            made.append(name)
         if name not in texts:
             raise bench.BenchError(f"{name} run: ngspice exited 1")
         return texts[name], f"model_{name}.log"
 
     monkeypatch.setattr(bench, "run_ngspice", answer)
-    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-           "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(tmp_path)}
-    return bench.main(env, root=ROOT)
+    return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+            "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(tmp_path)}
+
+
+def run_with_logs(tmp_path, monkeypatch, texts):
+    """main() with each run answered from texts."""
+    return bench.main(answered_env(tmp_path, monkeypatch, texts), root=ROOT)
 
 
 def printed_figures(text):
@@ -902,20 +909,8 @@ def test_nothing_is_printed_when_the_ron_run_fails(tmp_path, monkeypatch, capsys
 
 def run_block_with_logs(tmp_path, monkeypatch, texts, argv=("--block", "ron")):
     """main() in block mode, each run answered from texts; the names of the runs it made."""
-    for name in ("header.spice", "netlist.spice"):
-        (tmp_path / name).write_text("* made-up\n")
-    monkeypatch.setattr(bench, "supply_grid", lambda rload, amplitude: list(logs.SUPPLIES))
     made = []
-
-    def answer(deck, name, work):
-        made.append(name)
-        if name not in texts:
-            raise bench.BenchError(f"{name} run: ngspice exited 1")
-        return texts[name], f"model_{name}.log"
-
-    monkeypatch.setattr(bench, "run_ngspice", answer)
-    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-           "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    env = answered_env(tmp_path, monkeypatch, texts, made)
     return bench.main(env, root=ROOT, argv=argv), made
 
 

@@ -37,7 +37,8 @@ characteristics, typical curves, trim procedure, layout and verification.
 ## Results
 
 The figures below are from the CI run of commit b4ce42c (`.ci/run` on a clean clone with
-`../shared` beside it and an empty HOME, 2026-12-24, 22 min 44 s on 8 cores, exit 0); each
+`../shared` beside it and an empty HOME, 2026-12-24, 22 min 44 s on 8 cores, exit 0; a second clean-clone run of commit 4c4941d,
+which changes only docs, plots, comments and a test helper, ended the same in 26 min 14 s); each
 table is signoff's `spec/table.md` of that run, copied. The corners are tt (27 C, 2.8 V),
 ss_cold (ss, 0 C, 1.8 V, resistors and capacitors high) and ff_hot (ff, 70 C, 3.3 V, low).
 
